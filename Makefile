@@ -1,0 +1,41 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic function check test clean
+
+all: netlists logic function
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	test -s $@
+
+logic: build/logic/arundo_ctrl.spice
+
+build/logic/arundo_ctrl.v: rtl/arundo_ctrl.sv scripts/synth_ctrl.tcl
+	@mkdir -p build/logic
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_ctrl.tcl
+
+build/logic/arundo_ctrl.spice: build/logic/arundo_ctrl.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) $@
+
+# the main job: the whole macro from power-up at the typical corner
+function: netlists logic
+	signoff sim signoff/arundo.toml function --corner tt
+
+test:
+	tclsh tests/run.tcl
+
+check: netlists logic test
+	signoff run signoff/arundo.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+arundo-switch input compression, tx to antenna at 2.45 GHz, transmit mode
+.include ../spice/arundo_switch.spice
+.include macro_fixture.inc
+
+vsup vdd 0 dc {vdd}
+vtx_en tx_en_drive 0 dc {vdd}
+vrx_en rx_en_drive 0 dc 0
+rtx_en tx_en_drive tx_en 1k
+rrx_en rx_en_drive rx_en 1k
+
+* available power steps of 60 ns: 0 4 7 9 10 11 12 13 14 15 16 17 18 dBm
+* open-circuit amplitude is 2 * sqrt(2 * 50 ohm * P)
+vamp amplitude 0 dc 0 pwl(
++ 0 0.6325 60n 0.6325 61n 1.0024 120n 1.0024 121n 1.4159 180n 1.4159
++ 181n 1.7825 240n 1.7825 241n 2.0000 300n 2.0000 301n 2.2440 360n 2.2440
++ 361n 2.5179 420n 2.5179 421n 2.8251 480n 2.8251 481n 3.1698 540n 3.1698
++ 541n 3.5566 600n 3.5566 601n 3.9905 660n 3.9905 661n 4.4774 720n 4.4774
++ 721n 5.0238 780n 5.0238)
+btx tx_src 0 v = v(amplitude) * sin(2 * pi * 2.45e9 * time)
+rs_tx tx_src tx 50
+rl_ant ant 0 50
+rl_rx rx 0 50
+
+xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
+
+.control
+.include trim_search.inc
+if $bias_live = 1
+  save tx_src ant amplitude xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i
+  + xdut.xopen.xcore.sh_b xdut.xopen.xcore.gate_txs xdut.xopen.xcore.gate_rxs
+  + xdut.xopen.xcore.gate_txh xdut.xopen.xcore.body_rxs xdut.xopen.xcore.body_txh
+  tran 5p 780n
+  wrdata p1db.dat v(tx_src) v(ant) v(amplitude)
+  let rxs_ds = v(xdut.xopen.xcore.ant_i) - v(xdut.xopen.xcore.rx_i)
+  let rxs_gs = v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.ant_i)
+  let rxs_gd = v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.rx_i)
+  let txh_ds = v(xdut.xopen.xcore.tx_i) - v(xdut.xopen.xcore.sh_b)
+  let txh_gd = v(xdut.xopen.xcore.gate_txh) - v(xdut.xopen.xcore.tx_i)
+  let txs_gs = v(xdut.xopen.xcore.gate_txs) - v(xdut.xopen.xcore.ant_i)
+  let rxs_bd = v(xdut.xopen.xcore.body_rxs) - v(xdut.xopen.xcore.rx_i)
+  wrdata p1db_devices.dat rxs_ds rxs_gs rxs_gd txh_ds txh_gd txs_gs rxs_bd
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+* arundo-switch top level
+
+.include ../build/logic/arundo_ctrl.spice
+.include wire_loads.spice
+
+.subckt arundo_switch ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd vss
+xopen ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd vss vb vb arundo_switch_open
+.ends arundo_switch
+
+* the macro with the buffer's feedback left open, for the loop-gain bench
+.subckt arundo_switch_open ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd vss vb fb
+
+* mode decode
+xctrl tx_en rx_en series_tx_n series_rx_n shunt_tx_n shunt_rx_n vdd vss arundo_ctrl
+
+* gate drivers
+xgate_txs series_tx_n g_txs vdd vss arm_driver
+xgate_rxs series_rx_n g_rxs vdd vss arm_driver
+xgate_txh shunt_tx_n g_txh vdd vss arm_driver
+xgate_rxh shunt_rx_n g_rxh vdd vss arm_driver
+
+* body drivers, high level from the vbody reservoir
+xbody_txs series_tx_n b_txs vbody vss arm_driver
+xbody_rxs series_rx_n b_rxs vbody vss arm_driver
+xbody_txh shunt_tx_n b_txh vbody vss arm_driver
+
+xcore ant tx rx g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh vb vdd vss switch_core
+
+* bias path
+xref iref ibuf vdd vss bias_ref
+xdac iref trim0 trim1 trim2 trim3 vset vdd vss trim_dac
+xbuf ibuf vset fb vb vdd vss bias_buffer
+
+* vb decoupling, 10 pF
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+
+* vbody reservoir: r_res 20 kohm, c_body 40 pF
+* a mode change raises two bodies (about 0.8 pC), so vbody dips about 20 mV and vb barely moves
+xrres vb vbody vss sky130_fd_pr__res_high_po w=0.69 l=41.3
+xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
+
+* r_t 20 kohm keeps a probe on vbias_test outside the buffer's loop
+xrt vb vbias_test vss sky130_fd_pr__res_high_po w=0.69 l=41.3
+
+xwires ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test
++ series_tx_n series_rx_n shunt_tx_n shunt_rx_n g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh
++ vb vbody iref ibuf vset vss wire_loads
+.ends arundo_switch_open

@@ -1,0 +1,43 @@
+* wire-load estimates of the top level; each leaves when its block is drawn
+* about 0.1 fF/um of metal 2 to 3 over the substrate, from a floorplan of 300 x 250 um
+
+.subckt wire_loads ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test
++ series_tx_n series_rx_n shunt_tx_n shunt_rx_n g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh
++ vb vbody iref ibuf vset vss
+
+* rf pins, wide metal 3 from the core to the pads' edge
+cant ant vss 30f
+ctx tx vss 30f
+crx rx vss 30f
+
+* control and trim inputs from the macro's edge
+ctx_en tx_en vss 15f
+crx_en rx_en vss 15f
+ctrim0 trim0 vss 15f
+ctrim1 trim1 vss 15f
+ctrim2 trim2 vss 15f
+ctrim3 trim3 vss 15f
+cvbias_test vbias_test vss 20f
+
+* decode to drivers
+cseries_tx_n series_tx_n vss 10f
+cseries_rx_n series_rx_n vss 10f
+cshunt_tx_n shunt_tx_n vss 10f
+cshunt_rx_n shunt_rx_n vss 10f
+
+* drivers to the arms
+cg_txs g_txs vss 15f
+cg_rxs g_rxs vss 15f
+cg_txh g_txh vss 15f
+cg_rxh g_rxh vss 15f
+cb_txs b_txs vss 15f
+cb_rxs b_rxs vss 15f
+cb_txh b_txh vss 15f
+
+* bias nets
+cvb vb vss 40f
+cvbody vbody vss 30f
+ciref iref vss 10f
+cibuf ibuf vss 15f
+cvset vset vss 10f
+.ends wire_loads
