@@ -5,11 +5,11 @@ set frequency 2.45e9
 lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) function.dat] 8] \
     times tx_source - ant - ant_source - rx
 
-# transmit 150 to 190 ns into the tx tone, receive 250 to 290 ns after the mode change
-set tx_in [rf_measure::tone_amplitude $times $tx_source $frequency 8.15e-6 8.19e-6]
-set tx_out [rf_measure::tone_amplitude $times $ant $frequency 8.15e-6 8.19e-6]
-set rx_in [rf_measure::tone_amplitude $times $ant_source $frequency 8.45e-6 8.49e-6]
-set rx_out [rf_measure::tone_amplitude $times $rx $frequency 8.45e-6 8.49e-6]
+# transmit 50 to 90 ns into the tx tone, receive 100 to 140 ns after the mode change
+set tx_in [rf_measure::tone_amplitude $times $tx_source $frequency 8.05e-6 8.09e-6]
+set tx_out [rf_measure::tone_amplitude $times $ant $frequency 8.05e-6 8.09e-6]
+set rx_in [rf_measure::tone_amplitude $times $ant_source $frequency 8.2e-6 8.24e-6]
+set rx_out [rf_measure::tone_amplitude $times $rx $frequency 8.2e-6 8.24e-6]
 
 # the source amplitude is open circuit, so a matched load sees half of it
 set transmit_loss [expr {-20 * log10(2 * $tx_out / $tx_in)}]

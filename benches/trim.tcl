@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Production trim: vbias_test untrimmed at code 8, the range of all codes,
+# Production trim: vbias_test at every code (code 8 untrimmed), the range,
 # the picked code re-measured, and the drift from -40 to 85 C with that code.
 # Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 
@@ -30,13 +30,10 @@ rl_rx rx 0 50
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
 .control
-* untrimmed, code 8
-alter vtrim3 dc = $env(SIGNOFF_VDD)
-op
-let untrimmed_v = v(vbias_test)
-print untrimmed_v
-
 .include \"$root/benches/trim_search.inc\"
+
+* untrimmed is code 8, the ninth entry of the search's table
+echo \"untrimmed_v = \$trim_table\[9\]\"
 
 * range of the codes around 0.80 V
 let range_low = 10

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any device was drawn, and a
+second review of the plan followed. Each finding below names the failing case, its
+severity, what was done and the run that covers it. Figures are from the benches named
+in the last column, on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The series arm's threshold is about 0.67 V at 5/0.15, not 0.47 V. A bias that
+       rose with temperature left 0 to 0.09 V of overdrive at 1.62 V, 2.4 to 4.3 dB of
+       loss and a P1dB near 5 dBm.
+     - fatal
+     - VB is held nearly flat (the trimmed set voltage rises 0.26 to 0.32 mV/K).
+       Series arms are 1000 um. The RX shunt sits on the rx pin with its source at 0 V.
+     - il, iso and p1db at slow_cold; the crossings at block level
+   * - 2
+     - A body driver fed from VB with a pfet_01v8 pull-up gives 31 kohm at 27 C and
+       620 kohm at -40 C, so the on arm keeps about 0.1 V of body effect for tens of us.
+     - fatal
+     - The pull-up is a pfet_01v8_lvt, W 50 um, L 0.5 um: 1.1 kohm at 0.8 V, ss,
+       -40 C, against the R_BODY/5 limit of 2 kohm.
+     - tswitch at slow_cold
+   * - 3
+     - A deep n-well tied straight to vdd is an AC ground, so the body follows only
+       75% of the swing and the on arm compresses early.
+     - serious
+     - Each deep n-well is fed through about 100 kohm of res_high_po. Well diodes carry
+       their area and perimeter.
+     - p1db at every corner
+   * - 4
+     - RF benches at code 8 see VB up to 12% off, and a tight VB guard would reject
+       valid runs.
+     - serious
+     - Every bench runs the trim search at 27 C and 1.62 V first, prints the code, VB
+       and I_REF, and gives no figure when VB is outside 0.5 to 1.1 V or I_REF is under
+       half its nominal 0.95 uA.
+     - every bench
+   * - 5
+     - The buffer's input stage ran out of headroom at the ends of the trim range.
+     - serious
+     - An nfet_01v8_lvt pair in weak inversion keeps 79 mV on its tail at 0.55 V,
+       ss, -40 C. Phase margin stays above 70 degrees from 0.55 to 1.07 V at the
+       input ends.
+     - pm at every corner; block runs at the input ends
+   * - 6
+     - A mode change raises two bodies (about 0.8 pC), which would dip a 10 pF VB by
+       80 mV.
+     - serious
+     - Body drivers take their high level from VBODY, 40 pF fed from VB through
+       20 kohm. tswitch prints the VBODY dip and takes its final value after the
+       envelope has settled.
+     - tswitch
+   * - 7
+     - A base plus binary-weighted current corrects only -16% to +28% around code 8.
+     - serious
+     - The DAC's output falls with the code: 37 base units and weights of 1, 2, 4 and
+       8 give a step of 2.26% and correct at least 15.5% on each side.
+     - trim_range and bias_trim_mismatch
+   * - 8
+     - A 1000 um arm has about 1.75 pF of gate, so 10 kohm of R_G gives 20 ns of time
+       constant.
+     - serious
+     - R_G is 3 kohm on the series arms.
+     - tswitch at slow_cold
+   * - 9
+     - A tone through the whole start-up needs about 8 x 10^5 steps.
+     - minor
+     - The function bench starts its tones at 8 us, after the bias has settled, and
+       limits its steps to 1 ns before then.
+     - CI time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Settled in isolate at the slow corner, rx_en rises. The RX arm's turn-on charge
+       kicks the DC-blocked nodes and recovers only through R_B and C_DC, so the loss
+       is still well above final at 50 ns. With the plan's 50 kohm the receive loss was
+       3.4 dB against 1.6 dB final at 50 ns (312 ns to settle), and 5 kohm still took
+       63 ns. The tswitch bench ran only transmit to receive, where the kicks cancel.
+     - serious
+     - Charge compensation: each shunt gate drive, the complement of its series gate
+       drive, returns the charge through 0.4 pF and 20 kohm into tx_i, rx_i and ant_i.
+       R_B is 20 kohm and C_DC 12 pF. Settling from isolate is 18 ns at slow_cold at
+       block level. tswitch now runs isolate to transmit, isolate to receive, receive
+       to transmit and transmit to receive, and reports the worst.
+     - tswitch at every corner
+   * - 2
+     - On a slow ramp a reference stuck near zero current holds VB at, say, 0.2 V,
+       which is its own final value, so the start-up row passes on a dead part.
+     - serious
+     - Each ramp is measured against the live trimmed VB of that corner from the trim
+       search, and gives no figure unless VB and I_REF pass the guard at the end of
+       the ramp. An always-on 30 to 120 nA pull-up in bias_ref makes the zero-current
+       state no DC solution.
+     - startup at every corner
+   * - 3
+     - The corners pair ss with high resistors and ff with low ones, but in strong
+       inversion a beta multiplier's I*R goes as 1/(beta*R), so ss with low resistors
+       could push the untrimmed VB 28% high.
+     - serious
+     - The reference runs in weak inversion, where its PTAT current times a resistor of
+       the same kind and width is independent of beta and sheet resistance. At block
+       level the untrimmed set voltage at ss with res low and ff with res high is
+       within 0.5% of nominal. The two crossings are corners of the project's own
+       configuration, with their own trim rows.
+     - trim_range_crossings and bias_trim_crossings
