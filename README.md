@@ -25,7 +25,25 @@ arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receiv
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the leaf netlists with the kit's models, junction areas and the top level's wire-load estimates), from `signoff sim signoff/arundo.toml BENCH --corner CORNER` runs of the commit that brought this table. None comes from an extracted layout or from the model, which are not built yet.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss | at most 1.8 dB | 0.92 dB | 1.44 dB | 0.85 dB | function |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz | at most 1.8 dB | 0.94 dB | 1.29 dB | 0.81 dB | il |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz | at most 1.8 dB | 0.98 dB | 1.36 dB | 0.86 dB | il |
+| isolation TX to RX, transmit | at least 25 dB (30 stretch) | 40.3 dB | 42.1 dB | 39.4 dB | iso |
+| input P1dB at 2.45 GHz, 1.62 V | at least 10 dBm | above 18 dBm | above 18 dBm | above 18 dBm | p1db |
+| switching time, worst of four mode changes | at most 50 ns | 9.5 ns | 19.7 ns | 8.3 ns | tswitch |
+| bias after trim, 27 C, 1.62 V | 0.776 to 0.824 V | 0.798 V | 0.794 V | 0.803 V | trim |
+| bias after trim, 20 mismatch samples | 0.776 to 0.824 V | 0.792 to 0.808 V | 0.791 to 0.808 V | 0.791 to 0.807 V | trim |
+| untrimmed bias inside the trim range, least margin over 20 samples | at least 0% | 13.6% | 12.7% | 13.8% | trim |
+| drift of the trimmed bias, -40 to 85 C | reported | +4.6% | +4.6% | +4.7% | trim |
+| buffer phase margin | at least 55 degrees | 75.9 | 80.4 | 73.1 | pm |
+| start-up, worst of a 1 us and a 100 us ramp | at most 20 us | 4.4 us | 5.6 us | 4.5 us | startup |
+| static supply current, worst mode | at most 60 uA (tt) | 23.0 uA | | 27.9 uA | idd |
+
+P1dB was not reached: the gain moved by less than 0.25 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.6 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV and VB barely moves. The crossings of passives against transistors (ss with res and cap low, ff with res and cap high, 27 C, 1.62 V) trim to 0.797 and 0.801 V with margins of 16.2% and 15.7%.
 
 ## Use
 
