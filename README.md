@@ -43,7 +43,7 @@ Every figure below comes from the schematic (the leaf netlists with the kit's mo
 | start-up, worst of a 1 us and a 100 us ramp | at most 20 us | 4.4 us | 5.6 us | 4.5 us | startup |
 | static supply current, worst mode | at most 60 uA (tt) | 23.0 uA | | 27.9 uA | idd |
 
-P1dB was not reached: the gain moved by less than 0.25 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.6 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV and VB barely moves. The crossings of passives against transistors (ss with res and cap low, ff with res and cap high, 27 C, 1.62 V) trim to 0.797 and 0.801 V with margins of 16.2% and 15.7%.
+P1dB was not reached: the gain moved by less than 0.25 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.6 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV. The crossings of passives against transistors (ss with res and cap low, ff with res and cap high, 27 C, 1.62 V) trim to 0.797 and 0.801 V with margins of 16.2% and 15.7%.
 
 ## Use
 
