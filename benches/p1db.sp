@@ -26,19 +26,40 @@ xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switc
 .control
 .include trim_search.inc
 if $bias_live = 1
-  save tx_src ant amplitude xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i
+  save tx_src ant xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i
   + xdut.xopen.xcore.sh_b xdut.xopen.xcore.gate_txs xdut.xopen.xcore.gate_rxs
   + xdut.xopen.xcore.gate_txh xdut.xopen.xcore.body_rxs xdut.xopen.xcore.body_txh
-  tran 5p 780n
-  wrdata p1db.dat v(tx_src) v(ant) v(amplitude)
-  let rxs_ds = v(xdut.xopen.xcore.ant_i) - v(xdut.xopen.xcore.rx_i)
-  let rxs_gs = v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.ant_i)
-  let rxs_gd = v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.rx_i)
-  let txh_ds = v(xdut.xopen.xcore.tx_i) - v(xdut.xopen.xcore.sh_b)
-  let txh_gd = v(xdut.xopen.xcore.gate_txh) - v(xdut.xopen.xcore.tx_i)
-  let txs_gs = v(xdut.xopen.xcore.gate_txs) - v(xdut.xopen.xcore.ant_i)
-  let rxs_bd = v(xdut.xopen.xcore.body_rxs) - v(xdut.xopen.xcore.rx_i)
-  wrdata p1db_devices.dat rxs_ds rxs_gs rxs_gd txh_ds txh_gd txs_gs rxs_bd
+  * steps of at most 2 ps and tight tolerances; with the defaults the on arm's floating
+  * body stopped the run with a time step too small at ff with res high, at 15 dBm
+  option reltol=1e-4 abstol=1e-13 vntol=1e-7
+  tran 5p 780n 0 2p
+  wrdata p1db.dat v(tx_src) v(ant)
+
+  * device voltages of the off arms and the on arm's gate
+  let rxs_ds = abs(v(xdut.xopen.xcore.ant_i) - v(xdut.xopen.xcore.rx_i))
+  let rxs_gs = abs(v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.ant_i))
+  let rxs_gd = abs(v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.rx_i))
+  let rxs_bd = abs(v(xdut.xopen.xcore.body_rxs) - v(xdut.xopen.xcore.rx_i))
+  let txh_ds = abs(v(xdut.xopen.xcore.tx_i) - v(xdut.xopen.xcore.sh_b))
+  let txh_gd = abs(v(xdut.xopen.xcore.gate_txh) - v(xdut.xopen.xcore.tx_i))
+  let txs_gs = abs(v(xdut.xopen.xcore.gate_txs) - v(xdut.xopen.xcore.ant_i))
+  meas tran run_peak_rxs_ds max rxs_ds
+  meas tran run_peak_rxs_gs max rxs_gs
+  meas tran run_peak_rxs_gd max rxs_gd
+  meas tran run_peak_rxs_bd max rxs_bd
+  meas tran run_peak_txh_ds max txh_ds
+  meas tran run_peak_txh_gd max txh_gd
+  meas tran run_peak_txs_gs max txs_gs
+
+  * the largest of them at each time point, for the post script to cut at P1dB
+  let device_v = rxs_ds
+  let device_v = (rxs_gs gt device_v) * rxs_gs + (rxs_gs le device_v) * device_v
+  let device_v = (rxs_gd gt device_v) * rxs_gd + (rxs_gd le device_v) * device_v
+  let device_v = (rxs_bd gt device_v) * rxs_bd + (rxs_bd le device_v) * device_v
+  let device_v = (txh_ds gt device_v) * txh_ds + (txh_ds le device_v) * device_v
+  let device_v = (txh_gd gt device_v) * txh_gd + (txh_gd le device_v) * device_v
+  let device_v = (txs_gs gt device_v) * txs_gs + (txs_gs le device_v) * device_v
+  wrdata p1db_devices.dat device_v
 end
 .endc
 .end

@@ -5,7 +5,7 @@ set frequency 2.45e9
 set step 60e-9
 set powers {0 4 7 9 10 11 12 13 14 15 16 17 18}
 
-lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 6] times source - ant
+lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 4] times source - ant
 set gains {}
 foreach power $powers {
     set end [expr {($step * ([lsearch $powers $power] + 1))}]
@@ -25,7 +25,7 @@ if {!$reached} {
 }
 puts [format "p1db_dbm = %.2f" $p1db]
 
-# device voltages from the first step up to the end of the step that holds P1dB
+# largest device voltage from the first step up to the end of the step that holds P1dB
 set below 0
 foreach power $powers {
     if {$power < $p1db} {
@@ -33,20 +33,12 @@ foreach power $powers {
     }
 }
 set last [expr {$step * min($below + 1, [llength $powers])}]
-set names {rxs_ds rxs_gs rxs_gd txh_ds txh_gd txs_gs rxs_bd}
-set columns [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db_devices.dat] [expr {2 * [llength $names]}]]
-set times [lindex $columns 0]
+lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db_devices.dat] 2] times device
 set largest 0
-for {set index 0} {$index < [llength $names]} {incr index} {
-    set values [lindex $columns [expr {2 * $index + 1}]]
-    set peak 0
-    foreach time $times value $values {
-        if {$time > $last} {
-            break
-        }
-        set peak [expr {max($peak, abs($value))}]
+foreach time $times value $device {
+    if {$time > $last} {
+        break
     }
-    puts [format "peak_%s_v = %.3f" [lindex $names $index] $peak]
-    set largest [expr {max($largest, $peak)}]
+    set largest [expr {max($largest, $value)}]
 }
 puts [format "device_peak_v = %.3f" $largest]

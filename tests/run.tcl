@@ -3,6 +3,8 @@
 package require tcltest
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] arundo-tests-[pid]]
+file mkdir $scratch
 set passed 0
 set failed 0
 foreach file [lsort [glob -directory [file join $root tests] *.test]] {
@@ -10,11 +12,13 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     $child eval [list set argv {}]
     $child eval [list set ::project_root $root]
     $child eval {package require tcltest}
+    $child eval [list ::tcltest::configure -tmpdir $scratch]
     $child eval [list source $file]
     incr passed [$child eval {set ::tcltest::numTests(Passed)}]
     incr failed [$child eval {set ::tcltest::numTests(Failed)}]
     $child eval {::tcltest::cleanupTests}
     interp delete $child
 }
+file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -95,7 +95,7 @@ Every bench runs the whole macro, with the decode logic as the kit's transistors
 | function | transient from a 1 µs supply ramp; -10 dBm tone at tx from 8.0 µs, mode change to receive at 8.1 µs with the tone at ant | worst_loss_db |
 | il | AC, 2.4 to 2.5 GHz, each mode | tx_loss_db, rx_loss_db |
 | iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db |
-| p1db | transient at 2.45 GHz, 60 ns steps from 0 to 18 dBm available power; device voltages up to P1dB | p1db_dbm |
+| p1db | transient at 2.45 GHz, 60 ns steps from 0 to 18 dBm available power, steps of at most 2 ps; the largest device voltage up to P1dB | p1db_dbm |
 | tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns |
 | trim | Tcl command: all codes in one ngspice process, range, picked code, drift from -40 to 85 C | vbias_v, range_margin_pct, drift_pct |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg |
