@@ -7,6 +7,7 @@
 * they touch wrongly (a reverse-biased well through 10 kohm sits 0.15 V off with
 * no warning). Their series resistance is set to zero, which leaves area and
 * perimeter, and so the junction capacitance, as the kit gives them.
+* A reset reloads the models with the kit's rs, so no bench may reset after this.
 foreach arm txs rxs txh rxh
   altermod xdut.xopen.xcore.xdpw_$arm:diodeint rs=0
   altermod xdut.xopen.xcore.xdps_$arm:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0

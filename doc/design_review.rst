@@ -127,3 +127,69 @@ Second review
        within 0.5% of nominal. The two crossings are corners of the project's own
        configuration, with their own trim rows.
      - trim_range_crossings and bias_trim_crossings
+
+Review of the changed plan
+--------------------------
+
+The plan was changed by the charge compensation, R_B of 20 kohm and C_DC of 12 pF, the
+reference's weak-inversion core with a V_BE current, the DAC whose VB falls as the code
+rises, the inverting arm drivers and the crossing corners. It was reviewed again from the
+specification and the changed plan alone, with single-device and switch-core runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The changed plan did not give the weights of the PTAT and V_BE currents. Summed
+       one to one, 0.11 uA of PTAT against 0.36 uA of V_BE/R would make VB fall 1.0 to
+       1.3 mV/K, so VB would reach 0.87 V at slow_cold and the loss 2.8 dB.
+     - serious
+     - The circuit weights the PTAT share up, and the trimmed VB rises 0.29 mV/K (4.6%
+       from -40 to 85 C on the whole macro). The plan's text was wrong, not the circuit.
+     - trim (bias_drift), il and function at slow_cold
+   * - 2
+     - The well-diode fix made with altermod is lost on reset, and a bench that steps a
+       parameter with alterparam and reset would hang in its operating point.
+     - serious
+     - No bench resets: the trim search, the mode changes and the power steps all use
+       alter or source waveforms. Every bench has a time limit in the configuration,
+       and the own tests run ngspice under timeout.
+     - every bench; tests/trim_search.test
+   * - 3
+     - A loop broken at inm with no DC closure would rail the buffer's output.
+     - serious
+     - The pm bench closes the loop at DC through 1 GH and injects through 1 F, so the
+       operating point is the closed loop's.
+     - pm
+   * - 4
+     - The decode logic is combinational, so a flow with no clock checks no path for
+       slack.
+     - minor
+     - The flow script is not built yet. It must time the paths from tx_en and rx_en
+       to the four enables with a virtual clock or a max delay, as its pending row
+       states.
+     - logic_slack_slow and logic_slack_fast (pending)
+   * - 5
+     - Above 20 MHz each compensation branch is a 20 kohm shunt, which with R_B costs
+       0.054 dB, not 0.02 dB.
+     - minor
+     - Booked in the loss budget. The measured losses include it.
+     - il
+   * - 6
+     - R_BODY times the body's 1.7 to 2.0 pF is 17 to 20 ns, past the 8 ns budget.
+     - minor
+     - No change. The switching row is met with 19.7 ns at slow_cold.
+     - tswitch
+   * - 7
+     - The largest DAC step is at code 15 (2.70%), not 2.6%.
+     - minor
+     - No change. The search takes the nearest code, so the error after trim is at most
+       half a step plus mismatch. Over 60 mismatch samples the trimmed VB lies within
+       0.791 to 0.808 V.
+     - bias_trim_mismatch

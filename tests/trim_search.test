@@ -18,7 +18,7 @@ proc run_search {sense offset iref} {
     close $init
     set old [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b mock.sp 2>@1} text]
+    set failed [catch {exec timeout 300 ngspice -b mock.sp 2>@1} text]
     cd $old
     file delete -force $folder
     if {$failed || ![regexp -line {^search_done = 1$} $text]} {
