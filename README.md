@@ -25,25 +25,28 @@ arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receiv
 
 ## Results
 
-Every figure below comes from the schematic (the leaf netlists with the kit's models, junction areas and the top level's wire-load estimates), from `signoff sim signoff/arundo.toml BENCH --corner CORNER` runs of the commit that brought this table. None comes from an extracted layout or from the model, which are not built yet.
+Every figure below comes from the schematic (the leaf netlists with the kit's models, junction areas and the top level's wire-load estimates), in the CI run of `signoff run signoff/arundo.toml` on commit 263485e, which ended in SIGNOFF OPEN. None comes from an extracted layout or from the model, which are not built yet. The columns ss_res_low and ff_res_high are the crossings of passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C).
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss | at most 1.8 dB | 0.92 dB | 1.44 dB | 0.85 dB | function |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz | at most 1.8 dB | 0.94 dB | 1.29 dB | 0.81 dB | il |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz | at most 1.8 dB | 0.98 dB | 1.36 dB | 0.86 dB | il |
-| isolation TX to RX, transmit | at least 25 dB (30 stretch) | 40.3 dB | 42.1 dB | 39.4 dB | iso |
-| input P1dB at 2.45 GHz, 1.62 V | at least 10 dBm | above 18 dBm | above 18 dBm | above 18 dBm | p1db |
-| switching time, worst of four mode changes | at most 50 ns | 9.5 ns | 19.7 ns | 8.3 ns | tswitch |
-| bias after trim, 27 C, 1.62 V | 0.776 to 0.824 V | 0.798 V | 0.794 V | 0.803 V | trim |
-| bias after trim, 20 mismatch samples | 0.776 to 0.824 V | 0.792 to 0.808 V | 0.791 to 0.808 V | 0.791 to 0.807 V | trim |
-| untrimmed bias inside the trim range, least margin over 20 samples | at least 0% | 13.6% | 12.7% | 13.8% | trim |
-| drift of the trimmed bias, -40 to 85 C | reported | +4.6% | +4.6% | +4.7% | trim |
-| buffer phase margin | at least 55 degrees | 75.9 | 80.4 | 73.1 | pm |
-| start-up, worst of a 1 us and a 100 us ramp | at most 20 us | 4.4 us | 5.6 us | 4.5 us | startup |
-| static supply current, worst mode | at most 60 uA (tt) | 23.0 uA | | 27.9 uA | idd |
+| Row | Limit | tt | slow_cold | fast_hot | ss_res_low | ff_res_high | Bench |
+|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss | at most 1.8 dB | 0.92 | 1.44 | 0.85 | 1.57 | 1.06 | function |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 dB | 0.87 | 1.29 | 0.81 | 1.42 | 1.01 | il |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 dB | 0.92 | 1.36 | 0.86 | 1.50 | 1.06 | il |
+| isolation TX to RX, transmit (dB) | at least 25 dB (30 stretch) | 40.3 | 40.3 | 39.4 | 39.1 | 41.3 | iso |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 dBm | above 18 | above 18 | above 18 | above 18 | above 18 | p1db |
+| switching time, worst of four mode changes (ns) | at most 50 ns | 9.5 | 19.7 | 8.3 | 16.4 | 14.0 | tswitch |
+| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 V | 0.798 | 0.794 | 0.803 | 0.797 | 0.801 | trim |
+| buffer phase margin (degrees) | at least 55 | 75.9 | 80.4 | 73.1 | 75.7 | 75.4 | pm |
+| start-up, worst of a 1 us and a 100 us ramp (us) | at most 20 us | 4.4 | 5.6 | 4.5 | 4.3 | 5.2 | startup |
+| static supply current, worst mode (uA) | at most 60 uA at tt | 23.0 | | | | | idd |
 
-P1dB was not reached: the gain moved by less than 0.25 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.6 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV. The crossings of passives against transistors (ss with res and cap low, ff with res and cap high, 27 C, 1.62 V) trim to 0.797 and 0.801 V with margins of 16.2% and 15.7%.
+| Trim row | Limit | Result |
+|---|---|---|
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot | 0.776 to 0.824 V | 0.791 to 0.808 V |
+| untrimmed bias inside the trim range, least margin | at least 0% | 12.7% (slow_cold, sample 13); 16.2% and 15.7% at the crossings |
+| drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.0% of 0.80 V (about 0.3 mV/K) |
+
+P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.7 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV. The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
 
 ## Use
 
