@@ -67,7 +67,7 @@ First review
      - A base plus binary-weighted current corrects only -16% to +28% around code 8.
      - serious
      - The DAC's output falls with the code: 37 base units and weights of 1, 2, 4 and
-       8 give a step of 2.26% and correct at least 15.5% on each side.
+       8 give a step of 2.26% and correct VB 15.3% low or 18.8% high.
      - trim_range and bias_trim_mismatch
    * - 8
      - A 1000 um arm has about 1.75 pF of gate, so 10 kohm of R_G gives 20 ns of time

@@ -1,4 +1,4 @@
-# types out bias_buffer.sch for review; the repo file is checked against this
+# types out bias_buffer.sch on standard output
 import sys
 out = []
 def dev(sym, name, x, y, pins, params, note=None, nx=None):
@@ -81,4 +81,5 @@ dev("cap_mim_m3_1", "C1", 1200, -250, {"c0": "zc", "c1": "out"},
     "about 4 pF, unity gain\\nnear 0.55 MHz at tt", nx=(110, -10))
 
 print(hdr)
+print("T {typed out by xschem/generators/bias_buffer.py} -300 -900 0 0 0.3 0.3 {}")
 print("\n".join(out))

@@ -26,7 +26,8 @@ MOSATTR = ('nf={nf} mult={mult}\n'
 
 
 def sch(cell):
-    out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+    out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
+           'T {typed out by xschem/generators/bias_cells.py from %s.py} -200 -500 0 0 0.3 0.3 {}' % cell.__name__]
     lab = 0
     for i, port in enumerate(cell.PORTS):
         name, kind = port

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Types out switch_core and arm_driver schematics and symbols (xschem)."""
+import os
 import sys
 
-OUT = sys.argv[1] if len(sys.argv) > 1 else "/work/main/xschem"
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 STUB = 20
@@ -92,6 +93,7 @@ class Sheet:
     def write(self, path):
         with open(path, "w") as handle:
             handle.write(HEADER)
+            handle.write("T {typed out by xschem/generators/switch_core.py} -400 -900 0 0 0.3 0.3 {}\n")
             handle.write("\n".join(self.lines) + "\n")
 
 
@@ -126,7 +128,6 @@ def symbol(path, left, right, title):
 
 
 # switch core sizes
-import os
 SERIES_NF = int(os.environ.get("SERIES_NF", 200))
 SHUNT_NF = int(os.environ.get("SHUNT_NF", 60))
 SERIES_W, SHUNT_W = 5 * SERIES_NF, 5 * SHUNT_NF
