@@ -1,0 +1,20 @@
+Bench faults met while building the benches
+===========================================
+
+The buffer's output was probed as xdut.xopen.vb, but vb is a port of arundo_switch_open
+joined in arundo_switch, so its name is xdut.vb; ngspice reported no such vector and the
+idd bench gave no bias figure until the path was changed.
+
+The trim command bench wrote its deck from a Tcl string in which trim_table[9] was taken as
+a Tcl command, so the bench exited before ngspice ran; the brackets are now escaped.
+
+The first trim bench took its untrimmed figure from an operating point before the well
+diodes were mended, and one mismatch sample hung in ngspice's transient operating point
+for 5 minutes. The untrimmed value is now the code 8 entry of the search's own table.
+
+The own tests restored the environment with array unset env, which in Tcl 8.6 cuts the
+link between the env array and the process environment, so later child processes saw
+stale values. Each test now sets and unsets only its own names.
+
+In the bias blocks' testbench, currents read through sense sources drifted under
+trapezoidal integration while the node voltages had settled; that testbench uses gear.
