@@ -3,16 +3,6 @@
 * and the bench goes back to its own corner with that code applied. The bench must
 * name its supply vsup, its trim sources vtrim0 to vtrim3 and a temper sensor temp_sense.
 
-* The kit's well-diode models carry rs = 900e-12, which makes ngspice solve any node
-* they touch wrongly (a reverse-biased well through 10 kohm sits 0.15 V off with
-* no warning). Their series resistance is set to zero, which leaves area and
-* perimeter, and so the junction capacitance, as the kit gives them.
-* A reset reloads the models with the kit's rs, so no bench may reset after this.
-foreach arm txs rxs txh rxh
-  altermod xdut.xopen.xcore.xdpw_$arm:diodeint rs=0
-  altermod xdut.xopen.xcore.xdps_$arm:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-end
-
 op
 let corner_supply = v(vdd)
 let corner_temp = v(temp_sense)

@@ -107,28 +107,6 @@ C {devices/lab_pin.sym} 560 690 3 0 {name=l25 sig_type=std_logic lab=dnw_txs}
 N 540 640 520 640 {lab=vss}
 C {devices/lab_pin.sym} 520 640 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 575 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 900 640 0 0 {name=Dpw_txs
-model=model__parasitic__diode_pw2dn
-area=840
-perim=116
-spiceprefix=X
-}
-N 900 610 900 590 {lab=dnw_txs}
-C {devices/lab_pin.sym} 900 590 1 0 {name=l27 sig_type=std_logic lab=dnw_txs}
-N 900 670 900 690 {lab=body_txs}
-C {devices/lab_pin.sym} 900 690 3 0 {name=l28 sig_type=std_logic lab=body_txs}
-T {p-well 28 x 30 um} 915 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1250 640 0 0 {name=Dps_txs
-model=model__parasitic__diode_ps2dn
-area=1368
-perim=148
-spiceprefix=X
-}
-N 1250 610 1250 590 {lab=dnw_txs}
-C {devices/lab_pin.sym} 1250 590 1 0 {name=l29 sig_type=std_logic lab=dnw_txs}
-N 1250 670 1250 690 {lab=vss}
-C {devices/lab_pin.sym} 1250 690 3 0 {name=l30 sig_type=std_logic lab=vss}
-T {deep n-well 36 x 38 um} 1265 700 0 0 0.2 0.2 {}
 T {series rx arm} 1400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 400 0 0 {name=Rg_rxs
 W=1.41
@@ -137,11 +115,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1460 370 1460 350 {lab=g_rxs}
-C {devices/lab_pin.sym} 1460 350 1 0 {name=l31 sig_type=std_logic lab=g_rxs}
+C {devices/lab_pin.sym} 1460 350 1 0 {name=l27 sig_type=std_logic lab=g_rxs}
 N 1460 430 1460 450 {lab=gate_rxs}
-C {devices/lab_pin.sym} 1460 450 3 0 {name=l32 sig_type=std_logic lab=gate_rxs}
+C {devices/lab_pin.sym} 1460 450 3 0 {name=l28 sig_type=std_logic lab=gate_rxs}
 N 1440 400 1420 400 {lab=vss}
-C {devices/lab_pin.sym} 1420 400 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {3k, gate within 10 mV in 16 ns} 1475 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=Mrxs
 L=0.15
@@ -158,13 +136,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1680 370 1680 350 {lab=rx_i}
-C {devices/lab_pin.sym} 1680 350 1 0 {name=l34 sig_type=std_logic lab=rx_i}
+C {devices/lab_pin.sym} 1680 350 1 0 {name=l30 sig_type=std_logic lab=rx_i}
 N 1680 430 1680 450 {lab=ant_i}
-C {devices/lab_pin.sym} 1680 450 3 0 {name=l35 sig_type=std_logic lab=ant_i}
+C {devices/lab_pin.sym} 1680 450 3 0 {name=l31 sig_type=std_logic lab=ant_i}
 N 1640 400 1620 400 {lab=gate_rxs}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l36 sig_type=std_logic lab=gate_rxs}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l32 sig_type=std_logic lab=gate_rxs}
 N 1680 400 1760 400 {lab=body_rxs}
-C {devices/lab_pin.sym} 1760 400 0 1 {name=l37 sig_type=std_logic lab=body_rxs}
+C {devices/lab_pin.sym} 1760 400 0 1 {name=l33 sig_type=std_logic lab=body_rxs}
 T {200 x 5 um, Ron 9.3 ohm at slow_cold} 1730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1660 640 0 0 {name=Rbody_rxs
 W=1.41
@@ -173,11 +151,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1660 610 1660 590 {lab=b_rxs}
-C {devices/lab_pin.sym} 1660 590 1 0 {name=l38 sig_type=std_logic lab=b_rxs}
+C {devices/lab_pin.sym} 1660 590 1 0 {name=l34 sig_type=std_logic lab=b_rxs}
 N 1660 670 1660 690 {lab=body_rxs}
-C {devices/lab_pin.sym} 1660 690 3 0 {name=l39 sig_type=std_logic lab=body_rxs}
+C {devices/lab_pin.sym} 1660 690 3 0 {name=l35 sig_type=std_logic lab=body_rxs}
 N 1640 640 1620 640 {lab=vss}
-C {devices/lab_pin.sym} 1620 640 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 640 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {10k, body floats at RF} 1675 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 640 0 0 {name=Rdnw_rxs
 W=0.35
@@ -186,34 +164,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1960 610 1960 590 {lab=vdd}
-C {devices/lab_pin.sym} 1960 590 1 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1960 590 1 0 {name=l37 sig_type=std_logic lab=vdd}
 N 1960 670 1960 690 {lab=dnw_rxs}
-C {devices/lab_pin.sym} 1960 690 3 0 {name=l42 sig_type=std_logic lab=dnw_rxs}
+C {devices/lab_pin.sym} 1960 690 3 0 {name=l38 sig_type=std_logic lab=dnw_rxs}
 N 1940 640 1920 640 {lab=vss}
-C {devices/lab_pin.sym} 1920 640 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 640 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 1975 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2300 640 0 0 {name=Dpw_rxs
-model=model__parasitic__diode_pw2dn
-area=840
-perim=116
-spiceprefix=X
-}
-N 2300 610 2300 590 {lab=dnw_rxs}
-C {devices/lab_pin.sym} 2300 590 1 0 {name=l44 sig_type=std_logic lab=dnw_rxs}
-N 2300 670 2300 690 {lab=body_rxs}
-C {devices/lab_pin.sym} 2300 690 3 0 {name=l45 sig_type=std_logic lab=body_rxs}
-T {p-well 28 x 30 um} 2315 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2650 640 0 0 {name=Dps_rxs
-model=model__parasitic__diode_ps2dn
-area=1368
-perim=148
-spiceprefix=X
-}
-N 2650 610 2650 590 {lab=dnw_rxs}
-C {devices/lab_pin.sym} 2650 590 1 0 {name=l46 sig_type=std_logic lab=dnw_rxs}
-N 2650 670 2650 690 {lab=vss}
-C {devices/lab_pin.sym} 2650 690 3 0 {name=l47 sig_type=std_logic lab=vss}
-T {deep n-well 36 x 38 um} 2665 700 0 0 0.2 0.2 {}
 T {shunt tx arm} 2800 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2860 400 0 0 {name=Rg_txh
 W=1.41
@@ -222,11 +178,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 2860 370 2860 350 {lab=g_txh}
-C {devices/lab_pin.sym} 2860 350 1 0 {name=l48 sig_type=std_logic lab=g_txh}
+C {devices/lab_pin.sym} 2860 350 1 0 {name=l40 sig_type=std_logic lab=g_txh}
 N 2860 430 2860 450 {lab=gate_txh}
-C {devices/lab_pin.sym} 2860 450 3 0 {name=l49 sig_type=std_logic lab=gate_txh}
+C {devices/lab_pin.sym} 2860 450 3 0 {name=l41 sig_type=std_logic lab=gate_txh}
 N 2840 400 2820 400 {lab=vss}
-C {devices/lab_pin.sym} 2820 400 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {10k, 20x gate reactance} 2875 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 400 0 0 {name=Mtxh
 L=0.15
@@ -243,13 +199,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 3080 370 3080 350 {lab=tx_i}
-C {devices/lab_pin.sym} 3080 350 1 0 {name=l51 sig_type=std_logic lab=tx_i}
+C {devices/lab_pin.sym} 3080 350 1 0 {name=l43 sig_type=std_logic lab=tx_i}
 N 3080 430 3080 450 {lab=sh_b}
-C {devices/lab_pin.sym} 3080 450 3 0 {name=l52 sig_type=std_logic lab=sh_b}
+C {devices/lab_pin.sym} 3080 450 3 0 {name=l44 sig_type=std_logic lab=sh_b}
 N 3040 400 3020 400 {lab=gate_txh}
-C {devices/lab_pin.sym} 3020 400 0 0 {name=l53 sig_type=std_logic lab=gate_txh}
+C {devices/lab_pin.sym} 3020 400 0 0 {name=l45 sig_type=std_logic lab=gate_txh}
 N 3080 400 3160 400 {lab=body_txh}
-C {devices/lab_pin.sym} 3160 400 0 1 {name=l54 sig_type=std_logic lab=body_txh}
+C {devices/lab_pin.sym} 3160 400 0 1 {name=l46 sig_type=std_logic lab=body_txh}
 T {60 x 5 um, small off load on tx_i} 3130 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3060 640 0 0 {name=Rbody_txh
 W=1.41
@@ -258,11 +214,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 3060 610 3060 590 {lab=b_txh}
-C {devices/lab_pin.sym} 3060 590 1 0 {name=l55 sig_type=std_logic lab=b_txh}
+C {devices/lab_pin.sym} 3060 590 1 0 {name=l47 sig_type=std_logic lab=b_txh}
 N 3060 670 3060 690 {lab=body_txh}
-C {devices/lab_pin.sym} 3060 690 3 0 {name=l56 sig_type=std_logic lab=body_txh}
+C {devices/lab_pin.sym} 3060 690 3 0 {name=l48 sig_type=std_logic lab=body_txh}
 N 3040 640 3020 640 {lab=vss}
-C {devices/lab_pin.sym} 3020 640 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 640 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {10k, body floats at RF} 3075 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 640 0 0 {name=Rdnw_txh
 W=0.35
@@ -271,34 +227,12 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 3360 610 3360 590 {lab=vdd}
-C {devices/lab_pin.sym} 3360 590 1 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3360 590 1 0 {name=l50 sig_type=std_logic lab=vdd}
 N 3360 670 3360 690 {lab=dnw_txh}
-C {devices/lab_pin.sym} 3360 690 3 0 {name=l59 sig_type=std_logic lab=dnw_txh}
+C {devices/lab_pin.sym} 3360 690 3 0 {name=l51 sig_type=std_logic lab=dnw_txh}
 N 3340 640 3320 640 {lab=vss}
-C {devices/lab_pin.sym} 3320 640 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 640 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 3375 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 3700 640 0 0 {name=Dpw_txh
-model=model__parasitic__diode_pw2dn
-area=289
-perim=68
-spiceprefix=X
-}
-N 3700 610 3700 590 {lab=dnw_txh}
-C {devices/lab_pin.sym} 3700 590 1 0 {name=l61 sig_type=std_logic lab=dnw_txh}
-N 3700 670 3700 690 {lab=body_txh}
-C {devices/lab_pin.sym} 3700 690 3 0 {name=l62 sig_type=std_logic lab=body_txh}
-T {p-well 17 x 17 um} 3715 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4050 640 0 0 {name=Dps_txh
-model=model__parasitic__diode_ps2dn
-area=625
-perim=100
-spiceprefix=X
-}
-N 4050 610 4050 590 {lab=dnw_txh}
-C {devices/lab_pin.sym} 4050 590 1 0 {name=l63 sig_type=std_logic lab=dnw_txh}
-N 4050 670 4050 690 {lab=vss}
-C {devices/lab_pin.sym} 4050 690 3 0 {name=l64 sig_type=std_logic lab=vss}
-T {deep n-well 25 x 25 um} 4065 700 0 0 0.2 0.2 {}
 T {shunt rx arm} 4200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4260 400 0 0 {name=Rg_rxh
 W=1.41
@@ -307,11 +241,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 4260 370 4260 350 {lab=g_rxh}
-C {devices/lab_pin.sym} 4260 350 1 0 {name=l65 sig_type=std_logic lab=g_rxh}
+C {devices/lab_pin.sym} 4260 350 1 0 {name=l53 sig_type=std_logic lab=g_rxh}
 N 4260 430 4260 450 {lab=gate_rxh}
-C {devices/lab_pin.sym} 4260 450 3 0 {name=l66 sig_type=std_logic lab=gate_rxh}
+C {devices/lab_pin.sym} 4260 450 3 0 {name=l54 sig_type=std_logic lab=gate_rxh}
 N 4240 400 4220 400 {lab=vss}
-C {devices/lab_pin.sym} 4220 400 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4220 400 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {10k, 20x gate reactance} 4275 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4460 400 0 0 {name=Mrxh
 L=0.15
@@ -328,13 +262,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 4480 370 4480 350 {lab=rx}
-C {devices/lab_pin.sym} 4480 350 1 0 {name=l68 sig_type=std_logic lab=rx}
+C {devices/lab_pin.sym} 4480 350 1 0 {name=l56 sig_type=std_logic lab=rx}
 N 4480 430 4480 450 {lab=vss}
-C {devices/lab_pin.sym} 4480 450 3 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4480 450 3 0 {name=l57 sig_type=std_logic lab=vss}
 N 4440 400 4420 400 {lab=gate_rxh}
-C {devices/lab_pin.sym} 4420 400 0 0 {name=l70 sig_type=std_logic lab=gate_rxh}
+C {devices/lab_pin.sym} 4420 400 0 0 {name=l58 sig_type=std_logic lab=gate_rxh}
 N 4480 400 4560 400 {lab=body_rxh}
-C {devices/lab_pin.sym} 4560 400 0 1 {name=l71 sig_type=std_logic lab=body_rxh}
+C {devices/lab_pin.sym} 4560 400 0 1 {name=l59 sig_type=std_logic lab=body_rxh}
 T {60 x 5 um, source at 0 V sees full vdd} 4530 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4460 640 0 0 {name=Rbody_rxh
 W=1.41
@@ -343,11 +277,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 4460 610 4460 590 {lab=vss}
-C {devices/lab_pin.sym} 4460 590 1 0 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4460 590 1 0 {name=l60 sig_type=std_logic lab=vss}
 N 4460 670 4460 690 {lab=body_rxh}
-C {devices/lab_pin.sym} 4460 690 3 0 {name=l73 sig_type=std_logic lab=body_rxh}
+C {devices/lab_pin.sym} 4460 690 3 0 {name=l61 sig_type=std_logic lab=body_rxh}
 N 4440 640 4420 640 {lab=vss}
-C {devices/lab_pin.sym} 4420 640 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4420 640 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {10k to vss, body not switched} 4475 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4760 640 0 0 {name=Rdnw_rxh
 W=0.35
@@ -356,59 +290,37 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 4760 610 4760 590 {lab=vdd}
-C {devices/lab_pin.sym} 4760 590 1 0 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4760 590 1 0 {name=l63 sig_type=std_logic lab=vdd}
 N 4760 670 4760 690 {lab=dnw_rxh}
-C {devices/lab_pin.sym} 4760 690 3 0 {name=l76 sig_type=std_logic lab=dnw_rxh}
+C {devices/lab_pin.sym} 4760 690 3 0 {name=l64 sig_type=std_logic lab=dnw_rxh}
 N 4740 640 4720 640 {lab=vss}
-C {devices/lab_pin.sym} 4720 640 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4720 640 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 4775 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 5100 640 0 0 {name=Dpw_rxh
-model=model__parasitic__diode_pw2dn
-area=289
-perim=68
-spiceprefix=X
-}
-N 5100 610 5100 590 {lab=dnw_rxh}
-C {devices/lab_pin.sym} 5100 590 1 0 {name=l78 sig_type=std_logic lab=dnw_rxh}
-N 5100 670 5100 690 {lab=body_rxh}
-C {devices/lab_pin.sym} 5100 690 3 0 {name=l79 sig_type=std_logic lab=body_rxh}
-T {p-well 17 x 17 um} 5115 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 5450 640 0 0 {name=Dps_rxh
-model=model__parasitic__diode_ps2dn
-area=625
-perim=100
-spiceprefix=X
-}
-N 5450 610 5450 590 {lab=dnw_rxh}
-C {devices/lab_pin.sym} 5450 590 1 0 {name=l80 sig_type=std_logic lab=dnw_rxh}
-N 5450 670 5450 690 {lab=vss}
-C {devices/lab_pin.sym} 5450 690 3 0 {name=l81 sig_type=std_logic lab=vss}
-T {deep n-well 25 x 25 um} 5465 700 0 0 0.2 0.2 {}
 T {dc blocks and bias feed} 0 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=33 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 N 60 1170 60 1150 {lab=ant_i}
-C {devices/lab_pin.sym} 60 1150 1 0 {name=l82 sig_type=std_logic lab=ant_i}
+C {devices/lab_pin.sym} 60 1150 1 0 {name=l66 sig_type=std_logic lab=ant_i}
 N 60 1230 60 1250 {lab=ant}
-C {devices/lab_pin.sym} 60 1250 3 0 {name=l83 sig_type=std_logic lab=ant}
-T {6 x 2.0 pF, 0.1 dB less loss than 8 pF} 75 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=33 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 60 1250 3 0 {name=l67 sig_type=std_logic lab=ant}
+T {7 x 1.82 pF, 0.1 dB less loss than 8 pF} 75 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 N 360 1170 360 1150 {lab=tx_i}
-C {devices/lab_pin.sym} 360 1150 1 0 {name=l84 sig_type=std_logic lab=tx_i}
+C {devices/lab_pin.sym} 360 1150 1 0 {name=l68 sig_type=std_logic lab=tx_i}
 N 360 1230 360 1250 {lab=tx}
-C {devices/lab_pin.sym} 360 1250 3 0 {name=l85 sig_type=std_logic lab=tx}
-T {6 x 2.0 pF} 375 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=33 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 360 1250 3 0 {name=l69 sig_type=std_logic lab=tx}
+T {7 x 1.82 pF} 375 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
 N 660 1170 660 1150 {lab=rx_i}
-C {devices/lab_pin.sym} 660 1150 1 0 {name=l86 sig_type=std_logic lab=rx_i}
+C {devices/lab_pin.sym} 660 1150 1 0 {name=l70 sig_type=std_logic lab=rx_i}
 N 660 1230 660 1250 {lab=rx}
-C {devices/lab_pin.sym} 660 1250 3 0 {name=l87 sig_type=std_logic lab=rx}
-T {6 x 2.0 pF} 675 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=Csh model=cap_mim_m3_1 W=30 L=33 MF=5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1250 3 0 {name=l71 sig_type=std_logic lab=rx}
+T {7 x 1.82 pF} 675 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=Csh model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 N 960 1170 960 1150 {lab=sh_b}
-C {devices/lab_pin.sym} 960 1150 1 0 {name=l88 sig_type=std_logic lab=sh_b}
+C {devices/lab_pin.sym} 960 1150 1 0 {name=l72 sig_type=std_logic lab=sh_b}
 N 960 1230 960 1250 {lab=vss}
-C {devices/lab_pin.sym} 960 1250 3 0 {name=l89 sig_type=std_logic lab=vss}
-T {5 x 2.0 pF, tx shunt to ground} 975 1260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 960 1250 3 0 {name=l73 sig_type=std_logic lab=vss}
+T {5 x 1.82 pF, tx shunt to ground} 975 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 1200 0 0 {name=Rb_ant
 W=1.41
 L=88
@@ -416,11 +328,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1400 1170 1400 1150 {lab=vb}
-C {devices/lab_pin.sym} 1400 1150 1 0 {name=l90 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1400 1150 1 0 {name=l74 sig_type=std_logic lab=vb}
 N 1400 1230 1400 1250 {lab=ant_i}
-C {devices/lab_pin.sym} 1400 1250 3 0 {name=l91 sig_type=std_logic lab=ant_i}
+C {devices/lab_pin.sym} 1400 1250 3 0 {name=l75 sig_type=std_logic lab=ant_i}
 N 1380 1200 1360 1200 {lab=vss}
-C {devices/lab_pin.sym} 1360 1200 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1360 1200 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {20k, sets dc level only} 1415 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 1200 0 0 {name=Rb_tx
 W=1.41
@@ -429,11 +341,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1700 1170 1700 1150 {lab=vb}
-C {devices/lab_pin.sym} 1700 1150 1 0 {name=l93 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1700 1150 1 0 {name=l77 sig_type=std_logic lab=vb}
 N 1700 1230 1700 1250 {lab=tx_i}
-C {devices/lab_pin.sym} 1700 1250 3 0 {name=l94 sig_type=std_logic lab=tx_i}
+C {devices/lab_pin.sym} 1700 1250 3 0 {name=l78 sig_type=std_logic lab=tx_i}
 N 1680 1200 1660 1200 {lab=vss}
-C {devices/lab_pin.sym} 1660 1200 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 1200 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {20k} 1715 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=Rb_rx
 W=1.41
@@ -442,11 +354,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 2000 1170 2000 1150 {lab=vb}
-C {devices/lab_pin.sym} 2000 1150 1 0 {name=l96 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2000 1150 1 0 {name=l80 sig_type=std_logic lab=vb}
 N 2000 1230 2000 1250 {lab=rx_i}
-C {devices/lab_pin.sym} 2000 1250 3 0 {name=l97 sig_type=std_logic lab=rx_i}
+C {devices/lab_pin.sym} 2000 1250 3 0 {name=l81 sig_type=std_logic lab=rx_i}
 N 1980 1200 1960 1200 {lab=vss}
-C {devices/lab_pin.sym} 1960 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1960 1200 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {20k} 2015 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 1200 0 0 {name=Rb_sh
 W=1.41
@@ -455,11 +367,11 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 2300 1170 2300 1150 {lab=vb}
-C {devices/lab_pin.sym} 2300 1150 1 0 {name=l99 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2300 1150 1 0 {name=l83 sig_type=std_logic lab=vb}
 N 2300 1230 2300 1250 {lab=sh_b}
-C {devices/lab_pin.sym} 2300 1250 3 0 {name=l100 sig_type=std_logic lab=sh_b}
+C {devices/lab_pin.sym} 2300 1250 3 0 {name=l84 sig_type=std_logic lab=sh_b}
 N 2280 1200 2260 1200 {lab=vss}
-C {devices/lab_pin.sym} 2260 1200 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2260 1200 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {20k} 2315 1260 0 0 0.2 0.2 {}
 T {charge compensation} 0 1540 0 0 0.2 0.2 {}
 T {Each shunt gate falls as its series gate rises, so these branches take back the charge that an arm injects into its dc-blocked nodes at turn-on. Without them that charge leaves only through R_B and the bias buffer.} 0 1570 0 0 0.2 0.2 {}
@@ -470,17 +382,17 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 60 1670 60 1650 {lab=g_txh}
-C {devices/lab_pin.sym} 60 1650 1 0 {name=l102 sig_type=std_logic lab=g_txh}
+C {devices/lab_pin.sym} 60 1650 1 0 {name=l86 sig_type=std_logic lab=g_txh}
 N 60 1730 60 1750 {lab=comp_tx}
-C {devices/lab_pin.sym} 60 1750 3 0 {name=l103 sig_type=std_logic lab=comp_tx}
+C {devices/lab_pin.sym} 60 1750 3 0 {name=l87 sig_type=std_logic lab=comp_tx}
 N 40 1700 20 1700 {lab=vss}
-C {devices/lab_pin.sym} 20 1700 0 0 {name=l104 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1700 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {20k, 8 ns like the arm} 75 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=Ccomp_tx model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 300 1670 300 1650 {lab=tx_i}
-C {devices/lab_pin.sym} 300 1650 1 0 {name=l105 sig_type=std_logic lab=tx_i}
+C {devices/lab_pin.sym} 300 1650 1 0 {name=l89 sig_type=std_logic lab=tx_i}
 N 300 1730 300 1750 {lab=comp_tx}
-C {devices/lab_pin.sym} 300 1750 3 0 {name=l106 sig_type=std_logic lab=comp_tx}
+C {devices/lab_pin.sym} 300 1750 3 0 {name=l90 sig_type=std_logic lab=comp_tx}
 T {0.4 pF, half the arm charge} 315 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 1700 0 0 {name=Rcomp_txa
 W=1.41
@@ -489,17 +401,17 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 620 1670 620 1650 {lab=g_txh}
-C {devices/lab_pin.sym} 620 1650 1 0 {name=l107 sig_type=std_logic lab=g_txh}
+C {devices/lab_pin.sym} 620 1650 1 0 {name=l91 sig_type=std_logic lab=g_txh}
 N 620 1730 620 1750 {lab=comp_txa}
-C {devices/lab_pin.sym} 620 1750 3 0 {name=l108 sig_type=std_logic lab=comp_txa}
+C {devices/lab_pin.sym} 620 1750 3 0 {name=l92 sig_type=std_logic lab=comp_txa}
 N 600 1700 580 1700 {lab=vss}
-C {devices/lab_pin.sym} 580 1700 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 1700 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {20k} 635 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 1700 0 0 {name=Ccomp_txa model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 860 1670 860 1650 {lab=ant_i}
-C {devices/lab_pin.sym} 860 1650 1 0 {name=l110 sig_type=std_logic lab=ant_i}
+C {devices/lab_pin.sym} 860 1650 1 0 {name=l94 sig_type=std_logic lab=ant_i}
 N 860 1730 860 1750 {lab=comp_txa}
-C {devices/lab_pin.sym} 860 1750 3 0 {name=l111 sig_type=std_logic lab=comp_txa}
+C {devices/lab_pin.sym} 860 1750 3 0 {name=l95 sig_type=std_logic lab=comp_txa}
 T {0.4 pF} 875 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1180 1700 0 0 {name=Rcomp_rx
 W=1.41
@@ -508,17 +420,17 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1180 1670 1180 1650 {lab=g_rxh}
-C {devices/lab_pin.sym} 1180 1650 1 0 {name=l112 sig_type=std_logic lab=g_rxh}
+C {devices/lab_pin.sym} 1180 1650 1 0 {name=l96 sig_type=std_logic lab=g_rxh}
 N 1180 1730 1180 1750 {lab=comp_rx}
-C {devices/lab_pin.sym} 1180 1750 3 0 {name=l113 sig_type=std_logic lab=comp_rx}
+C {devices/lab_pin.sym} 1180 1750 3 0 {name=l97 sig_type=std_logic lab=comp_rx}
 N 1160 1700 1140 1700 {lab=vss}
-C {devices/lab_pin.sym} 1140 1700 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 1700 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {20k} 1195 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1700 0 0 {name=Ccomp_rx model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 1420 1670 1420 1650 {lab=rx_i}
-C {devices/lab_pin.sym} 1420 1650 1 0 {name=l115 sig_type=std_logic lab=rx_i}
+C {devices/lab_pin.sym} 1420 1650 1 0 {name=l99 sig_type=std_logic lab=rx_i}
 N 1420 1730 1420 1750 {lab=comp_rx}
-C {devices/lab_pin.sym} 1420 1750 3 0 {name=l116 sig_type=std_logic lab=comp_rx}
+C {devices/lab_pin.sym} 1420 1750 3 0 {name=l100 sig_type=std_logic lab=comp_rx}
 T {0.4 pF} 1435 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1740 1700 0 0 {name=Rcomp_rxa
 W=1.41
@@ -527,15 +439,15 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 N 1740 1670 1740 1650 {lab=g_rxh}
-C {devices/lab_pin.sym} 1740 1650 1 0 {name=l117 sig_type=std_logic lab=g_rxh}
+C {devices/lab_pin.sym} 1740 1650 1 0 {name=l101 sig_type=std_logic lab=g_rxh}
 N 1740 1730 1740 1750 {lab=comp_rxa}
-C {devices/lab_pin.sym} 1740 1750 3 0 {name=l118 sig_type=std_logic lab=comp_rxa}
+C {devices/lab_pin.sym} 1740 1750 3 0 {name=l102 sig_type=std_logic lab=comp_rxa}
 N 1720 1700 1700 1700 {lab=vss}
-C {devices/lab_pin.sym} 1700 1700 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1700 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {20k} 1755 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1700 0 0 {name=Ccomp_rxa model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 N 1980 1670 1980 1650 {lab=ant_i}
-C {devices/lab_pin.sym} 1980 1650 1 0 {name=l120 sig_type=std_logic lab=ant_i}
+C {devices/lab_pin.sym} 1980 1650 1 0 {name=l104 sig_type=std_logic lab=ant_i}
 N 1980 1730 1980 1750 {lab=comp_rxa}
-C {devices/lab_pin.sym} 1980 1750 3 0 {name=l121 sig_type=std_logic lab=comp_rxa}
+C {devices/lab_pin.sym} 1980 1750 3 0 {name=l105 sig_type=std_logic lab=comp_rxa}
 T {0.4 pF} 1995 1760 0 0 0.2 0.2 {}

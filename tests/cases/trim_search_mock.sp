@@ -4,26 +4,13 @@ trim search on a stand-in macro whose bias is a known function of the code
 .temp -40
 .param vdd=1.8
 
-* well diodes and the reference's output device, at the paths the search expects
-.subckt core_stand_in vdd vss
-xdpw_txs vss dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=840 perim=116
-xdps_txs vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1368 perim=148
-xdpw_rxs vss dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=840 perim=116
-xdps_rxs vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1368 perim=148
-xdpw_txh vss dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=289 perim=68
-xdps_txh vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=625 perim=100
-xdpw_rxh vss dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=289 perim=68
-xdps_rxh vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=625 perim=100
-rdnw vdd dnw 100k
-.ends core_stand_in
-
+* the reference's output device, at the path the search expects
 .subckt ref_stand_in vdd vss
 iref vdd drain @IREF@
 xmn8c drain drain vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends ref_stand_in
 
 .subckt open_stand_in trim0 trim1 trim2 trim3 vbias_test vdd vss
-xcore vdd vss core_stand_in
 xref vdd vss ref_stand_in
 * vbias_test = 0.8 * (1 + offset) * (1 + sense * 0.0226 * (code - 8))
 bvb vbias_test vss v = 0.8 * (1 + @OFFSET@) * (1 + @SENSE@ * 0.0226 * (

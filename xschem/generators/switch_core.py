@@ -83,13 +83,6 @@ class Sheet:
         self.label(x, y + 30, 0, STUB, bottom)
         self.note(x + 15, y + 60, note)
 
-    def diode(self, x, y, name, model, area, perim, anode, cathode, note):
-        self.lines.append("C {sky130_fd_pr/diode.sym} %s %s 0 0 {name=%s\nmodel=%s\narea=%s\nperim=%s\n"
-                          "spiceprefix=X\n}" % (fmt(x), fmt(y), name, model, fmt(area), fmt(perim)))
-        self.label(x, y - 30, 0, -STUB, cathode)
-        self.label(x, y + 30, 0, STUB, anode)
-        self.note(x + 15, y + 60, note)
-
     def write(self, path):
         with open(path, "w") as handle:
             handle.write(HEADER)
@@ -138,12 +131,9 @@ RG_SHUNT = (1.41, 43)      # about 10 kohm
 RBODY = (1.41, float(os.environ.get("RBODY_L", 43)))
 RDNW = (0.35, float(os.environ.get("RDNW_L", 100)))
 RB = (1.41, float(sys.argv[2]) if len(sys.argv) > 2 else 88)
-CDC_MF = int(os.environ.get("CDC_MF", 6))
+CDC_MF = int(os.environ.get("CDC_MF", 7))
+CSH_MF = int(os.environ.get("CSH_MF", 5))
 PULLUP_NF = int(os.environ.get("PULLUP_NF", 10))
-SERIES_PW = (840, 116, "28 x 30")
-SERIES_DNW = (1368, 148, "36 x 38")
-SHUNT_PW = (289, 68, "17 x 17")
-SHUNT_DNW = (625, 100, "25 x 25")
 
 
 def switch_core():
@@ -157,15 +147,16 @@ def switch_core():
 
     arms = [
         ("txs", "series tx", SERIES_W, SERIES_NF, "tx_i", "ant_i", "g_txs", "b_txs", RG_SERIES,
-         SERIES_PW, SERIES_DNW, "200 x 5 um, Ron 9.3 ohm at slow_cold", "3k, gate within 10 mV in 16 ns"),
+         "%d x 5 um, Ron 9.3 ohm at slow_cold" % SERIES_NF, "3k, gate within 10 mV in 16 ns"),
         ("rxs", "series rx", SERIES_W, SERIES_NF, "rx_i", "ant_i", "g_rxs", "b_rxs", RG_SERIES,
-         SERIES_PW, SERIES_DNW, "200 x 5 um, Ron 9.3 ohm at slow_cold", "3k, gate within 10 mV in 16 ns"),
+         "%d x 5 um, Ron 9.3 ohm at slow_cold" % SERIES_NF, "3k, gate within 10 mV in 16 ns"),
         ("txh", "shunt tx", 5 * TXH_NF, TXH_NF, "tx_i", "sh_b", "g_txh", "b_txh", RG_SHUNT,
-         SHUNT_PW, SHUNT_DNW, "60 x 5 um, small off load on tx_i", "10k, 20x gate reactance"),
+         "%d x 5 um, small off load on tx_i" % TXH_NF, "10k, 20x gate reactance"),
         ("rxh", "shunt rx", 5 * RXH_NF, RXH_NF, "rx", "vss", "g_rxh", "vss", RG_SHUNT,
-         SHUNT_PW, SHUNT_DNW, "60 x 5 um, source at 0 V sees full vdd", "10k, 20x gate reactance"),
+         "%d x 5 um, source at 0 V sees full vdd" % RXH_NF, "10k, 20x gate reactance"),
     ]
-    for column, (tag, title, w, nf, drain, source, gate, body_drive, rg, pw, dnw, mos_note, rg_note) in enumerate(arms):
+    # the well junctions are not drawn here: the kit's extraction gives them as linear capacitance
+    for column, (tag, title, w, nf, drain, source, gate, body_drive, rg, mos_note, rg_note) in enumerate(arms):
         x0 = column * 1400
         y0 = 400
         sheet.note(x0, y0 - 160, title + " arm")
@@ -176,18 +167,15 @@ def switch_core():
         sheet.res(x0 + 260, y0 + 240, "Rbody_" + tag, RBODY[0], RBODY[1], body_drive, "body_" + tag, "vss", note)
         sheet.res(x0 + 560, y0 + 240, "Rdnw_" + tag, RDNW[0], RDNW[1], "vdd", "dnw_" + tag, "vss",
                   "100k, well floats at RF")
-        sheet.diode(x0 + 900, y0 + 240, "Dpw_" + tag, "model__parasitic__diode_pw2dn", pw[0], pw[1],
-                    "body_" + tag, "dnw_" + tag, "p-well %s um" % pw[2])
-        sheet.diode(x0 + 1250, y0 + 240, "Dps_" + tag, "model__parasitic__diode_ps2dn", dnw[0], dnw[1],
-                    "vss", "dnw_" + tag, "deep n-well %s um" % dnw[2])
 
     y0 = 1200
     sheet.note(0, y0 - 160, "dc blocks and bias feed")
     # bottom plates face the pads and vss, away from the internal nodes
-    sheet.cap(60, y0, "Cdc_ant", 30, 33, CDC_MF, "ant_i", "ant", "6 x 2.0 pF, 0.1 dB less loss than 8 pF")
-    sheet.cap(360, y0, "Cdc_tx", 30, 33, CDC_MF, "tx_i", "tx", "6 x 2.0 pF")
-    sheet.cap(660, y0, "Cdc_rx", 30, 33, CDC_MF, "rx_i", "rx", "6 x 2.0 pF")
-    sheet.cap(960, y0, "Csh", 30, 33, 5, "sh_b", "vss", "5 x 2.0 pF, tx shunt to ground")
+    # units of 30 x 30 um, the largest side that the kit's layout generator draws
+    sheet.cap(60, y0, "Cdc_ant", 30, 30, CDC_MF, "ant_i", "ant", "%d x 1.82 pF, 0.1 dB less loss than 8 pF" % CDC_MF)
+    sheet.cap(360, y0, "Cdc_tx", 30, 30, CDC_MF, "tx_i", "tx", "%d x 1.82 pF" % CDC_MF)
+    sheet.cap(660, y0, "Cdc_rx", 30, 30, CDC_MF, "rx_i", "rx", "%d x 1.82 pF" % CDC_MF)
+    sheet.cap(960, y0, "Csh", 30, 30, CSH_MF, "sh_b", "vss", "%d x 1.82 pF, tx shunt to ground" % CSH_MF)
     rb_value = "20k, sets dc level only"
     for index, net in enumerate(["ant_i", "tx_i", "rx_i", "sh_b"]):
         sheet.res(1400 + index * 300, y0, "Rb_" + net.replace("_i", "").replace("sh_b", "sh"),
