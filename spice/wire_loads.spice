@@ -1,8 +1,9 @@
 * wire-load estimates of the top level; each leaves when its block is drawn
 * about 0.1 fF/um of metal 2 to 3 over the substrate, from a floorplan of 300 x 250 um
+* the runs from the drivers to the arms lie inside the drawn switch core, whose extraction carries them
 
 .subckt wire_loads ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test
-+ series_tx_n series_rx_n shunt_tx_n shunt_rx_n g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh
++ series_tx_n series_rx_n shunt_tx_n shunt_rx_n
 + vb vbody iref ibuf vset vss
 
 * rf pins, wide metal 3 from the core to the pads' edge
@@ -24,15 +25,6 @@ cseries_tx_n series_tx_n vss 10f
 cseries_rx_n series_rx_n vss 10f
 cshunt_tx_n shunt_tx_n vss 10f
 cshunt_rx_n shunt_rx_n vss 10f
-
-* drivers to the arms
-cg_txs g_txs vss 15f
-cg_rxs g_rxs vss 15f
-cg_txh g_txh vss 15f
-cg_rxh g_rxh vss 15f
-cb_txs b_txs vss 15f
-cb_rxs b_rxs vss 15f
-cb_txh b_txh vss 15f
 
 * bias nets
 cvb vb vss 40f
