@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic function check test clean
+.PHONY: all netlists logic layout function check test clean
 
 all: netlists logic function
 
@@ -26,6 +26,14 @@ build/logic/arundo_ctrl.v: rtl/arundo_ctrl.sv scripts/synth_ctrl.tcl
 
 build/logic/arundo_ctrl.spice: build/logic/arundo_ctrl.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) $@
+
+layout: build/layout/switch_core.mag
+
+build/layout/switch_core.mag: layout/switch_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/switch_core.tcl < /dev/null
+	test -s $@
 
 # the main job: the whole macro from power-up at the typical corner
 function: netlists logic

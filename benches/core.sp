@@ -1,0 +1,75 @@
+arundo-switch core alone, insertion loss in transmit and receive, 2.4 to 2.5 GHz
+.param vbody = 0.8
+
+vsup vdd 0 dc {vdd}
+
+* gates: on at the supply through the slow lvt pull-up, off at 0 V through the pull-down
+vg_txs g_txs_drive 0 dc {vdd}
+rg_txs g_txs_drive g_txs 1.1k
+vg_rxs g_rxs_drive 0 dc 0
+rg_rxs g_rxs_drive g_rxs 90
+vg_txh g_txh_drive 0 dc 0
+rg_txh g_txh_drive g_txh 90
+vg_rxh g_rxh_drive 0 dc {vdd}
+rg_rxh g_rxh_drive g_rxh 1.1k
+
+* bodies: an on arm's at vbody through the pull-up, an off arm's at 0 V
+vb_txs b_txs_drive 0 dc {vbody}
+rb_txs b_txs_drive b_txs 1.1k
+vb_rxs b_rxs_drive 0 dc 0
+rb_rxs b_rxs_drive b_rxs 90
+vb_txh b_txh_drive 0 dc 0
+rb_txh b_txh_drive b_txh 90
+
+* bias buffer output and the macro's decoupling on vb
+vbias vb_drive 0 dc {vbody}
+rbias vb_drive vb 100
+xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+
+* 50 ohm ports
+vs_tx tx_src 0 dc 0 ac 1
+vs_ant ant_src 0 dc 0 ac 0
+rs_tx tx_src tx 50
+rs_ant ant_src ant 50
+rl_rx rx 0 50
+
+xdut ant tx rx g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh vb vdd 0 switch_core
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* transmit
+ac lin 11 2.4g 2.5g
+let loss = -db(2 * v(ant))
+meas ac tx_loss_db max loss
+set tx_loss = "$&tx_loss_db"
+
+* receive: the mirror of every drive
+alter vg_txs dc = 0
+alter rg_txs = 90
+alter vg_rxs dc = $supply
+alter rg_rxs = 1.1k
+alter vg_txh dc = $supply
+alter rg_txh = 1.1k
+alter vg_rxh dc = 0
+alter rg_rxh = 90
+alter vb_txs dc = 0
+alter rb_txs = 90
+alter vb_rxs dc = 0.8
+alter rb_rxs = 1.1k
+alter vb_txh dc = 0.8
+alter rb_txh = 1.1k
+alter vs_tx acmag = 0
+alter vs_ant acmag = 1
+ac lin 11 2.4g 2.5g
+let loss = -db(2 * v(rx))
+meas ac rx_loss_db max loss
+
+let tx_loss = $tx_loss
+let loss_db = (tx_loss + rx_loss_db + abs(tx_loss - rx_loss_db)) / 2
+print loss_db
+.endc
+.end

@@ -1,0 +1,551 @@
+# switch_core: drawn with the kit's Magic device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_core.tcl
+
+set series_nf 200
+set shunt_nf 60
+set series_rows 2
+set shunt_rows 1
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+load switch_core -silent
+tech unlock *
+snap internal
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pin {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+
+# place a generated device with its lower left corner at x y
+proc place {name cell x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$cell $name {*}$args
+    select cell $name
+    set bb [select bbox]
+    set dx [expr {round($x / 0.005) - [lindex $bb 0]}]
+    set dy [expr {round($y / 0.005) - [lindex $bb 1]}]
+    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
+    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
+    set bb [select bbox]
+    select clear
+    return [lmap v $bb {expr {$v * 0.005}}]
+}
+
+# via stacks, centred on x y
+proc via1 {x y {hx 0.13} {hy 0.13}} {
+    rect m1 [expr {$x - $hx - 0.09}] [expr {$y - $hy - 0.09}] [expr {$x + $hx + 0.09}] [expr {$y + $hy + 0.09}]
+    rect m2 [expr {$x - $hx - 0.09}] [expr {$y - $hy - 0.09}] [expr {$x + $hx + 0.09}] [expr {$y + $hy + 0.09}]
+    rect via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc via2 {x y {hx 0.15} {hy 0.15}} {
+    rect m2 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    rect m3 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    rect via2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc via3 {x y {hx 0.16} {hy 0.16}} {
+    rect m3 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    rect m4 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    rect via3 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc via4 {x y {hx 0.6} {hy 0.6}} {
+    rect m4 [expr {$x - $hx - 0.2}] [expr {$y - $hy - 0.2}] [expr {$x + $hx + 0.2}] [expr {$y + $hy + 0.2}]
+    rect m5 [expr {$x - $hx - 0.35}] [expr {$y - $hy - 0.35}] [expr {$x + $hx + 0.35}] [expr {$y + $hy + 0.35}]
+    rect via4 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc via13 {x y {hx 0.15} {hy 0.15}} { via1 $x $y $hx $hy; via2 $x $y $hx $hy }
+proc via14 {x y {hx 0.16} {hy 0.16}} { via1 $x $y $hx $hy; via2 $x $y $hx $hy; via3 $x $y $hx $hy }
+
+# one arm in its own deep n-well
+# side is the direction of the drain bus (-1 left, 1 right); returns the nets' exit points
+proc arm {tag xc yc nf rows side} {
+    set per_row [expr {$nf / $rows}]
+    set corex [expr {($per_row - 1) * 0.48 + 0.77}]
+    set corey [expr {($rows - 1) * 6.09 + 5.88}]
+    set gxh [expr {$corex / 2 + 0.425}]
+    set gyh [expr {$corey / 2 + 0.345}]
+    set pwx [expr {$gxh + 0.265}]
+    set pwy [expr {$gyh + 0.265}]
+    place M$tag sky130_fd_pr__nfet_01v8 [expr {$xc - $pwx}] [expr {$yc - $pwy}] \
+        w 5 l 0.15 nf $per_row m $rows guard 1 topc 1 botc 1 full_metal 1 viagate 0 viagt 100 viasrc +50 viadrn -50
+
+    # deep n-well and its n-well ring
+    set dwx [expr {$pwx + 1.63}]
+    set dwy [expr {$pwy + 1.63}]
+    box [um [expr {$xc - $dwx}]] [um [expr {$yc - $dwy}]] [um [expr {$xc + $dwx}]] [um [expr {$yc + $dwy}]]
+    sky130::deep_nwell_draw
+    set ry [expr {$yc + $dwy + 0.03}]
+    rect viali [expr {$xc - $dwx + 0.6}] [expr {$ry - 0.085}] [expr {$xc + $dwx - 0.6}] [expr {$ry + 0.085}]
+    rect m1 [expr {$xc - $dwx + 0.54}] [expr {$ry - 0.145}] [expr {$xc + $dwx - 0.54}] [expr {$ry + 0.145}]
+
+    # gate bars between the rows of poly contacts, joined by a strap on the drain side
+    set x0 [expr {$xc - $corex / 2 + 0.145}]
+    set xs [expr {$xc + $side * ($dwx + 0.95)}]
+    set bars {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend bars [expr {$yc - $corey / 2 + 2.94 + $r * 6.09}]
+    }
+    set ylo [expr {[lindex $bars 0] - 2.89}]
+    set yhi [expr {[lindex $bars end] + 2.89}]
+    # poly contacts on li only, so the bars join them on li, mcon and m1
+    set gx1 [expr {$x0 + 0.04}]
+    set gx2 [expr {$x0 + 0.48 * $per_row - 0.04}]
+    rect li $gx1 [expr {$ylo + 0.03}] $gx2 [expr {$ylo + 0.2}]
+    rect viali [expr {$gx1 + 0.08}] [expr {$ylo + 0.03}] [expr {$gx2 - 0.08}] [expr {$ylo + 0.2}]
+    rect m1 [expr {$x0 - 0.2}] $ylo [expr {$x0 + $per_row * 0.48 + 0.2}] [expr {$ylo + 0.23}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [lindex $bars $r]
+        if {$r < $rows - 1} {
+            set ytop [expr {$yr + 2.66}]
+            set ybot [expr {[lindex $bars [expr {$r + 1}]] - 2.66}]
+        } else {
+            set ytop [expr {$yr + 2.66}]
+            set ybot [expr {$yr + 2.89}]
+        }
+        rect li $gx1 [expr {$ytop + 0.03}] $gx2 [expr {$ybot - 0.03}]
+        rect viali [expr {$gx1 + 0.08}] [expr {$ytop + 0.03}] [expr {$gx2 - 0.08}] [expr {$ytop + 0.2}]
+        rect m1 [expr {$x0 - 0.2}] $ytop [expr {$x0 + $per_row * 0.48 + 0.2}] $ybot
+    }
+    # bars run out over both rings to the strap
+    set xe [expr {$side < 0 ? $x0 - 0.2 : $x0 + $per_row * 0.48 + 0.2}]
+    rect m1 $xe $ylo [expr {$xs + $side * 0.25}] [expr {$ylo + 0.23}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set yr [lindex $bars $r]
+        rect m1 $xe [expr {$yr + 2.66}] [expr {$xs + $side * 0.25}] [expr {$yr + 2.89}]
+    }
+    rect m1 [expr {$xs - 0.25}] $ylo [expr {$xs + 0.25}] $yhi
+
+    # source and drain: via1 on every strip, one m2 bar each for source and drain per row
+    set xb [expr {$xc + $side * ($dwx + 0.4 + 1.6)}]
+    set xa [expr {$xc - $side * ($dwx + 0.4 + 1.6)}]
+    foreach yr $bars {
+        for {set j 0} {$j <= $per_row} {incr j} {
+            set x [expr {$x0 + $j * 0.48}]
+            if {$j % 2 == 0} {
+                set y1 [expr {$yr + 0.35}]; set y2 [expr {$yr + 2.4}]
+            } else {
+                set y1 [expr {$yr - 2.4}]; set y2 [expr {$yr - 0.35}]
+            }
+            rect m1 [expr {$x - 0.16}] [expr {$y1 - 0.06}] [expr {$x + 0.16}] [expr {$y2 + 0.06}]
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        }
+        set xend [expr {$x0 + $per_row * 0.48 + 0.2}]
+        rect m2 [expr {min($x0 - 0.2, $xa)}] [expr {$yr + 0.29}] [expr {max($xend, $xa)}] [expr {$yr + 2.46}]
+        rect m2 [expr {min($x0 - 0.2, $xb)}] [expr {$yr - 2.46}] [expr {max($xend, $xb)}] [expr {$yr - 0.29}]
+    }
+
+    # body and deep n-well exits, above the rings
+    set by [expr {$yc + $gyh}]
+    set xbody [expr {$xc - 6 * $side}]
+    via1 $xbody $by
+    rect m2 [expr {$xbody - 0.22}] $by [expr {$xbody + 0.22}] [expr {$ry + 0.8}]
+    via1 $xbody [expr {$ry + 0.6}]
+    return [dict create gate $xs gtop $yhi body $xbody btop [expr {$ry + 0.6}] dnw [expr {$xc + 2 * $side}] dtop $ry \
+        drain $xb source $xa ylo [expr {$yc - $corey / 2}] yhi [expr {$yc + $corey / 2}] \
+        top [expr {$yc + $dwy + 0.4}]]
+}
+
+# mim units on a grid below the arms; row 0 is the top row
+set cap_px 33.0
+set cap_py 32.0
+set gap 6.0
+proc unit_xy {col row} {
+    # col -4..-1 left of the ant axis, 1..4 right of it
+    global cap_px cap_py gap
+    set k [expr {abs($col) - 1}]
+    set x [expr {($gap / 2 + $cap_px / 2 + $k * $cap_px) * ($col < 0 ? -1 : 1)}]
+    return [list $x [expr {-$cap_py / 2 - $row * $cap_py}]]
+}
+proc unit {name x y} {
+    place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 15.93}] [expr {$y - 15.2}] w 30 l 30 nx 1 ny 1
+}
+# top plate m4 spans x -15.535..14.075, y -14.8..14.8 of the unit centre; bottom m3 -15.93..15.93, -15.2..15.2
+proc top_of {x y} { return [list [expr {$x - 15.535}] [expr {$y - 14.8}] [expr {$x + 14.075}] [expr {$y + 14.8}]] }
+
+set groups {
+    Cdc_tx {{-3 0} {-2 0} {-2 1} {-2 2} {-1 0} {-1 1} {-1 2}}
+    Cdc_rx {{3 0} {2 0} {2 1} {2 2} {1 0} {1 1} {1 2}}
+    Csh {{-4 0} {-4 1} {-4 2} {-3 1} {-3 2}}
+}
+foreach {name slots} $groups {
+    set i 0
+    foreach slot $slots {
+        lassign [unit_xy {*}$slot] x y
+        unit ${name}_$i $x $y
+        incr i
+    }
+}
+for {set k 0} {$k < 7} {incr k} {
+    unit Cdc_ant_$k [expr {($k - 3) * $cap_px}] [expr {-$cap_py / 2 - 3 * $cap_py}]
+}
+
+# join plates of a group: tops down a column on m4, bottoms on m3
+proc join_group {slots} {
+    global cap_px
+    foreach a $slots {
+        lassign [unit_xy {*}$a] xa ya
+        foreach b $slots {
+            lassign [unit_xy {*}$b] xb yb
+            if {[lindex $a 0] == [lindex $b 0] && [lindex $b 1] == [lindex $a 1] + 1} {
+                rect m4 [expr {$xa - 15.535}] [expr {$yb + 14.8}] [expr {$xa + 14.075}] [expr {$ya - 14.8}]
+                rect m3 [expr {$xa - 15.93}] [expr {$yb + 15.2}] [expr {$xa + 15.93}] [expr {$ya - 15.2}]
+            }
+            if {[lindex $a 1] == [lindex $b 1] && [lindex $b 0] == [lindex $a 0] + 1} {
+                rect m3 [expr {$xa + 15.93}] [expr {$ya - 15.2}] [expr {$xb - 15.93}] [expr {$ya + 15.2}]
+            }
+        }
+    }
+}
+foreach {name slots} $groups { join_group $slots }
+
+# across columns the tops join on m4 in the gap above a row, clear of the bottom plates' m4 strips
+proc channel {xc_list yrow x1 x2} {
+    set y1 [expr {$yrow + 15.55}]
+    rect m4 $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    foreach x $xc_list {
+        rect m4 [expr {$x - 12}] [expr {$yrow + 14.8}] [expr {$x + 10}] [expr {$y1 + 0.45}]
+    }
+    return $y1
+}
+set xl [lmap c {-3 -2 -1} {lindex [unit_xy $c 0] 0}]
+set xr [lmap c {3 2 1} {lindex [unit_xy $c 0] 0}]
+set y0 [expr {-$cap_py / 2}]
+channel $xl $y0 [expr {[lindex $xl 0] - 12}] [expr {[lindex $xl end] + 10}]
+channel $xr $y0 [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 0] + 10}]
+set y1 [expr {-$cap_py / 2 - $cap_py}]
+set xsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
+channel $xsh $y1 [expr {[lindex $xsh 0] - 12}] [expr {[lindex $xsh end] + 10}]
+set y3 [expr {-$cap_py / 2 - 3 * $cap_py}]
+set xant {}
+for {set k 0} {$k < 7} {incr k} { lappend xant [expr {($k - 3) * $cap_px}] }
+set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}]]
+for {set k 0} {$k < 6} {incr k} {
+    set x [lindex $xant $k]
+    rect m3 [expr {$x + 15.93}] [expr {$y3 - 15.2}] [expr {$x + $cap_px - 15.93}] [expr {$y3 + 15.2}]
+}
+
+# arms above the grid, mirrored about the ant axis
+set yarm 11.0
+set xs 31.0
+set xh 83.2
+set txs [arm txs [expr {-$xs}] $yarm $series_nf $series_rows -1]
+set rxs [arm rxs $xs $yarm $series_nf $series_rows 1]
+set txh [arm txh [expr {-$xh}] $yarm $shunt_nf $shunt_rows 1]
+set rxh [arm rxh $xh $yarm $shunt_nf $shunt_rows -1]
+
+# rf buses, as wide as the channels allow
+proc bus_y {args} {
+    set lo 1e9; set hi -1e9
+    foreach d $args {
+        set lo [expr {min($lo, [dict get $d ylo])}]
+        set hi [expr {max($hi, [dict get $d yhi])}]
+    }
+    return [list $lo $hi]
+}
+proc stack_down {x1 x2 ytop ybot} {
+    # m2 bus foot to m4 through via2 and via3 arrays, then m4 down to ybot
+    set xm [expr {($x1 + $x2) / 2}]
+    set hx [expr {($x2 - $x1) / 2 - 0.3}]
+    via2 $xm 2.2 $hx 0.6
+    via3 $xm 2.2 $hx 0.6
+    rect m4 $x1 $ybot $x2 3.0
+}
+
+# tx_i: both tx arms' drains, down to the tx_i channel above row 0
+lassign [bus_y $txs $txh] lo hi
+set x1 [dict get $txh drain]
+set x2 [dict get $txs drain]
+rect m2 $x1 1.2 $x2 $hi
+stack_down $x1 $x2 $hi -0.2
+pin tx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
+
+# rx_i and rx, apart on the rx side because the rx shunt sits on the port
+lassign [bus_y $rxs] lo hi
+set x1 [expr {[dict get $rxs drain] - 1.9}]
+set x2 [expr {[dict get $rxs drain] + 2.0}]
+rect m2 $x1 1.2 $x2 $hi
+stack_down $x1 $x2 $hi -0.2
+pin rx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
+lassign [bus_y $rxh] lo hi
+set x1 [dict get $rxh drain]
+set x2 [expr {$x1 + 1.9}]
+rect m2 $x1 1.2 $x2 $hi
+via2 [expr {($x1 + $x2) / 2}] 2.2 0.65 0.6
+rect m3 $x1 -2.0 $x2 2.8
+pin rx m2 $x1 [expr {$hi - 1}] $x2 $hi
+
+# ant_i: the series sources meet on the axis, then a spine down to the ant_i channel
+lassign [bus_y $txs $rxs] lo hi
+rect m2 [dict get $txs source] $lo [dict get $rxs source] $hi
+via2 0 2.2 2.2 0.6
+via3 0 2.2 2.2 0.6
+rect m4 -2.5 [expr {$ant_channel + 0.45}] 2.5 3.0
+rect m2 [dict get $txs source] 1.2 [dict get $rxs source] $lo
+pin ant_i m2 [dict get $txs source] [expr {$hi - 1}] [dict get $rxs source] $hi
+
+# sh_b: tx shunt source, over to the top plate of the Csh column at the left edge
+lassign [bus_y $txh] lo hi
+set x2 [dict get $txh source]
+set x1 [expr {$x2 - 1.9}]
+rect m2 $x1 1.2 $x2 $hi
+rect m2 -109.0 1.2 $x2 3.2
+via2 -107.0 2.2 1.7 0.6
+via3 -107.0 2.2 1.7 0.6
+rect m4 -109.0 -1.5 -105.0 3.0
+pin sh_b m2 $x1 [expr {$hi - 1}] $x2 $hi
+
+# ports on the plates
+set xb [expr {[lindex [unit_xy -2 0] 0] + 15.93}]
+pin tx m3 $xb -10 [expr {$xb + 1.14}] -6
+set xb [expr {[lindex [unit_xy 1 0] 0] + 15.93}]
+pin rx m3 $xb -10 [expr {$xb + 1.14}] -6
+set xb [expr {[lindex $xant 3] + 15.93}]
+pin ant m3 $xb [expr {$y3 - 4}] [expr {$xb + 1.14}] $y3
+
+# poly resistors: segments of one generated array joined in series on m1
+# returns the bottom terminal (first segment) and the top terminal (last segment)
+proc resistor {name width seglen nseg x0 dir ybot} {
+    if {$width == 0.35} {
+        set cell sky130_fd_pr__res_high_po_0p35
+        set pitch 0.83
+    } else {
+        set cell sky130_fd_pr__res_high_po_1p41
+        set pitch 1.89
+    }
+    set span [expr {($nseg - 1) * $pitch}]
+    set xl [expr {$dir > 0 ? $x0 : $x0 - $span}]
+    set bb [place $name $cell [expr {$xl - $width / 2}] $ybot w $width l $seglen nx $nseg guard 0]
+    set ytop [lindex $bb 3]
+    set hw [expr {$width / 2 - 0.07}]
+    set order {}
+    for {set k 0} {$k < $nseg} {incr k} { lappend order [expr {$dir > 0 ? $k : $nseg - 1 - $k}] }
+    for {set i 0} {$i < $nseg - 1} {incr i} {
+        set xa [expr {$xl + [lindex $order $i] * $pitch}]
+        set xb [expr {$xl + [lindex $order [expr {$i + 1}]] * $pitch}]
+        if {$i % 2 == 0} {
+            rect m1 [expr {min($xa, $xb) - $hw}] [expr {$ytop - 2.0}] [expr {max($xa, $xb) + $hw}] [expr {$ytop - 0.2}]
+        } else {
+            rect m1 [expr {min($xa, $xb) - $hw}] [expr {$ybot + 0.2}] [expr {max($xa, $xb) + $hw}] [expr {$ybot + 2.0}]
+        }
+    }
+    set xe [expr {$xl + [lindex $order end] * $pitch}]
+    return [dict create x $x0 y [expr {$ybot + 1.0}] xt $xe yt [expr {$ytop - 1.0}]]
+}
+
+# m1 riser from a resistor pad down to y
+proc riser {r y} {
+    set x [dict get $r x]
+    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [dict get $r y]
+}
+# m1 riser from a resistor's top pad up to y
+proc topriser {r y} {
+    set x [dict get $r xt]
+    rect m1 [expr {$x - 0.15}] [dict get $r yt] [expr {$x + 0.15}] $y
+}
+
+set yres 27.0
+set ylow 20.6
+set ytop_channel [expr {$yres + 36.0}]
+
+# gate, body and deep n-well resistors straight above each arm
+set arms [list txs $txs rxs $rxs txh $txh rxh $rxh]
+set sides {txs -1 rxs 1 txh 1 rxh -1}
+set rg {txs {1.41 12 1} rxs {1.41 12 1} txh {1.41 14.335 3} rxh {1.41 14.335 3}}
+set rtop {}
+foreach {tag d} $arms {
+    set side [dict get $sides $tag]
+    lassign [dict get $rg $tag] w l n
+    set r [resistor Rg_$tag $w $l $n [dict get $d gate] $side $yres]
+    riser $r [dict get $d gtop]
+    pin gate_$tag m1 [expr {[dict get $d gate] - 0.25}] [expr {[dict get $d gtop] - 1}] [expr {[dict get $d gate] + 0.25}] [dict get $d gtop]
+    dict set rtop Rg_$tag $r
+    set r [resistor Rbody_$tag 1.41 14.335 3 [dict get $d body] [expr {-$side}] $yres]
+    riser $r [dict get $d btop]
+    pin body_$tag m1 [expr {[dict get $d body] - 0.15}] [dict get $d btop] [expr {[dict get $d body] + 0.15}] [expr {[dict get $d btop] + 1}]
+    dict set rtop Rbody_$tag $r
+    set r [resistor Rdnw_$tag 0.35 20 5 [dict get $d dnw] $side $yres]
+    riser $r [dict get $d dtop]
+    dict set rtop Rdnw_$tag $r
+}
+
+# charge compensation caps and the remaining resistors
+proc comp_cap {name x y} {
+    set bb [place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 14 l 14 nx 1 ny 1]
+    return [list [expr {[lindex $bb 0] + 7.93}] [expr {[lindex $bb 1] + 7.2}]]
+}
+set ccomp_tx [comp_cap Ccomp_tx -55.5 $yres]
+set ccomp_rx [comp_cap Ccomp_rx 39.64 $yres]
+set ccomp_txa [comp_cap Ccomp_txa -19.5 $yres]
+set ccomp_rxa [comp_cap Ccomp_rxa 3.64 $yres]
+
+set r_more [dict create \
+    Rb_ant   [resistor Rb_ant 1.41 29.335 3 -1.89 1 $yres] \
+    Rb_tx    [resistor Rb_tx 1.41 29.335 3 -75 1 $yres] \
+    Rb_rx    [resistor Rb_rx 1.41 29.335 3 75 -1 $yres] \
+    Rb_sh    [resistor Rb_sh 1.41 29.335 3 -116 1 $yres] \
+    Rcomp_tx  [resistor Rcomp_tx 1.41 29 3 -130 1 $yres] \
+    Rcomp_txa [resistor Rcomp_txa 1.41 29 3 -123 1 $yres] \
+    Rcomp_rx  [resistor Rcomp_rx 1.41 29 3 130 -1 $yres] \
+    Rcomp_rxa [resistor Rcomp_rxa 1.41 29 3 123 -1 $yres]]
+set rtop [dict merge $rtop $r_more]
+
+# lower tracks on m2, risers on m1
+proc track {y x1 x2} { rect m2 [expr {min($x1, $x2)}] [expr {$y - 0.25}] [expr {max($x1, $x2)}] [expr {$y + 0.25}] }
+proc tap {r y} {
+    riser $r $y
+    via1 [dict get $r x] $y
+}
+proc cap_top_down {c y} {
+    # top plate m4 down to a track, through via3 and via2
+    lassign $c cx cy
+    rect m4 [expr {$cx - 6}] $y [expr {$cx - 2}] [expr {$cy - 6.8}]
+    via3 [expr {$cx - 4}] $y 1.6 0.16
+    via2 [expr {$cx - 4}] $y 1.6 0.15
+}
+proc cap_bottom_down {c y} {
+    lassign $c cx cy
+    rect m3 [expr {$cx + 1}] $y [expr {$cx + 5}] [expr {$cy - 7.2}]
+    via2 [expr {$cx + 3}] $y 1.6 0.15
+}
+
+# tx_i and rx_i
+set y 21.0
+via1 -62.0 14.0
+rect m1 -62.15 14.0 -61.85 $y
+via1 -62.0 $y
+tap [dict get $rtop Rb_tx] $y
+cap_top_down $ccomp_tx $y
+track $y -75.0 [expr {[lindex $ccomp_tx 0] - 4}]
+set xr [expr {[dict get $rxs drain] + 1.0}]
+via1 $xr 14.0
+rect m1 [expr {$xr - 0.15}] 14.0 [expr {$xr + 0.15}] $y
+via1 $xr $y
+tap [dict get $rtop Rb_rx] $y
+cap_top_down $ccomp_rx $y
+track $y 75.0 [expr {[lindex $ccomp_rx 0] - 4}]
+track $y $xr 75.0
+
+# compensation nodes
+set y 22.0
+cap_bottom_down $ccomp_tx $y
+tap [dict get $rtop Rcomp_tx] $y
+track $y -130.0 [expr {[lindex $ccomp_tx 0] + 3}]
+pin comp_tx m2 -129 [expr {$y - 0.25}] -128 [expr {$y + 0.25}]
+cap_bottom_down $ccomp_rx $y
+tap [dict get $rtop Rcomp_rx] $y
+track $y 130.0 [expr {[lindex $ccomp_rx 0] + 3}]
+set y 23.0
+cap_bottom_down $ccomp_txa $y
+tap [dict get $rtop Rcomp_txa] $y
+track $y -123.0 [expr {[lindex $ccomp_txa 0] + 3}]
+cap_bottom_down $ccomp_rxa $y
+tap [dict get $rtop Rcomp_rxa] $y
+track $y 123.0 [expr {[lindex $ccomp_rxa 0] + 3}]
+
+# sh_b up to its bias resistor
+set y 24.0
+set xsh [expr {[dict get $txh source] - 0.95}]
+via1 $xsh 13.5
+rect m1 [expr {$xsh - 0.15}] 13.5 [expr {$xsh + 0.15}] $y
+via1 $xsh $y
+tap [dict get $rtop Rb_sh] $y
+track $y -116.0 $xsh
+
+# ant_i: bias resistor and both ant-side compensation caps onto the series sources
+set r [dict get $rtop Rb_ant]
+riser $r 16.4
+via1 [dict get $r x] 16.4
+foreach c [list $ccomp_txa $ccomp_rxa] {
+    lassign $c cx cy
+    rect m4 [expr {$cx - 6}] 18.0 [expr {$cx - 2}] [expr {$cy - 6.8}]
+}
+rect m4 [expr {[lindex $ccomp_txa 0] - 6}] 18.0 [expr {[lindex $ccomp_rxa 0] - 2}] 19.0
+rect m4 -0.9 15.9 0.9 19.0
+via3 0 16.4 0.6 0.3
+via2 0 16.4 0.6 0.3
+
+# upper tracks: one row for each pair of mirrored nets
+set rows {
+    62.0 {Rg_txs g_txs Rg_rxs g_rxs}
+    63.0 {Rbody_txs b_txs Rbody_rxs b_rxs}
+    64.0 {Rbody_txh b_txh Rbody_rxh vss}
+    65.0 {Rg_txh g_txh Rcomp_tx g_txh Rcomp_txa g_txh Rg_rxh g_rxh Rcomp_rx g_rxh Rcomp_rxa g_rxh}
+    66.0 {Rdnw_txs vdd Rdnw_rxs vdd Rdnw_txh vdd Rdnw_rxh vdd}
+    67.0 {Rb_ant vb Rb_tx vb Rb_rx vb Rb_sh vb}
+}
+foreach {y members} $rows {
+    set span {}
+    foreach {rname net} $members {
+        set r [dict get $rtop $rname]
+        topriser $r $y
+        via1 [dict get $r xt] $y
+        dict lappend span $net [dict get $r xt]
+    }
+    dict for {net xs_list} $span {
+        set x1 [tcl::mathfunc::min {*}$xs_list]
+        set x2 [tcl::mathfunc::max {*}$xs_list]
+        track $y $x1 $x2
+        set upper([list $net]) [list $y $x1 $x2]
+    }
+}
+
+# substrate tap ring, the one vss tap
+set rx1 -137.0
+set rx2 137.0
+set ry1 -129.5
+set ry2 69.5
+proc ring_side {x1 y1 x2 y2} {
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect psd $x1 [expr {$cy - 0.35}] $x2 [expr {$cy + 0.35}]
+        rect li $x1 [expr {$cy - 0.17}] $x2 [expr {$cy + 0.17}]
+        rect psc [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
+        rect viali [expr {$x1 + 0.3}] [expr {$cy - 0.085}] [expr {$x2 - 0.3}] [expr {$cy + 0.085}]
+        rect m1 $x1 [expr {$cy - 0.5}] $x2 [expr {$cy + 0.5}]
+    } else {
+        rect psd [expr {$cx - 0.35}] $y1 [expr {$cx + 0.35}] $y2
+        rect li [expr {$cx - 0.17}] $y1 [expr {$cx + 0.17}] $y2
+        rect psc [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
+        rect viali [expr {$cx - 0.085}] [expr {$y1 + 0.3}] [expr {$cx + 0.085}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$cx - 0.5}] $y1 [expr {$cx + 0.5}] $y2
+    }
+}
+ring_side [expr {$rx1 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry1 + 0.5}]
+ring_side [expr {$rx1 - 0.5}] [expr {$ry2 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.5}]
+ring_side [expr {$rx1 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx1 + 0.5}] [expr {$ry2 + 0.5}]
+ring_side [expr {$rx2 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.5}]
+pin vss m1 [expr {$rx1 - 0.5}] [expr {$ry2 - 0.5}] [expr {$rx1 + 2.5}] [expr {$ry2 + 0.5}]
+
+# vss: Csh bottom plates at the left edge, rx shunt source, Rbody_rxh
+set ysh [lindex [unit_xy -4 1] 1]
+rect m3 $rx1 [expr {$ysh - 10}] [expr {[lindex [unit_xy -4 1] 0] - 15.93}] [expr {$ysh + 10}]
+via2 $rx1 $ysh 0.2 9.0
+via1 $rx1 $ysh 0.2 9.0
+set ysrc [expr {$yarm + 0.29}]
+rect m2 [dict get $rxh source] $ysrc $rx2 [expr {$yarm + 2.46}]
+via1 $rx2 [expr {$yarm + 1.4}] 0.2 0.8
+lassign $upper(vss) y x1 x2
+track $y $x1 $rx2
+via1 $rx2 $y
+
+# control ports on the upper tracks
+foreach net {g_txs g_rxs b_txs b_rxs b_txh g_txh g_rxh vdd vb} {
+    lassign $upper($net) y x1 x2
+    pin $net m2 $x1 [expr {$y - 0.25}] [expr {$x1 + 0.5}] [expr {$y + 0.25}]
+}
+
+select top cell
+property FIXED_BBOX "[expr {round(($rx1 - 1) / 0.005)}] [expr {round(($ry1 - 1) / 0.005)}] [expr {round(($rx2 + 1) / 0.005)}] [expr {round(($ry2 + 1) / 0.005)}]"
+save switch_core
+catch {cellname delete (UNNAMED)}
+writeall force
+quit -noprompt
