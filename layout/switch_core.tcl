@@ -1,14 +1,10 @@
-# switch_core: drawn with the kit's Magic device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_core.tcl
-
-set series_nf 200
-set shunt_nf 60
+set series_nf [expr {[info exists env(SERIES_NF)] ? $env(SERIES_NF) : 200}]
+set shunt_nf [expr {[info exists env(SHUNT_NF)] ? $env(SHUNT_NF) : 60}]
 set series_rows 2
 set shunt_rows 1
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 load switch_core -silent
 tech unlock *
 snap internal
@@ -56,13 +52,6 @@ proc via3 {x y {hx 0.16} {hy 0.16}} {
     rect m4 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
     rect via3 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
-proc via4 {x y {hx 0.6} {hy 0.6}} {
-    rect m4 [expr {$x - $hx - 0.2}] [expr {$y - $hy - 0.2}] [expr {$x + $hx + 0.2}] [expr {$y + $hy + 0.2}]
-    rect m5 [expr {$x - $hx - 0.35}] [expr {$y - $hy - 0.35}] [expr {$x + $hx + 0.35}] [expr {$y + $hy + 0.35}]
-    rect via4 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-proc via13 {x y {hx 0.15} {hy 0.15}} { via1 $x $y $hx $hy; via2 $x $y $hx $hy }
-proc via14 {x y {hx 0.16} {hy 0.16}} { via1 $x $y $hx $hy; via2 $x $y $hx $hy; via3 $x $y $hx $hy }
 
 # one arm in its own deep n-well
 # side is the direction of the drain bus (-1 left, 1 right); returns the nets' exit points
@@ -75,7 +64,7 @@ proc arm {tag xc yc nf rows side} {
     set pwx [expr {$gxh + 0.265}]
     set pwy [expr {$gyh + 0.265}]
     place M$tag sky130_fd_pr__nfet_01v8 [expr {$xc - $pwx}] [expr {$yc - $pwy}] \
-        w 5 l 0.15 nf $per_row m $rows guard 1 topc 1 botc 1 full_metal 1 viagate 0 viagt 100 viasrc +50 viadrn -50
+        w 5 l 0.15 nf $per_row m $rows guard 1 topc 1 botc 1 full_metal 1 viagate 0 viagt 100 viasrc +30 viadrn -30
 
     # deep n-well and its n-well ring
     set dwx [expr {$pwx + 1.63}]
@@ -103,11 +92,10 @@ proc arm {tag xc yc nf rows side} {
     rect m1 [expr {$x0 - 0.2}] $ylo [expr {$x0 + $per_row * 0.48 + 0.2}] [expr {$ylo + 0.23}]
     for {set r 0} {$r < $rows} {incr r} {
         set yr [lindex $bars $r]
+        set ytop [expr {$yr + 2.66}]
         if {$r < $rows - 1} {
-            set ytop [expr {$yr + 2.66}]
             set ybot [expr {[lindex $bars [expr {$r + 1}]] - 2.66}]
         } else {
-            set ytop [expr {$yr + 2.66}]
             set ybot [expr {$yr + 2.89}]
         }
         rect li $gx1 [expr {$ytop + 0.03}] $gx2 [expr {$ybot - 0.03}]
@@ -130,16 +118,16 @@ proc arm {tag xc yc nf rows side} {
         for {set j 0} {$j <= $per_row} {incr j} {
             set x [expr {$x0 + $j * 0.48}]
             if {$j % 2 == 0} {
-                set y1 [expr {$yr + 0.35}]; set y2 [expr {$yr + 2.4}]
+                set y1 [expr {$yr + 1.0}]; set y2 [expr {$yr + 2.4}]
             } else {
-                set y1 [expr {$yr - 2.4}]; set y2 [expr {$yr - 0.35}]
+                set y1 [expr {$yr - 2.4}]; set y2 [expr {$yr - 1.0}]
             }
             rect m1 [expr {$x - 0.16}] [expr {$y1 - 0.06}] [expr {$x + 0.16}] [expr {$y2 + 0.06}]
             rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         }
         set xend [expr {$x0 + $per_row * 0.48 + 0.2}]
-        rect m2 [expr {min($x0 - 0.2, $xa)}] [expr {$yr + 0.29}] [expr {max($xend, $xa)}] [expr {$yr + 2.46}]
-        rect m2 [expr {min($x0 - 0.2, $xb)}] [expr {$yr - 2.46}] [expr {max($xend, $xb)}] [expr {$yr - 0.29}]
+        rect m2 [expr {min($x0 - 0.2, $xa)}] [expr {$yr + 0.94}] [expr {max($xend, $xa)}] [expr {$yr + 2.46}]
+        rect m2 [expr {min($x0 - 0.2, $xb)}] [expr {$yr - 2.46}] [expr {max($xend, $xb)}] [expr {$yr - 0.94}]
     }
 
     # body and deep n-well exits, above the rings
@@ -164,11 +152,11 @@ proc unit_xy {col row} {
     set x [expr {($gap / 2 + $cap_px / 2 + $k * $cap_px) * ($col < 0 ? -1 : 1)}]
     return [list $x [expr {-$cap_py / 2 - $row * $cap_py}]]
 }
+# about a unit's centre the top plate's m4 spans x -15.535 to 14.075 and y -14.8 to 14.8,
+# the bottom plate's m3 x and y -15.93 to 15.93 and -15.2 to 15.2, and a bottom plate m4 strip x 15.43 to 15.91
 proc unit {name x y} {
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 15.93}] [expr {$y - 15.2}] w 30 l 30 nx 1 ny 1
 }
-# top plate m4 spans x -15.535..14.075, y -14.8..14.8 of the unit centre; bottom m3 -15.93..15.93, -15.2..15.2
-proc top_of {x y} { return [list [expr {$x - 15.535}] [expr {$y - 14.8}] [expr {$x + 14.075}] [expr {$y + 14.8}]] }
 
 set groups {
     Cdc_tx {{-3 0} {-2 0} {-2 1} {-2 2} {-1 0} {-1 1} {-1 2}}
@@ -189,7 +177,6 @@ for {set k 0} {$k < 7} {incr k} {
 
 # join plates of a group: tops down a column on m4, bottoms on m3
 proc join_group {slots} {
-    global cap_px
     foreach a $slots {
         lassign [unit_xy {*}$a] xa ya
         foreach b $slots {
@@ -221,8 +208,8 @@ set y0 [expr {-$cap_py / 2}]
 channel $xl $y0 [expr {[lindex $xl 0] - 12}] [expr {[lindex $xl end] + 10}]
 channel $xr $y0 [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 0] + 10}]
 set y1 [expr {-$cap_py / 2 - $cap_py}]
-set xsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
-channel $xsh $y1 [expr {[lindex $xsh 0] - 12}] [expr {[lindex $xsh end] + 10}]
+set xcsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
+channel $xcsh $y1 [expr {[lindex $xcsh 0] - 12}] [expr {[lindex $xcsh end] + 10}]
 set y3 [expr {-$cap_py / 2 - 3 * $cap_py}]
 set xant {}
 for {set k 0} {$k < 7} {incr k} { lappend xant [expr {($k - 3) * $cap_px}] }
@@ -234,8 +221,14 @@ for {set k 0} {$k < 6} {incr k} {
 
 # arms above the grid, mirrored about the ant axis
 set yarm 11.0
-set xs 31.0
-set xh 83.2
+proc arm_half {nf rows} { return [expr {(($nf / $rows - 1) * 0.48 + 0.77) / 2 + 2.72}] }
+set half_series [arm_half $series_nf $series_rows]
+set half_shunt [arm_half $shunt_nf $shunt_rows]
+set xs [expr {4.135 + $half_series}]
+set xh [expr {$xs + $half_series + 8.07 + $half_shunt}]
+# offsets of the resistor band's items from their places at 200 and 60 fingers
+set dxs [expr {$xs - 31.0}]
+set dxh [expr {$xh - 83.2}]
 set txs [arm txs [expr {-$xs}] $yarm $series_nf $series_rows -1]
 set rxs [arm rxs $xs $yarm $series_nf $series_rows 1]
 set txh [arm txh [expr {-$xh}] $yarm $shunt_nf $shunt_rows 1]
@@ -287,7 +280,7 @@ lassign [bus_y $txs $rxs] lo hi
 rect m2 [dict get $txs source] $lo [dict get $rxs source] $hi
 via2 0 2.2 2.2 0.6
 via3 0 2.2 2.2 0.6
-rect m4 -2.5 [expr {$ant_channel + 0.45}] 2.5 3.0
+rect m4 -1.0 [expr {$ant_channel + 0.45}] 1.0 3.0
 rect m2 [dict get $txs source] 1.2 [dict get $rxs source] $lo
 pin ant_i m2 [dict get $txs source] [expr {$hi - 1}] [dict get $rxs source] $hi
 
@@ -296,7 +289,7 @@ lassign [bus_y $txh] lo hi
 set x2 [dict get $txh source]
 set x1 [expr {$x2 - 1.9}]
 rect m2 $x1 1.2 $x2 $hi
-rect m2 -109.0 1.2 $x2 3.2
+rect m2 [expr {min($x2, -109.0)}] 1.2 [expr {max($x2, -105.0)}] 3.2
 via2 -107.0 2.2 1.7 0.6
 via3 -107.0 2.2 1.7 0.6
 rect m4 -109.0 -1.5 -105.0 3.0
@@ -352,8 +345,7 @@ proc topriser {r y} {
 }
 
 set yres 27.0
-set ylow 20.6
-set ytop_channel [expr {$yres + 36.0}]
+set yupper [expr {$yres + 20.0}]
 
 # gate, body and deep n-well resistors straight above each arm
 set arms [list txs $txs rxs $rxs txh $txh rxh $rxh]
@@ -367,11 +359,13 @@ foreach {tag d} $arms {
     riser $r [dict get $d gtop]
     pin gate_$tag m1 [expr {[dict get $d gate] - 0.25}] [expr {[dict get $d gtop] - 1}] [expr {[dict get $d gate] + 0.25}] [dict get $d gtop]
     dict set rtop Rg_$tag $r
-    set r [resistor Rbody_$tag 1.41 14.335 3 [dict get $d body] [expr {-$side}] $yres]
+    # series arms' resistors run away from the axis, shunt arms' towards it
+    set dir [expr {$tag in {txs rxs} ? $side : -$side}]
+    set r [resistor Rbody_$tag 1.41 14.335 3 [dict get $d body] $dir $yres]
     riser $r [dict get $d btop]
     pin body_$tag m1 [expr {[dict get $d body] - 0.15}] [dict get $d btop] [expr {[dict get $d body] + 0.15}] [expr {[dict get $d btop] + 1}]
     dict set rtop Rbody_$tag $r
-    set r [resistor Rdnw_$tag 0.35 20 5 [dict get $d dnw] $side $yres]
+    set r [resistor Rdnw_$tag 0.35 14.285 7 [dict get $d dnw] $dir $yres]
     riser $r [dict get $d dtop]
     dict set rtop Rdnw_$tag $r
 }
@@ -381,20 +375,20 @@ proc comp_cap {name x y} {
     set bb [place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 14 l 14 nx 1 ny 1]
     return [list [expr {[lindex $bb 0] + 7.93}] [expr {[lindex $bb 1] + 7.2}]]
 }
-set ccomp_tx [comp_cap Ccomp_tx -55.5 $yres]
-set ccomp_rx [comp_cap Ccomp_rx 39.64 $yres]
-set ccomp_txa [comp_cap Ccomp_txa -19.5 $yres]
-set ccomp_rxa [comp_cap Ccomp_rxa 3.64 $yres]
+set ccomp_tx [comp_cap Ccomp_tx [expr {-55.5 - $dxs}] $yres]
+set ccomp_rx [comp_cap Ccomp_rx [expr {39.64 + $dxs}] $yres]
+set ccomp_txa [comp_cap Ccomp_txa -21.5 $yres]
+set ccomp_rxa [comp_cap Ccomp_rxa 5.64 $yres]
 
 set r_more [dict create \
-    Rb_ant   [resistor Rb_ant 1.41 29.335 3 -1.89 1 $yres] \
-    Rb_tx    [resistor Rb_tx 1.41 29.335 3 -75 1 $yres] \
-    Rb_rx    [resistor Rb_rx 1.41 29.335 3 75 -1 $yres] \
-    Rb_sh    [resistor Rb_sh 1.41 29.335 3 -116 1 $yres] \
-    Rcomp_tx  [resistor Rcomp_tx 1.41 29 3 -130 1 $yres] \
-    Rcomp_txa [resistor Rcomp_txa 1.41 29 3 -123 1 $yres] \
-    Rcomp_rx  [resistor Rcomp_rx 1.41 29 3 130 -1 $yres] \
-    Rcomp_rxa [resistor Rcomp_rxa 1.41 29 3 123 -1 $yres]]
+    Rb_ant    [resistor Rb_ant 1.41 17.6 5 -3.78 1 $yres] \
+    Rb_tx     [resistor Rb_tx 1.41 17.6 5 [expr {-78 - $dxh}] 1 $yres] \
+    Rb_rx     [resistor Rb_rx 1.41 17.6 5 [expr {78 + $dxh}] -1 $yres] \
+    Rb_sh     [resistor Rb_sh 1.41 17.6 5 [expr {-104 - $dxh}] 1 $yres] \
+    Rcomp_tx  [resistor Rcomp_tx 1.41 17.4 5 [expr {-126 - $dxh}] 1 $yres] \
+    Rcomp_txa [resistor Rcomp_txa 1.41 17.4 5 [expr {-115 - $dxh}] 1 $yres] \
+    Rcomp_rx  [resistor Rcomp_rx 1.41 17.4 5 [expr {126 + $dxh}] -1 $yres] \
+    Rcomp_rxa [resistor Rcomp_rxa 1.41 17.4 5 [expr {115 + $dxh}] -1 $yres]]
 set rtop [dict merge $rtop $r_more]
 
 # lower tracks on m2, risers on m1
@@ -418,37 +412,38 @@ proc cap_bottom_down {c y} {
 
 # tx_i and rx_i
 set y 21.0
-via1 -62.0 14.0
-rect m1 -62.15 14.0 -61.85 $y
-via1 -62.0 $y
+set xt [expr {([dict get $txh drain] + [dict get $txs drain]) / 2}]
+via1 $xt 14.0
+rect m1 [expr {$xt - 0.15}] 14.0 [expr {$xt + 0.15}] $y
+via1 $xt $y
 tap [dict get $rtop Rb_tx] $y
 cap_top_down $ccomp_tx $y
-track $y -75.0 [expr {[lindex $ccomp_tx 0] - 4}]
+track $y [dict get $rtop Rb_tx x] [expr {[lindex $ccomp_tx 0] - 4}]
+track $y $xt [dict get $rtop Rb_tx x]
 set xr [expr {[dict get $rxs drain] + 1.0}]
 via1 $xr 14.0
 rect m1 [expr {$xr - 0.15}] 14.0 [expr {$xr + 0.15}] $y
 via1 $xr $y
 tap [dict get $rtop Rb_rx] $y
 cap_top_down $ccomp_rx $y
-track $y 75.0 [expr {[lindex $ccomp_rx 0] - 4}]
-track $y $xr 75.0
+track $y [dict get $rtop Rb_rx x] [expr {[lindex $ccomp_rx 0] - 4}]
+track $y $xr [dict get $rtop Rb_rx x]
 
 # compensation nodes
 set y 22.0
 cap_bottom_down $ccomp_tx $y
 tap [dict get $rtop Rcomp_tx] $y
-track $y -130.0 [expr {[lindex $ccomp_tx 0] + 3}]
-pin comp_tx m2 -129 [expr {$y - 0.25}] -128 [expr {$y + 0.25}]
+track $y [dict get $rtop Rcomp_tx x] [expr {[lindex $ccomp_tx 0] + 3}]
 cap_bottom_down $ccomp_rx $y
 tap [dict get $rtop Rcomp_rx] $y
-track $y 130.0 [expr {[lindex $ccomp_rx 0] + 3}]
+track $y [dict get $rtop Rcomp_rx x] [expr {[lindex $ccomp_rx 0] + 3}]
 set y 23.0
 cap_bottom_down $ccomp_txa $y
 tap [dict get $rtop Rcomp_txa] $y
-track $y -123.0 [expr {[lindex $ccomp_txa 0] + 3}]
+track $y [dict get $rtop Rcomp_txa x] [expr {[lindex $ccomp_txa 0] + 3}]
 cap_bottom_down $ccomp_rxa $y
 tap [dict get $rtop Rcomp_rxa] $y
-track $y 123.0 [expr {[lindex $ccomp_rxa 0] + 3}]
+track $y [dict get $rtop Rcomp_rxa x] [expr {[lindex $ccomp_rxa 0] + 3}]
 
 # sh_b up to its bias resistor
 set y 24.0
@@ -457,7 +452,7 @@ via1 $xsh 13.5
 rect m1 [expr {$xsh - 0.15}] 13.5 [expr {$xsh + 0.15}] $y
 via1 $xsh $y
 tap [dict get $rtop Rb_sh] $y
-track $y -116.0 $xsh
+track $y [dict get $rtop Rb_sh x] $xsh
 
 # ant_i: bias resistor and both ant-side compensation caps onto the series sources
 set r [dict get $rtop Rb_ant]
@@ -474,14 +469,15 @@ via2 0 16.4 0.6 0.3
 
 # upper tracks: one row for each pair of mirrored nets
 set rows {
-    62.0 {Rg_txs g_txs Rg_rxs g_rxs}
-    63.0 {Rbody_txs b_txs Rbody_rxs b_rxs}
-    64.0 {Rbody_txh b_txh Rbody_rxh vss}
-    65.0 {Rg_txh g_txh Rcomp_tx g_txh Rcomp_txa g_txh Rg_rxh g_rxh Rcomp_rx g_rxh Rcomp_rxa g_rxh}
-    66.0 {Rdnw_txs vdd Rdnw_rxs vdd Rdnw_txh vdd Rdnw_rxh vdd}
-    67.0 {Rb_ant vb Rb_tx vb Rb_rx vb Rb_sh vb}
+    0 {Rg_txs g_txs Rg_rxs g_rxs}
+    1 {Rbody_txs b_txs Rbody_rxs b_rxs}
+    2 {Rbody_txh b_txh Rbody_rxh vss}
+    3 {Rg_txh g_txh Rcomp_tx g_txh Rcomp_txa g_txh Rg_rxh g_rxh Rcomp_rx g_rxh Rcomp_rxa g_rxh}
+    4 {Rdnw_txs vdd Rdnw_rxs vdd Rdnw_txh vdd Rdnw_rxh vdd}
+    5 {Rb_ant vb Rb_tx vb Rb_rx vb Rb_sh vb}
 }
-foreach {y members} $rows {
+foreach {row members} $rows {
+    set y [expr {$yupper + $row}]
     set span {}
     foreach {rname net} $members {
         set r [dict get $rtop $rname]
@@ -493,15 +489,15 @@ foreach {y members} $rows {
         set x1 [tcl::mathfunc::min {*}$xs_list]
         set x2 [tcl::mathfunc::max {*}$xs_list]
         track $y $x1 $x2
-        set upper([list $net]) [list $y $x1 $x2]
+        set upper($net) [list $y $x1 $x2]
     }
 }
 
 # substrate tap ring, the one vss tap
-set rx1 -137.0
-set rx2 137.0
+set rx1 [expr {min(-137.0, -129.5 - $dxh)}]
+set rx2 [expr {128.5 + $dxh}]
 set ry1 -129.5
-set ry2 69.5
+set ry2 [expr {$yupper + 7.5}]
 proc ring_side {x1 y1 x2 y2} {
     set cx [expr {($x1 + $x2) / 2}]
     set cy [expr {($y1 + $y2) / 2}]
@@ -530,9 +526,9 @@ set ysh [lindex [unit_xy -4 1] 1]
 rect m3 $rx1 [expr {$ysh - 10}] [expr {[lindex [unit_xy -4 1] 0] - 15.93}] [expr {$ysh + 10}]
 via2 $rx1 $ysh 0.2 9.0
 via1 $rx1 $ysh 0.2 9.0
-set ysrc [expr {$yarm + 0.29}]
+set ysrc [expr {$yarm + 0.94}]
 rect m2 [dict get $rxh source] $ysrc $rx2 [expr {$yarm + 2.46}]
-via1 $rx2 [expr {$yarm + 1.4}] 0.2 0.8
+via1 $rx2 [expr {$yarm + 1.7}] 0.2 0.5
 lassign $upper(vss) y x1 x2
 track $y $x1 $rx2
 via1 $rx2 $y
@@ -548,4 +544,7 @@ property FIXED_BBOX "[expr {round(($rx1 - 1) / 0.005)}] [expr {round(($ry1 - 1) 
 save switch_core
 catch {cellname delete (UNNAMED)}
 writeall force
+
+# GDS for the picture in doc
+gds write switch_core
 quit -noprompt
