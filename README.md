@@ -54,6 +54,7 @@ P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the h
 |---|---|
 | `make` | builds the leaf netlists from the xschem schematics and the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells), and runs the function bench at the typical corner |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run signoff/arundo.toml` |
+| `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
@@ -81,6 +82,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols; they are typed out from device tables by the scripts in xschem/generators, which are committed beside them |
+| layout/ | the switch core's layout script (Magic Tcl) |
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates |
 | rtl/ | the mode decode, arundo_ctrl.sv |
 | scripts/ | the logic synthesis script, the netlist-to-SPICE generator and the tone measurements |
@@ -105,4 +107,22 @@ Every bench runs the whole macro, with the decode logic as the kit's transistors
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value | bias_ready_us |
 | idd | transient, transmit then receive | idd_ua |
 
-Insertion loss and isolation are specified on extracted transistors. The switch core is not drawn yet, so these figures come from the schematic, and the layout stands in `signoff/pending`.
+Insertion loss and isolation are specified on extracted transistors. The macro's benches still simulate the switch core's schematic, and the layout stands in `signoff/pending` until they move to the extraction.
+
+## Switch core layout
+
+The switch core is drawn by layout/switch_core.tcl (doc/switch_core.png, rendered by doc/render_layout.py). Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net), and the TX and RX arms, buses and DC blocks are mirrored about the ant spine. The MIM units lie in a grid below the arms, the gate, body, bias and compensation resistors in a band above them, and a substrate ring carries vss, the only substrate tap. Every port and the nets that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) are labelled on metal in the top cell. The series and shunt finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF as for the schematic generator.
+
+signoff/arundo_core.toml checks the core alone with the core bench (benches/core.sp), which drives it at the levels of the arm drivers and the bias buffer through their source impedances. The figures below come from `signoff run signoff/arundo_core.toml` and `signoff sim signoff/arundo_core.toml core --corner X --schematic` on commit 8ca3e1f (24 December 2026), which ended in SIGNOFF OPEN with drc, lvs, pex and the layout fault passing.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| core insertion loss, extraction (dB) | at most 1.8 dB | 1.24 | 1.98 | 1.20 |
+| core insertion loss, schematic (dB) | | 0.72 | 1.39 | 0.67 |
+
+| Layout figure | Value |
+|---|---|
+| switch_core.area_um2 | 49 755 |
+| switch_core.wiring_fF | 3 948 |
+
+The extracted loss exceeds the limit at slow_cold. The reasons are given in doc/notes/core_extracted_loss.rst.
