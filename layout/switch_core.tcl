@@ -387,8 +387,8 @@ set r_more [dict create \
     Rb_sh     [resistor Rb_sh 1.41 17.6 5 [expr {-104 - $dxh}] 1 $yres] \
     Rcomp_tx  [resistor Rcomp_tx 1.41 17.4 5 [expr {-126 - $dxh}] 1 $yres] \
     Rcomp_txa [resistor Rcomp_txa 1.41 17.4 5 [expr {-115 - $dxh}] 1 $yres] \
-    Rcomp_rx  [resistor Rcomp_rx 1.41 17.4 5 [expr {126 + $dxh}] -1 $yres] \
-    Rcomp_rxa [resistor Rcomp_rxa 1.41 17.4 5 [expr {115 + $dxh}] -1 $yres]]
+    Rcomp_rx  [resistor Rcomp_rx 1.41 17.4 5 [expr {113 + $dxh}] -1 $yres] \
+    Rcomp_rxa [resistor Rcomp_rxa 1.41 17.4 5 [expr {103 + $dxh}] -1 $yres]]
 set rtop [dict merge $rtop $r_more]
 
 # lower tracks on m2, risers on m1
@@ -495,7 +495,7 @@ foreach {row members} $rows {
 
 # substrate tap ring, the one vss tap
 set rx1 [expr {min(-137.0, -129.5 - $dxh)}]
-set rx2 [expr {128.5 + $dxh}]
+set rx2 [expr {117.5 + $dxh}]
 set ry1 -129.5
 set ry2 [expr {$yupper + 7.5}]
 proc ring_side {x1 y1 x2 y2} {
