@@ -36,6 +36,12 @@ proc place {name cell x y args} {
     return [lmap v $bb {expr {$v * 0.005}}]
 }
 
+# m2 doubled by m3 over a via2 array, for the rf bars and buses
+proc double {x1 y1 x2 y2} {
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
+}
+
 # via stacks, centred on x y
 proc via1 {x y {hx 0.13} {hy 0.13}} {
     rect m1 [expr {$x - $hx - 0.09}] [expr {$y - $hy - 0.09}] [expr {$x + $hx + 0.09}] [expr {$y + $hy + 0.09}]
@@ -128,6 +134,8 @@ proc arm {tag xc yc nf rows side} {
         set xend [expr {$x0 + $per_row * 0.48 + 0.2}]
         rect m2 [expr {min($x0 - 0.2, $xa)}] [expr {$yr + 0.94}] [expr {max($xend, $xa)}] [expr {$yr + 2.46}]
         rect m2 [expr {min($x0 - 0.2, $xb)}] [expr {$yr - 2.46}] [expr {max($xend, $xb)}] [expr {$yr - 0.94}]
+        double [expr {min($x0 - 0.2, $xa)}] [expr {$yr + 0.94}] [expr {max($xend, $xa)}] [expr {$yr + 2.46}]
+        double [expr {min($x0 - 0.2, $xb)}] [expr {$yr - 2.46}] [expr {max($xend, $xb)}] [expr {$yr - 0.94}]
     }
 
     # body and deep n-well exits, above the rings
@@ -171,8 +179,10 @@ foreach {name slots} $groups {
         incr i
     }
 }
+# the ant row sits 4 um lower, for a wide ant_i channel above it
+set y3 [expr {-$cap_py / 2 - 3 * $cap_py - 4.0}]
 for {set k 0} {$k < 7} {incr k} {
-    unit Cdc_ant_$k [expr {($k - 3) * $cap_px}] [expr {-$cap_py / 2 - 3 * $cap_py}]
+    unit Cdc_ant_$k [expr {($k - 3) * $cap_px}] $y3
 }
 
 # join plates of a group: tops down a column on m4, bottoms on m3
@@ -194,26 +204,31 @@ proc join_group {slots} {
 foreach {name slots} $groups { join_group $slots }
 
 # across columns the tops join on m4 in the gap above a row, clear of the bottom plates' m4 strips
-proc channel {xc_list yrow x1 x2} {
+proc channel {xc_list yrow x1 x2 {width 0.9}} {
     set y1 [expr {$yrow + 15.55}]
-    rect m4 $x1 $y1 $x2 [expr {$y1 + 0.9}]
+    rect m4 $x1 $y1 $x2 [expr {$y1 + $width}]
     foreach x $xc_list {
-        rect m4 [expr {$x - 12}] [expr {$yrow + 14.8}] [expr {$x + 10}] [expr {$y1 + 0.45}]
+        rect m4 [expr {$x - 12}] [expr {$yrow + 14.8}] [expr {$x + 10}] [expr {$y1 + $width / 2}]
     }
     return $y1
 }
 set xl [lmap c {-3 -2 -1} {lindex [unit_xy $c 0] 0}]
 set xr [lmap c {3 2 1} {lindex [unit_xy $c 0] 0}]
 set y0 [expr {-$cap_py / 2}]
-channel $xl $y0 [expr {[lindex $xl 0] - 12}] [expr {[lindex $xl end] + 10}]
-channel $xr $y0 [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 0] + 10}]
+# above row 0 the channels can grow up to the arms; rows 1 and 2 add parallel paths
+channel $xl $y0 [expr {[lindex $xl 0] - 12}] [expr {[lindex $xl end] + 10}] 2.45
+channel $xr $y0 [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 0] + 10}] 2.45
+foreach row {1 2} {
+    set yrow [expr {-$cap_py / 2 - $row * $cap_py}]
+    channel [lrange $xl 1 end] $yrow [expr {[lindex $xl 1] - 12}] [expr {[lindex $xl end] + 10}]
+    channel [lrange $xr 1 end] $yrow [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 1] + 10}]
+}
 set y1 [expr {-$cap_py / 2 - $cap_py}]
 set xcsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
 channel $xcsh $y1 [expr {[lindex $xcsh 0] - 12}] [expr {[lindex $xcsh end] + 10}]
-set y3 [expr {-$cap_py / 2 - 3 * $cap_py}]
 set xant {}
 for {set k 0} {$k < 7} {incr k} { lappend xant [expr {($k - 3) * $cap_px}] }
-set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}]]
+set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}] 4.9]
 for {set k 0} {$k < 6} {incr k} {
     set x [lindex $xant $k]
     rect m3 [expr {$x + 15.93}] [expr {$y3 - 15.2}] [expr {$x + $cap_px - 15.93}] [expr {$y3 + 15.2}]
@@ -257,6 +272,7 @@ lassign [bus_y $txs $txh] lo hi
 set x1 [dict get $txh drain]
 set x2 [dict get $txs drain]
 rect m2 $x1 1.2 $x2 $hi
+double $x1 1.2 $x2 $hi
 stack_down $x1 $x2 $hi -0.2
 pin tx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
 
@@ -265,6 +281,7 @@ lassign [bus_y $rxs] lo hi
 set x1 [expr {[dict get $rxs drain] - 1.9}]
 set x2 [expr {[dict get $rxs drain] + 2.0}]
 rect m2 $x1 1.2 $x2 $hi
+double $x1 1.2 $x2 $hi
 stack_down $x1 $x2 $hi -0.2
 pin rx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
 lassign [bus_y $rxh] lo hi
@@ -278,9 +295,15 @@ pin rx m2 $x1 [expr {$hi - 1}] $x2 $hi
 # ant_i: the series sources meet on the axis, then a spine down to the ant_i channel
 lassign [bus_y $txs $rxs] lo hi
 rect m2 [dict get $txs source] $lo [dict get $rxs source] $hi
+double [dict get $txs source] $lo [dict get $rxs source] $hi
 via2 0 2.2 2.2 0.6
 via3 0 2.2 2.2 0.6
-rect m4 -1.0 [expr {$ant_channel + 0.45}] 1.0 3.0
+rect m4 -3.0 [expr {$ant_channel + 2.45}] 3.0 3.0
+# m5 doubles the spine, with via4 only on plain m4 since none may sit on a mim contact
+rect m5 -2.8 [expr {$ant_channel + 1.0}] 2.8 2.6
+foreach y [list [expr {$ant_channel + 2.45}] 1.6] {
+    rect via4 -2.4 [expr {$y - 0.6}] 2.4 [expr {$y + 0.6}]
+}
 rect m2 [dict get $txs source] 1.2 [dict get $rxs source] $lo
 pin ant_i m2 [dict get $txs source] [expr {$hi - 1}] [dict get $rxs source] $hi
 
@@ -496,7 +519,7 @@ foreach {row members} $rows {
 # substrate tap ring, the one vss tap
 set rx1 [expr {min(-137.0, -129.5 - $dxh)}]
 set rx2 [expr {117.5 + $dxh}]
-set ry1 -129.5
+set ry1 [expr {$y3 - 17.5}]
 set ry2 [expr {$yupper + 7.5}]
 proc ring_side {x1 y1 x2 y2} {
     set cx [expr {($x1 + $x2) / 2}]
