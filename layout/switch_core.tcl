@@ -228,7 +228,7 @@ set xcsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
 channel $xcsh $y1 [expr {[lindex $xcsh 0] - 12}] [expr {[lindex $xcsh end] + 10}]
 set xant {}
 for {set k 0} {$k < 7} {incr k} { lappend xant [expr {($k - 3) * $cap_px}] }
-set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}] 4.9]
+set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}] 2.0]
 for {set k 0} {$k < 6} {incr k} {
     set x [lindex $xant $k]
     rect m3 [expr {$x + 15.93}] [expr {$y3 - 15.2}] [expr {$x + $cap_px - 15.93}] [expr {$y3 + 15.2}]
@@ -298,12 +298,11 @@ rect m2 [dict get $txs source] $lo [dict get $rxs source] $hi
 double [dict get $txs source] $lo [dict get $rxs source] $hi
 via2 0 2.2 2.2 0.6
 via3 0 2.2 2.2 0.6
-rect m4 -3.0 [expr {$ant_channel + 2.45}] 3.0 3.0
+rect m4 -1.5 [expr {$ant_channel + 1.0}] 1.5 3.0
 # m5 doubles the spine, with via4 only on plain m4 since none may sit on a mim contact
-rect m5 -2.8 [expr {$ant_channel + 1.0}] 2.8 2.6
-foreach y [list [expr {$ant_channel + 2.45}] 1.6] {
-    rect via4 -2.4 [expr {$y - 0.6}] 2.4 [expr {$y + 0.6}]
-}
+rect m5 -2.8 [expr {$ant_channel + 0.1}] 2.8 2.6
+rect via4 -1.3 1.0 1.3 2.2
+rect via4 -1.3 [expr {$ant_channel + 0.4}] 1.3 [expr {$ant_channel + 1.6}]
 rect m2 [dict get $txs source] 1.2 [dict get $rxs source] $lo
 pin ant_i m2 [dict get $txs source] [expr {$hi - 1}] [dict get $rxs source] $hi
 
