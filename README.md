@@ -113,16 +113,16 @@ Insertion loss and isolation are specified on extracted transistors. The macro's
 
 The switch core is drawn by layout/switch_core.tcl (doc/switch_core.png, rendered by doc/render_layout.py). Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net), and the TX and RX arms, buses and DC blocks are mirrored about the ant spine. The MIM units lie in a grid below the arms, the gate, body, bias and compensation resistors in a band above them, and a substrate ring carries vss, the only substrate tap. Every port and the nets that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) are labelled on metal in the top cell. The series and shunt finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF as for the schematic generator.
 
-signoff/arundo_core.toml checks the core alone with the core bench (benches/core.sp), which drives it at the levels of the arm drivers and the bias buffer through their source impedances. The figures below come from `signoff run signoff/arundo_core.toml` and `signoff sim signoff/arundo_core.toml core --corner X --schematic` on commit c9433dc (24 December 2026), which ended in SIGNOFF OPEN with drc, lvs, pex and the layout fault passing.
+signoff/arundo_core.toml checks the core alone with the core bench (benches/core.sp), which drives it at the levels of the arm drivers and the bias buffer through their source impedances. The figures below come from `signoff run signoff/arundo_core.toml` and `signoff sim signoff/arundo_core.toml core --corner X --schematic` on commit a92183e (24 December 2026), which ended in SIGNOFF OPEN with drc, lvs, pex and the layout fault passing.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| core insertion loss, extraction (dB) | at most 1.8 dB | 1.24 | 1.98 | 1.20 |
+| core insertion loss, extraction (dB) | at most 1.8 dB | 1.28 | 2.02 | 1.24 |
 | core insertion loss, schematic (dB) | | 0.72 | 1.39 | 0.67 |
 
 | Layout figure | Value |
 |---|---|
-| switch_core.area_um2 | 47 709 |
-| switch_core.wiring_fF | 3 945 |
+| switch_core.area_um2 | 48 735 |
+| switch_core.wiring_fF | 4 004 |
 
 The extracted loss exceeds the limit at slow_cold. The reasons are given in doc/notes/core_extracted_loss.rst.
