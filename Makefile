@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer body_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic layout function check test clean
+.PHONY: all netlists logic layout extract function check test clean
 
 all: netlists logic function
 
@@ -35,14 +35,22 @@ build/layout/switch_core.mag: layout/switch_core.tcl
 	  layout/switch_core.tcl < /dev/null
 	test -s $@
 
+# magic gives one transistor per finger; the macro's long transients run on the fingers merged
+extract: build/extracted/switch_core_merged.spice
+
+build/extracted/switch_core_merged.spice: build/layout/switch_core.mag build/xschem/switch_core.spice scripts/merge_fingers.tcl
+	signoff extract signoff/arundo_core.toml switch_core
+	tclsh scripts/merge_fingers.tcl build/extracted/switch_core.spice $@
+
 # the main job: the whole macro from power-up at the typical corner
-function: netlists logic
+function: netlists logic extract
 	signoff sim signoff/arundo.toml function --corner tt
 
 test:
 	tclsh tests/run.tcl
 
-check: netlists logic test
+check: netlists logic layout extract test
+	signoff run signoff/arundo_core.toml
 	signoff run signoff/arundo.toml
 
 clean:

@@ -1,5 +1,5 @@
 arundo-switch core alone, insertion loss in transmit and receive, 2.4 to 2.5 GHz
-.param vbody = 0.8
+.include ../build/xschem/body_bias.spice
 
 vsup vdd 0 dc {vdd}
 
@@ -13,18 +13,20 @@ rg_txh g_txh_drive g_txh 90
 vg_rxh g_rxh_drive 0 dc {vdd}
 rg_rxh g_rxh_drive g_rxh 1.1k
 
-* bodies: an on arm's at vbody through the pull-up, an off arm's at 0 V
-vb_txs b_txs_drive 0 dc {vbody}
-rb_txs b_txs_drive b_txs 1.1k
-vb_rxs b_rxs_drive 0 dc 0
-rb_rxs b_rxs_drive b_rxs 90
-vb_txh b_txh_drive 0 dc 0
-rb_txh b_txh_drive b_txh 90
+* bodies: an on arm's at vbody through the pull-up, an off arm's at 0 V through the pull-down
+rb_txs_up vbody b_txs 1.1k
+rb_txs_down b_txs 0 1g
+rb_rxs_up vbody b_rxs 1g
+rb_rxs_down b_rxs 0 90
+rb_txh_up vbody b_txh 1g
+rb_txh_down b_txh 0 90
 
-* bias buffer output and the macro's decoupling on vb
-vbias vb_drive 0 dc {vbody}
+* bias buffer output with the macro's decoupling, and the forward body bias with its reservoir
+vbias vb_drive 0 dc 0.8
 rbias vb_drive vb 100
 xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+xbody_bias vbody vb vdd 0 body_bias
+xcbody vbody 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
 * 50 ohm ports
 vs_tx tx_src 0 dc 0 ac 1
@@ -56,12 +58,12 @@ alter vg_txh dc = $supply
 alter rg_txh = 1.1k
 alter vg_rxh dc = 0
 alter rg_rxh = 90
-alter vb_txs dc = 0
-alter rb_txs = 90
-alter vb_rxs dc = 0.8
-alter rb_rxs = 1.1k
-alter vb_txh dc = 0.8
-alter rb_txh = 1.1k
+alter rb_txs_up = 1g
+alter rb_txs_down = 90
+alter rb_rxs_up = 1.1k
+alter rb_rxs_down = 1g
+alter rb_txh_up = 1.1k
+alter rb_txh_down = 1g
 alter vs_tx acmag = 0
 alter vs_ant acmag = 1
 ac lin 11 2.4g 2.5g
