@@ -26,7 +26,7 @@ vbias vb_drive 0 dc 0.8
 rbias vb_drive vb 100
 xcvb vb 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 xbody_bias vbody vb vdd 0 body_bias
-xcbody vbody 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
+xcbody vbody 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 
 * 50 ohm ports
 vs_tx tx_src 0 dc 0 ac 1

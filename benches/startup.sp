@@ -17,13 +17,17 @@ xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switc
 .control
 .include trim_search.inc
 if $bias_live = 1
-  * the corner's own live bias, with the trimmed code, is the final value
+  * the corner's own live bias with the trimmed code is the final value; ready is vb within 3% and vbody within 10 mV
   set final_vb = "$&corner_vb"
-  save vdd xdut.vb @m.xdut.xopen.xref.xmn8c.msky130_fd_pr__nfet_01v8_lvt[id]
+  let final_vbody = v(xdut.xopen.vbody)
+  set final_vbody = "$&final_vbody"
+  save vdd xdut.vb xdut.xopen.vbody @m.xdut.xopen.xref.xmn8c.msky130_fd_pr__nfet_01v8_lvt[id]
 
   * fast ramp, 1 us
   tran 5n 30u
   let error = abs(v(xdut.vb) - $final_vb) - 0.03 * $final_vb
+  let body_error = abs(v(xdut.xopen.vbody) - $final_vbody) - 0.01
+  let error = (error gt body_error) * error + (error le body_error) * body_error
   let ready_level = 0.9 * $corner_supply
   meas tran supply_ready when v(vdd)=$&ready_level rise=1
   meas tran bias_settled when error=0 cross=last
@@ -45,6 +49,8 @@ if $bias_live = 1
   alter @vtx_en[pwl] = [ 0 0 100u $corner_supply ]
   tran 20n 150u
   let error = abs(v(xdut.vb) - $final_vb) - 0.03 * $final_vb
+  let body_error = abs(v(xdut.xopen.vbody) - $final_vbody) - 0.01
+  let error = (error gt body_error) * error + (error le body_error) * body_error
   let ready_level = 0.9 * $corner_supply
   meas tran supply_ready when v(vdd)=$&ready_level rise=1
   meas tran bias_settled when error=0 cross=last

@@ -1,5 +1,5 @@
 P = dict(
-    up=dict(W=0.35, L=345),
+    up=dict(W=0.35, L=172),
     diode=dict(W=100, L=1, nf=20),
 )
 PORTS = [('vbody', 'opin'), ('vb', 'iopin'), ('vdd', 'iopin'), ('vss', 'iopin')]
@@ -10,7 +10,7 @@ D = []
 def dev(model, name, col, row, pins, par, note=''):
     D.append((model, name, 340 * col, 260 * row, pins, par, note))
 
-dev('res_high_po', 'RUP', 0, 0, dict(P='vdd', M='vbody', B='vss'), P['up'], '320k, 0.8 to 3 uA over the corners')
+dev('res_high_po', 'RUP', 0, 0, dict(P='vdd', M='vbody', B='vss'), P['up'], '160k, 1.6 to 6 uA over the corners')
 dev('pfet_01v8_lvt', 'MPD', 1, 0, dict(S='vbody', G='vb', D='vb', B='vbody'), P['diode'],
     'weak inversion, 0.56 V at ss -40 C, 0.20 V at ff 85 C')
 DEVICES = D
