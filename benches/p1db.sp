@@ -8,14 +8,15 @@ vrx_en rx_en_drive 0 dc 0
 rtx_en tx_en_drive tx_en 1k
 rrx_en rx_en_drive rx_en 1k
 
-* available power steps of 60 ns: 0 4 7 9 10 11 12 13 14 15 16 17 18 dBm
+* available power steps of 40 ns: 0, then 10 to 26 dBm in 1 dB steps
 * open-circuit amplitude is 2 * sqrt(2 * 50 ohm * P)
 vamp amplitude 0 dc 0 pwl(
-+ 0 0.6325 60n 0.6325 61n 1.0024 120n 1.0024 121n 1.4159 180n 1.4159
-+ 181n 1.7825 240n 1.7825 241n 2.0000 300n 2.0000 301n 2.2440 360n 2.2440
-+ 361n 2.5179 420n 2.5179 421n 2.8251 480n 2.8251 481n 3.1698 540n 3.1698
-+ 541n 3.5566 600n 3.5566 601n 3.9905 660n 3.9905 661n 4.4774 720n 4.4774
-+ 721n 5.0238 780n 5.0238)
++ 0 0.6325 40n 0.6325 41n 2.0000 80n 2.0000 81n 2.2440 120n 2.2440 121n 2.5179
++ 160n 2.5179 161n 2.8251 200n 2.8251 201n 3.1698 240n 3.1698 241n 3.5566
++ 280n 3.5566 281n 3.9905 320n 3.9905 321n 4.4774 360n 4.4774 361n 5.0238
++ 400n 5.0238 401n 5.6368 440n 5.6368 441n 6.3246 480n 6.3246 481n 7.0963
++ 520n 7.0963 521n 7.9621 560n 7.9621 561n 8.9337 600n 8.9337 601n 10.0237
++ 640n 10.0237 641n 11.2468 680n 11.2468 681n 12.6191 720n 12.6191)
 btx tx_src 0 v = v(amplitude) * sin(2 * pi * 2.45e9 * time)
 rs_tx tx_src tx 50
 rl_ant ant 0 50
@@ -32,7 +33,9 @@ if $bias_live = 1
   * steps of at most 2 ps and tight tolerances; with the defaults the on arm's floating
   * body stopped the run with a time step too small at ff with res high, at 15 dBm
   option reltol=1e-4 abstol=1e-13 vntol=1e-7
-  tran 5p 780n 0 2p
+  tran 5p 720n 0 2p
+  let time_points = length(time)
+  print time_points
   wrdata p1db.dat v(tx_src) v(ant)
 
   * device voltages of the off arms and the on arm's gate
@@ -42,6 +45,8 @@ if $bias_live = 1
   let rxs_bd = abs(v(xdut.xopen.xcore.body_rxs) - v(xdut.xopen.xcore.rx_i))
   let txh_ds = abs(v(xdut.xopen.xcore.tx_i) - v(xdut.xopen.xcore.sh_b))
   let txh_gd = abs(v(xdut.xopen.xcore.gate_txh) - v(xdut.xopen.xcore.tx_i))
+  let txh_gs = abs(v(xdut.xopen.xcore.gate_txh) - v(xdut.xopen.xcore.sh_b))
+  let txh_bd = abs(v(xdut.xopen.xcore.body_txh) - v(xdut.xopen.xcore.tx_i))
   let txs_gs = abs(v(xdut.xopen.xcore.gate_txs) - v(xdut.xopen.xcore.ant_i))
   meas tran run_peak_rxs_ds max rxs_ds
   meas tran run_peak_rxs_gs max rxs_gs
@@ -49,15 +54,19 @@ if $bias_live = 1
   meas tran run_peak_rxs_bd max rxs_bd
   meas tran run_peak_txh_ds max txh_ds
   meas tran run_peak_txh_gd max txh_gd
+  meas tran run_peak_txh_gs max txh_gs
+  meas tran run_peak_txh_bd max txh_bd
   meas tran run_peak_txs_gs max txs_gs
 
-  * the largest of them at each time point, for the post script to cut at P1dB
+  * the largest of them at each time point, for the post script's steps
   let device_v = rxs_ds
   let device_v = (rxs_gs gt device_v) * rxs_gs + (rxs_gs le device_v) * device_v
   let device_v = (rxs_gd gt device_v) * rxs_gd + (rxs_gd le device_v) * device_v
   let device_v = (rxs_bd gt device_v) * rxs_bd + (rxs_bd le device_v) * device_v
   let device_v = (txh_ds gt device_v) * txh_ds + (txh_ds le device_v) * device_v
   let device_v = (txh_gd gt device_v) * txh_gd + (txh_gd le device_v) * device_v
+  let device_v = (txh_gs gt device_v) * txh_gs + (txh_gs le device_v) * device_v
+  let device_v = (txh_bd gt device_v) * txh_bd + (txh_bd le device_v) * device_v
   let device_v = (txs_gs gt device_v) * txs_gs + (txs_gs le device_v) * device_v
   wrdata p1db_devices.dat device_v
 end

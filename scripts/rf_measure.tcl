@@ -181,26 +181,110 @@ proc rf_measure::switch_time {envelope edge final_from final_to {band_db 0.5} {f
     return [expr {$last_outside - $edge}]
 }
 
-# Input power where gain has fallen 1 dB under the first (small-signal) step.
-# Returns {p1db reached}; where gain never falls 1 dB, the highest power and 0.
+# Input power where gain has fallen drop_db under the first (small-signal) step,
+# interpolated between steps. A sweep that never falls that far has no answer.
 proc rf_measure::compression_point {powers gains {drop_db 1.0}} {
-    if {[llength $powers] != [llength $gains] || [llength $powers] < 2} {
-        error "need equal lists of at least two powers and gains"
-    }
+    check_steps $powers $gains
     set reference [lindex $gains 0]
-    for {set index 1} {$index < [llength $powers]} {incr index} {
-        if {[lindex $powers $index] <= [lindex $powers [expr {$index - 1}]]} {
-            error "powers must rise step by step"
-        }
-    }
     for {set index 1} {$index < [llength $powers]} {incr index} {
         set drop [expr {$reference - [lindex $gains $index]}]
         if {$drop >= $drop_db} {
             set previous_drop [expr {$reference - [lindex $gains [expr {$index - 1}]]}]
             set low [lindex $powers [expr {$index - 1}]]
             set high [lindex $powers $index]
-            return [list [expr {$low + ($high - $low) * ($drop_db - $previous_drop) / ($drop - $previous_drop)}] 1]
+            return [expr {$low + ($high - $low) * ($drop_db - $previous_drop) / ($drop - $previous_drop)}]
         }
     }
-    return [list [lindex $powers end] 0]
+    set largest [expr {$reference - [::tcl::mathfunc::min {*}$gains]}]
+    error [format "gain fell %.3f dB at most up to %s dBm, under %s dB" $largest [lindex $powers end] $drop_db]
+}
+
+proc rf_measure::check_steps {powers values} {
+    if {[llength $powers] != [llength $values] || [llength $powers] < 2} {
+        error "need equal lists of at least two powers and values"
+    }
+    for {set index 1} {$index < [llength $powers]} {incr index} {
+        if {[lindex $powers $index] <= [lindex $powers [expr {$index - 1}]]} {
+            error "powers must rise step by step"
+        }
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is no number"
+        }
+    }
+}
+
+# Largest value inside each step of a stepped sweep, steps of equal length from 0.
+proc rf_measure::step_peaks {times values step count} {
+    check_times $times $values
+    if {[lindex $times end] < $step * $count * (1 - 1e-9)} {
+        error "data end at [lindex $times end] s, before the last of $count steps"
+    }
+    set peaks [lrepeat $count {}]
+    foreach time $times value $values {
+        set index [expr {min(int(floor($time / $step * (1 + 1e-12))), $count - 1)}]
+        if {$index < 0} {
+            continue
+        }
+        set peak [lindex $peaks $index]
+        if {$peak eq "" || $value > $peak} {
+            lset peaks $index $value
+        }
+    }
+    foreach peak $peaks {
+        if {$peak eq ""} {
+            error "a step holds no data"
+        }
+    }
+    return $peaks
+}
+
+# Power at which a positive level that grows with power first reaches limit,
+# interpolated between steps in dB of the level.
+proc rf_measure::power_reaching {powers levels limit} {
+    check_steps $powers $levels
+    if {[lindex $levels 0] >= $limit} {
+        error "the first step at [lindex $powers 0] dBm already reaches $limit"
+    }
+    for {set index 1} {$index < [llength $powers]} {incr index} {
+        set level [lindex $levels $index]
+        if {$level >= $limit} {
+            set previous [lindex $levels [expr {$index - 1}]]
+            if {$previous <= 0} {
+                error "levels must be positive"
+            }
+            set low [lindex $powers [expr {$index - 1}]]
+            set high [lindex $powers $index]
+            set share [expr {log($limit / $previous) / log($level / $previous)}]
+            return [expr {$low + ($high - $low) * $share}]
+        }
+    }
+    error "no step up to [lindex $powers end] dBm reaches $limit"
+}
+
+# Largest level of the steps below power, and of the level there, interpolated
+# between the steps around it in dB of the level.
+proc rf_measure::largest_up_to {powers levels power} {
+    check_steps $powers $levels
+    if {$power < [lindex $powers 0] || $power > [lindex $powers end]} {
+        error "$power dBm lies outside the sweep"
+    }
+    set largest [lindex $levels 0]
+    for {set index 1} {$index < [llength $powers]} {incr index} {
+        set high [lindex $powers $index]
+        set level [lindex $levels $index]
+        if {$high <= $power} {
+            set largest [expr {max($largest, $level)}]
+            continue
+        }
+        set low [lindex $powers [expr {$index - 1}]]
+        set previous [lindex $levels [expr {$index - 1}]]
+        if {$previous <= 0 || $level <= 0} {
+            error "levels must be positive"
+        }
+        set there [expr {$previous * ($level / $previous) ** (double($power - $low) / ($high - $low))}]
+        return [expr {max($largest, $there)}]
+    }
+    return $largest
 }

@@ -137,3 +137,94 @@ test tswitch-transmit-slower {a slower transmit path is the worst} -body {
     list [expr {abs([dict get $figures receive_to_transmit_ns] - 23.0) < 0.5}] \
         [expr {$worst == [dict get $figures receive_to_transmit_ns]}]
 } -result {1 1}
+
+# the compression bench's own plan of steps, read from its post script
+proc p1db_plan {} {
+    set channel [open [file join $::project_root benches p1db_post.tcl]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set step (\S+)$} $text - step] || ![regexp -line {^set powers \{([^\}]*)\}$} $text - powers]} {
+        error "p1db_post.tcl gives no step or powers"
+    }
+    return [list $step $powers]
+}
+
+proc open_circuit {power} {
+    expr {2 * sqrt(2 * 50 * 1e-3 * 10 ** ($power / 10.0))}
+}
+
+# source and antenna tones for a gain of -0.5 dB less drop(P), and a device
+# voltage of share times the source's amplitude, every 10 ps
+proc p1db_files {folder drop share {steps {}}} {
+    lassign [p1db_plan] step powers
+    if {$steps ne ""} {
+        set powers [lrange $powers 0 [expr {$steps - 1}]]
+    }
+    set data [open [file join $folder p1db.dat] w]
+    set devices [open [file join $folder p1db_devices.dat] w]
+    set count [llength $powers]
+    for {set index 0} {$index <= round($count * $step / 10e-12)} {incr index} {
+        set time [expr {$index * 10e-12}]
+        set power [lindex $powers [expr {min(int($time / $step), $count - 1)}]]
+        set amplitude [open_circuit $power]
+        set gain [expr {10 ** ((-0.5 - [{*}$drop $power]) / 20.0)}]
+        set phase [expr {2 * $::pi * $::frequency * $time}]
+        set source [expr {$amplitude * sin($phase)}]
+        set ant [expr {$gain * $amplitude / 2 * sin($phase - 0.4)}]
+        puts $data "$time $source $time $ant"
+        puts $devices "$time [expr {0.8 + $share * $amplitude * abs(sin($phase))}]"
+    }
+    close $data
+    close $devices
+}
+
+# no drop up to 18 dBm, then 0.05 dB times the square of the excess
+proc square_drop {power} {
+    expr {$power > 18 ? 0.05 * ($power - 18) ** 2 : 0.0}
+}
+proc small_drop {power} {
+    expr {$power > 18 ? 0.01 * ($power - 18) : 0.0}
+}
+
+proc p1db_case {drop share {steps {}} {remove {}}} {
+    set folder [file join [::tcltest::temporaryDirectory] p1db_[pid]]
+    file mkdir $folder
+    p1db_files $folder $drop $share $steps
+    if {$remove ne ""} {
+        file delete [file join $folder $remove]
+    }
+    set failed [catch {run_post p1db_post.tcl $folder} result]
+    file delete -force $folder
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+# 0.8 dB at 22 dBm and 1.25 dB at 23 dBm put P1dB at 22.44 dBm; a device at
+# 0.8 V + 0.25 of the source reaches 1.98 V at 4.72 V, so at 20 log(4.72 / 2) + 10 dBm
+test p1db-known {compression point and device voltages of a known signal} -body {
+    set figures [p1db_case square_drop 0.25]
+    set safe [expr {10 + 20 * log10(4.72 / 2.0)}]
+    set at_p1db [expr {0.8 + 0.25 * [open_circuit [dict get $figures p1db_dbm]]}]
+    list [dict get $figures p1db_dbm] [dict get $figures device_10dbm_v] \
+        [expr {abs([dict get $figures safe_input_dbm] - $safe) < 0.02}] \
+        [expr {abs([dict get $figures device_p1db_v] - $at_p1db) < 0.005}] \
+        [dict get $figures gain_0_dbm_db]
+} -result {22.44 1.300 1 1 -0.5000}
+
+test p1db-uncompressed {a gain that falls under 1 dB by the last step gives no figure} -body {
+    p1db_case small_drop 0.25
+} -returnCodes error -match glob -result {*gain fell 0.0?0 dB at most*}
+
+test p1db-device-safe {a device voltage that never reaches 1.98 V gives no figure} -body {
+    p1db_case square_drop 0.02
+} -returnCodes error -match glob -result {*no step up to * dBm reaches 1.98*}
+
+test p1db-short {data that stop before the last step fail} -body {
+    p1db_case square_drop 0.25 10
+} -returnCodes error -match glob -result {*outside the data*}
+
+test p1db-missing {a missing device file fails} -body {
+    p1db_case square_drop 0.25 {} p1db_devices.dat
+} -returnCodes error -match glob -result {*no data file*}

@@ -80,18 +80,93 @@ test crossing-missing {no edge after the given time fails} -body {
 } -returnCodes error -match glob -result {no rise*}
 
 test compression-known {1 dB is found between 10 and 15 dBm, where the drop goes from 0.6 to 2.0 dB} -body {
-    lassign [rf_measure::compression_point {0 5 10 15} {-0.5 -0.6 -1.1 -2.5}] p1db reached
-    list [format %.2f $p1db] $reached
-} -result {11.43 1}
+    format %.2f [rf_measure::compression_point {0 5 10 15} {-0.5 -0.6 -1.1 -2.5}]
+} -result 11.43
+
+test compression-first {the first step past 1 dB is taken, not a deeper one after it} -body {
+    format %.2f [rf_measure::compression_point {0 5 10 15} {-0.5 -1.0 -2.5 -1.5}]
+} -result 6.67
 
 test compression-order {the drop is taken from the first step, so a gain that rises is no compression} -body {
-    lassign [rf_measure::compression_point {0 5 10 15} {-2.5 -1.1 -0.6 -0.5}] p1db reached
-    list $p1db $reached
-} -result {15 0}
+    rf_measure::compression_point {0 5 10 15} {-2.5 -1.1 -0.6 -0.5}
+} -returnCodes error -match glob -result {gain fell 0.000 dB at most up to 15 dBm*}
+
+test compression-short {a sweep that falls 0.9 dB gives no figure} -body {
+    rf_measure::compression_point {0 5 10 15} {-0.5 -0.6 -1.0 -1.4}
+} -returnCodes error -match glob -result {gain fell 0.900 dB*}
 
 test compression-garbled {unequal lists fail} -body {
     rf_measure::compression_point {0 5 10} {-0.5 -0.6}
 } -returnCodes error -match glob -result {need equal*}
+
+test compression-falling-powers {powers out of order fail} -body {
+    rf_measure::compression_point {0 10 5} {-0.5 -0.6 -2.0}
+} -returnCodes error -match glob -result {powers must rise*}
+
+# two steps of 10 s, each with one high point
+proc two_steps {first second} {
+    set times {}
+    set values {}
+    for {set time 0} {$time <= 20} {incr time} {
+        lappend times $time
+        set value 0.1
+        if {$time == 3} { set value $first }
+        if {$time == 17} { set value $second }
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test peaks-first-larger {each step keeps its own peak, the larger first} -body {
+    rf_measure::step_peaks {*}[two_steps 2.0 1.5] 10 2
+} -result {2.0 1.5}
+
+test peaks-second-larger {each step keeps its own peak, the larger second} -body {
+    rf_measure::step_peaks {*}[two_steps 1.5 2.0] 10 2
+} -result {1.5 2.0}
+
+test peaks-short {data that end inside the last step fail} -body {
+    rf_measure::step_peaks {0 5 10 15} {1 2 3 4} 10 2
+} -returnCodes error -match glob -result {data end at 15*}
+
+# a level that grows as the amplitude, 1.1 V at 10 dBm, reaches 1.98 V at 10 + 20 log(1.98 / 1.1) dBm
+test reaching-known {1.98 V is reached at 15.105 dBm, between the 14 and 16 dBm steps} -body {
+    set powers {10 14 16 20}
+    set levels [lmap power $powers {expr {1.1 * 10 ** (($power - 10) / 20.0)}}]
+    format %.3f [rf_measure::power_reaching $powers $levels 1.98]
+} -result 15.105
+
+test reaching-first {the first step past the limit is taken, where a later one falls back} -body {
+    format %.3f [rf_measure::power_reaching {10 12 14 16} {1.0 2.5 1.5 3.0} 2.0]
+} -result 11.513
+
+test reaching-never {a level that never reaches the limit gives no figure} -body {
+    rf_measure::power_reaching {10 12 14} {1.0 1.5 1.9} 1.98
+} -returnCodes error -match glob -result {no step up to 14 dBm reaches 1.98}
+
+test reaching-below-sweep {a limit reached at the first step gives no figure} -body {
+    rf_measure::power_reaching {10 12 14} {2.0 2.5 3.0} 1.98
+} -returnCodes error -match glob -result {the first step*}
+
+test reaching-garbled {a level that is no number fails} -body {
+    rf_measure::power_reaching {10 12 14} {1.0 x 3.0} 1.98
+} -returnCodes error -match glob -result {'x' is no number}
+
+test largest-interpolated {at 15 dBm between 1.0 V at 14 and 4.0 V at 16 dBm the level is 2.0 V} -body {
+    format %.3f [rf_measure::largest_up_to {10 14 16} {0.5 1.0 4.0} 15]
+} -result 2.000
+
+test largest-earlier {a larger level on an earlier step is kept} -body {
+    format %.3f [rf_measure::largest_up_to {10 14 16} {3.0 1.0 4.0} 15]
+} -result 3.000
+
+test largest-later {a larger level past the power is not taken} -body {
+    format %.3f [rf_measure::largest_up_to {10 14 16} {1.0 3.0 9.0} 14]
+} -result 3.000
+
+test largest-outside {a power past the sweep fails} -body {
+    rf_measure::largest_up_to {10 14 16} {1.0 3.0 9.0} 17
+} -returnCodes error -match glob -result {*outside the sweep}
 
 test columns-garbled {a word that is no number fails} -setup {
     set path [file join [::tcltest::temporaryDirectory] garbled.dat]
