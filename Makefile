@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic function check test clean
+.PHONY: all netlists logic function loss-budget check test clean
 
 all: netlists logic function
 
@@ -30,6 +30,10 @@ build/logic/arundo_ctrl.spice: build/logic/arundo_ctrl.v scripts/verilog_to_spic
 # the main job: the whole macro from power-up at the typical corner
 function: netlists logic
 	signoff sim signoff/arundo.toml function --corner tt
+
+# each element of the switch core made ideal in turn at the worst il corner
+loss-budget: netlists logic
+	tclsh scripts/loss_budget.tcl
 
 test:
 	tclsh tests/run.tcl
