@@ -30,9 +30,6 @@ set peaks [rf_measure::step_peaks $times $device $step [llength $powers]]
 set safe [rf_measure::power_reaching $powers $peaks $device_limit]
 set at_p1db [rf_measure::largest_up_to $powers $peaks $p1db]
 
-if {10 ni $powers} {
-    error "the sweep has no 10 dBm step"
-}
 foreach power $powers gain $gains {
     puts [format "gain_%s_dbm_db = %.4f" $power $gain]
 }

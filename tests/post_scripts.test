@@ -215,7 +215,7 @@ test p1db-known {compression point and device voltages of a known signal} -body 
 
 test p1db-uncompressed {a gain that falls under 1 dB by the last step gives no figure} -body {
     p1db_case small_drop 0.25
-} -returnCodes error -match glob -result {*gain fell 0.0?0 dB at most*}
+} -returnCodes error -match glob -result {*gain fell 0.080 dB at most up to 26 dBm*}
 
 test p1db-device-safe {a device voltage that never reaches 1.98 V gives no figure} -body {
     p1db_case square_drop 0.02
