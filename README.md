@@ -53,6 +53,7 @@ P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the h
 | Command | What it does |
 |---|---|
 | `make` | builds the leaf netlists from the xschem schematics and the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells), and runs the function bench at the typical corner |
+| `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element, one element made ideal at a time (doc/loss_budget.rst) |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run signoff/arundo.toml` |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
@@ -87,7 +88,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | benches/ | one ngspice deck or command for each bench, and the trim search that every bench runs first |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement code |
-| doc/ | the design review table and a note on each design failure |
+| doc/ | the design review table, the loss budget and a note on each design failure |
 
 ## Verification
 
@@ -98,7 +99,7 @@ Every bench runs the whole macro, with the decode logic as the kit's transistors
 | function | transient from a 1 µs supply ramp; -10 dBm tone at tx from 8.0 µs, mode change to receive at 8.1 µs with the tone at ant | worst_loss_db |
 | il | AC, 2.4 to 2.5 GHz, each mode | tx_loss_db, rx_loss_db |
 | iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db |
-| p1db | transient at 2.45 GHz, 60 ns steps from 0 to 18 dBm available power, steps of at most 2 ps; the largest device voltage up to P1dB | p1db_dbm |
+| p1db | transient at 2.45 GHz in 40 ns steps of available power (0 dBm, then 10 to 26 dBm by 1 dB), time steps of at most 2 ps, about 361 000 points. Gain is taken over the last 20 ns of each step and P1dB is interpolated between steps, with no figure unless the gain has dropped 1 dB. The largest device voltage is given over the 10 dBm step and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm |
 | tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns |
 | trim | Tcl command: all codes in one ngspice process, range, picked code, drift from -40 to 85 C | vbias_v, range_margin_pct, drift_pct |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg |
