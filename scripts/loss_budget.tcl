@@ -3,7 +3,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build loss_budget]
-cd $root
 
 # configuration's corners
 
@@ -44,13 +43,17 @@ proc corner_blocks {paths} {
     return $corners
 }
 
-# figures of every 'il CORNER: name=value, ...' line that signoff sim prints
 proc run_il {config corners folder} {
     file delete -force $folder
     set command [list signoff sim $config il --corner [join $corners ,] -j 1 --out $folder]
     if {[catch {exec {*}$command 2>@1} text]} {
         error "[join $command] failed:\n$text"
     }
+    return [il_figures $text $corners]
+}
+
+# figures of every 'il CORNER: name=value, ...' line that signoff sim prints
+proc il_figures {text corners} {
     set figures {}
     foreach corner $corners {
         if {![regexp -line "^il [string map {. \\.} $corner]: (.*)\$" $text - line]} {
@@ -70,7 +73,21 @@ proc run_il {config corners folder} {
     return $figures
 }
 
-# netlist lines with their continuations joined, keyed by instance name
+# {corner path loss} of the largest loss
+proc worst_loss {figures} {
+    set worst {}
+    dict for {corner values} $figures {
+        foreach path {tx rx} {
+            set loss [dict get $values ${path}_loss_db]
+            if {$worst eq "" || $loss > [lindex $worst 2]} {
+                set worst [list $corner $path $loss]
+            }
+        }
+    }
+    return $worst
+}
+
+# netlist lines with their continuations joined
 proc read_netlist {path} {
     set channel [open $path]
     set text [read $channel]
@@ -117,7 +134,7 @@ proc ideal_capacitor {lines names} {
     foreach name $names {
         set index [find_instance $lines $name]
         lassign [lindex $lines $index] - top bottom
-        lset lines $index "C[string range $name 1 end] $top $bottom 1"
+        lset lines $index "[string range $name 1 end] $top $bottom 1"
     }
     return $lines
 }
@@ -133,7 +150,7 @@ proc open_resistor {lines names} {
             error "no W and L on $name"
         }
         set value [expr {325.0 * $length / $width}]
-        lset lines $index "R[string range $name 1 end] $plus $minus $value ac=1e15"
+        lset lines $index "[string range $name 1 end] $plus $minus $value ac=1e15"
     }
     return $lines
 }
@@ -274,27 +291,6 @@ $corner_block
     return [file join $relative budget.toml]
 }
 
-# worst corner and path of the configuration
-
-set corners [corner_blocks {signoff/arundo.limits.toml signoff/arundo.toml}]
-set figures [run_il signoff/arundo.toml [dict keys $corners] [file join $out corners]]
-set worst {}
-set report [list "insertion loss at every corner (dB)" [format "%-14s %8s %8s" corner tx rx]]
-dict for {corner values} $figures {
-    lappend report [format "%-14s %8.4f %8.4f" $corner [dict get $values tx_loss_db] [dict get $values rx_loss_db]]
-    foreach path {tx rx} {
-        set loss [dict get $values ${path}_loss_db]
-        if {$worst eq "" || $loss > [lindex $worst 2]} {
-            set worst [list $corner $path $loss]
-        }
-    }
-}
-lassign $worst corner worst_path worst_loss
-lappend report "worst: $worst_path at $corner, [format %.4f $worst_loss] dB" ""
-puts [join $report \n]
-
-# each element ideal in turn, both modes, then all of them at once
-
 # The groups split the dissipative elements from the reactive loads, whose
 # one-at-a-time shares overlap because mismatch loss goes as the square of the
 # total reactance.
@@ -306,71 +302,93 @@ proc groups {path} {
         reactive [list off_series $off_shunt dc_blocks c_sh wiring]]
 }
 
-set variants [list none {}]
-set every {}
-foreach {element - -} $elements {
-    lappend variants $element [list $element]
-    lappend every $element
-}
-lappend variants all $every
-set losses {}
-foreach path {rx tx} {
-    foreach {name chosen} [concat $variants [groups $path]] {
-        set config [write_variant ${path}_$name $chosen $path [dict get $corners $corner]]
-        set result [run_il $config [list $corner] [file join $out ${path}_$name signoff]]
-        dict set losses $path $name [dict get $result $corner ${path}_loss_db]
-    }
-}
+proc main {} {
+    global root out elements
+    cd $root
 
-# the unpatched copy must give the product's own figure
-foreach path {rx tx} {
-    set copy [dict get $losses $path none]
-    set product [dict get $figures $corner ${path}_loss_db]
-    if {abs($copy - $product) > 1e-4} {
-        error "the unpatched copy gives $copy dB on $path, the product $product dB"
+    # worst corner and path of the configuration
+    set corners [corner_blocks {signoff/arundo.limits.toml signoff/arundo.toml}]
+    set figures [run_il signoff/arundo.toml [dict keys $corners] [file join $out corners]]
+    set report [list "insertion loss at every corner (dB)" [format "%-14s %8s %8s" corner tx rx]]
+    dict for {corner values} $figures {
+        lappend report [format "%-14s %8.4f %8.4f" $corner [dict get $values tx_loss_db] [dict get $values rx_loss_db]]
     }
-}
+    lassign [worst_loss $figures] corner worst_path worst_loss
+    lappend report "worst: $worst_path at $corner, [format %.4f $worst_loss] dB" ""
+    puts [join $report \n]
 
-lappend report "loss budget at $corner (dB); the share is the loss saved by making that element ideal"
-lappend report [format "%-26s %-58s %8s %8s %8s %8s" element ideal rx_loss rx_share tx_loss tx_share]
-set sums {rx 0.0 tx 0.0}
-foreach {element title ideal} $elements {
-    set row [format "%-26s %-58s" $title $ideal]
-    foreach path {rx tx} {
-        set loss [dict get $losses $path $element]
-        set share [expr {[dict get $losses $path none] - $loss}]
-        dict set sums $path [expr {[dict get $sums $path] + $share}]
-        append row [format " %8.4f %8.4f" $loss $share]
+    # each element ideal in turn, both modes, then all of them at once
+
+    set variants [list none {}]
+    set every {}
+    foreach {element - -} $elements {
+        lappend variants $element [list $element]
+        lappend every $element
     }
-    lappend report $row
-}
-foreach title {{p-well and deep n-well} {drawn wiring}} {
-    lappend report [format "%-26s %-58s %8s %8s %8s %8s" $title "from the extracted core, not in the schematic" - - - -]
-}
-lappend report [format "%-85s %8.4f %17.4f" "sum of the shares" [dict get $sums rx] [dict get $sums tx]]
-lappend report [format "%-85s %8.4f %17.4f" "total (nothing ideal)" [dict get $losses rx none] [dict get $losses tx none]]
-lappend report [format "%-85s %8.4f %17.4f" "left with every element ideal" [dict get $losses rx all] [dict get $losses tx all]]
-set gaps {}
-foreach path {rx tx} {
-    lappend gaps [expr {[dict get $losses $path none] - [dict get $losses $path all] - [dict get $sums $path]}]
-}
-lappend report [format "%-85s %8.4f %17.4f" "total less what is left, less the sum" {*}$gaps]
-lappend report "" "groups made ideal at once, against the sum of their members' shares"
-lappend report [format "%-26s %-58s %8s %8s %8s %8s" group members rx_share rx_sum tx_share tx_sum]
-foreach group {dissipative reactive} {
-    set members [dict get {
-        dissipative {on channel, on shunt arm, compensation, R_B, R_G, R_BODY}
-        reactive {off series and shunt arms, DC blocks, C_SH, wire loads}
-    } $group]
-    set row [format "%-26s %-58s" $group $members]
+    lappend variants all $every
+    set losses {}
     foreach path {rx tx} {
-        set sum 0.0
-        foreach element [dict get [groups $path] $group] {
-            set sum [expr {$sum + [dict get $losses $path none] - [dict get $losses $path $element]}]
+        foreach {name chosen} [concat $variants [groups $path]] {
+            set config [write_variant ${path}_$name $chosen $path [dict get $corners $corner]]
+            set result [run_il $config [list $corner] [file join $out ${path}_$name signoff]]
+            dict set losses $path $name [dict get $result $corner ${path}_loss_db]
         }
-        append row [format " %8.4f %8.4f" [expr {[dict get $losses $path none] - [dict get $losses $path $group]}] $sum]
     }
-    lappend report $row
+
+    # the unpatched copy must give the product's own figure
+    foreach path {rx tx} {
+        set copy [dict get $losses $path none]
+        set product [dict get $figures $corner ${path}_loss_db]
+        if {abs($copy - $product) > 1e-4} {
+            error "the unpatched copy gives $copy dB on $path, the product $product dB"
+        }
+    }
+
+    lappend report "loss budget at $corner (dB); the share is the loss saved by making that element ideal"
+    lappend report [format "%-26s %-58s %8s %8s %8s %8s" element ideal rx_loss rx_share tx_loss tx_share]
+    set sums {rx 0.0 tx 0.0}
+    foreach {element title ideal} $elements {
+        set row [format "%-26s %-58s" $title $ideal]
+        foreach path {rx tx} {
+            set loss [dict get $losses $path $element]
+            set share [expr {[dict get $losses $path none] - $loss}]
+            dict set sums $path [expr {[dict get $sums $path] + $share}]
+            append row [format " %8.4f %8.4f" $loss $share]
+        }
+        lappend report $row
+    }
+    foreach title {{p-well and deep n-well} {drawn wiring}} {
+        lappend report [format "%-26s %-58s %8s %8s %8s %8s" $title "from the extracted core, not in the schematic" - - - -]
+    }
+    lappend report [format "%-85s %8.4f %17.4f" "sum of the shares" [dict get $sums rx] [dict get $sums tx]]
+    lappend report [format "%-85s %8.4f %17.4f" "total (nothing ideal)" [dict get $losses rx none] [dict get $losses tx none]]
+    lappend report [format "%-85s %8.4f %17.4f" "left with every element ideal" [dict get $losses rx all] [dict get $losses tx all]]
+    set gaps {}
+    foreach path {rx tx} {
+        lappend gaps [expr {[dict get $losses $path none] - [dict get $losses $path all] - [dict get $sums $path]}]
+    }
+    lappend report [format "%-85s %8.4f %17.4f" "total less what is left, less the sum" {*}$gaps]
+    lappend report "" "groups made ideal at once, against the sum of their members' shares"
+    lappend report [format "%-26s %-58s %8s %8s %8s %8s" group members rx_share rx_sum tx_share tx_sum]
+    foreach group {dissipative reactive} {
+        set members [dict get {
+            dissipative {on channel, on shunt arm, compensation, R_B, R_G, R_BODY}
+            reactive {off series and shunt arms, DC blocks, C_SH, wire loads}
+        } $group]
+        set row [format "%-26s %-58s" $group $members]
+        foreach path {rx tx} {
+            set sum 0.0
+            foreach element [dict get [groups $path] $group] {
+                set sum [expr {$sum + [dict get $losses $path none] - [dict get $losses $path $element]}]
+            }
+            append row [format " %8.4f %8.4f" [expr {[dict get $losses $path none] - [dict get $losses $path $group]}] $sum]
+        }
+        lappend report $row
+    }
+    write_file [file join $out budget.txt] "[join $report \n]\n"
+    puts [join [lrange $report [lsearch $report "loss budget at*"] end] \n]
 }
-write_file [file join $out budget.txt] "[join $report \n]\n"
-puts [join [lrange $report [lsearch $report "loss budget at*"] end] \n]
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    main
+}
