@@ -177,5 +177,6 @@ Run
 ---
 
 Every figure above comes from ``make loss-budget`` on commit 59cdba8 (2026-12-24), on the
-schematic, with the corners of ``signoff/arundo.toml``. The whole run takes about one
-minute. Only the il bench was run. Isolation was not budgeted.
+schematic, with the corners of ``signoff/arundo.toml``, and a run on commit d12d25b in a
+fresh clone gave the same figures. The whole run takes about one minute. Only the il
+bench was run. Isolation was not budgeted.
