@@ -38,9 +38,10 @@ Ideal elements
    * - compensation network
      - Its four branches taken out. They carry no DC.
    * - R_B, R_G, R_BODY
-     - A plain resistor of the same DC value with an AC resistance of 1e15 ohm
-       (ngspice's ``ac`` parameter). The operating point is unchanged, and in the AC
-       analysis the resistor and its poly capacitance to the substrate are gone.
+     - A plain resistor of the nominal value (325 ohm per square) with an AC
+       resistance of 1e15 ohm (ngspice's ``ac`` parameter). These resistors carry only
+       leakage, so the operating point is unchanged, and in the AC analysis the
+       resistor and its poly capacitance to the substrate are gone.
    * - top-level wire loads
      - Every capacitor of the wire-load subcircuit taken out.
    * - p-well and deep n-well, drawn wiring
@@ -136,8 +137,8 @@ Shares at ss_res_low
      - 0.0001
      - 0.0001
 
-The on channel takes nearly half of the loss, and the off series arm's capacitance most
-of the rest. R_G costs about 0.11 dB, because the on arm's 1.75 pF of gate capacitance
+The on channel takes nearly half of the loss, and the off series arm's capacitance is the
+next largest share. R_G costs about 0.11 dB, because the on arm's 1.75 pF of gate capacitance
 still reaches the driver through 3 kohm. C_SH has a small negative share, so a finite
 C_SH lowers the receive loss slightly.
 
@@ -147,7 +148,8 @@ loss of the schematic. The shares do not add up to the total. Their sum is 0.337
 
 The excess comes from the reactive loads. Mismatch loss goes as the square of the total
 reactance, so each load's share alone includes its cross terms with the other loads, and
-these are counted once for each load. The dissipative elements add up.
+these are counted once for each load. The shares of the dissipative elements add up
+within 0.015 dB.
 
 .. list-table::
    :header-rows: 1

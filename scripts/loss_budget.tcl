@@ -178,9 +178,9 @@ set elements {
     dc_blocks    {DC blocks}                {three 1 F ideal capacitors}
     c_sh         {C_SH}                     {a 1 F ideal capacitor}
     compensation {compensation network}     {four branches taken out}
-    r_b          {R_B}                      {open in AC, DC value kept}
-    r_g          {R_G}                      {open in AC, DC value kept}
-    r_body       {R_BODY}                   {open in AC, DC value kept}
+    r_b          {R_B}                      {open in AC, nominal value at DC}
+    r_g          {R_G}                      {open in AC, nominal value at DC}
+    r_body       {R_BODY}                   {open in AC, nominal value at DC}
     wiring       {top-level wire loads}     {every capacitor taken out}
 }
 

@@ -14,9 +14,11 @@ leaves out.
 Runs
 ----
 
-Every run is on the schematic at 1.62 V. The loss runs are ``signoff sim
-signoff/arundo.toml il --corner CORNER`` and the compression runs ``signoff sim
-signoff/arundo.toml p1db --corner slow_cold``, made on 2026-12-24.
+Every run is on the schematic at 1.62 V, made on 2026-12-24. The loss runs are ``signoff
+sim signoff/arundo.toml il --corner CORNER`` and the compression runs ``signoff sim
+signoff/arundo.toml p1db --corner slow_cold``. The copies under build/ ran the same
+benches through a configuration of their own, which differs from signoff/arundo.toml only
+in the switch core's netlist.
 
 .. list-table::
    :header-rows: 1
