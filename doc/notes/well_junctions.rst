@@ -17,8 +17,8 @@ Runs
 Every run is on the schematic at 1.62 V, made on 2026-12-24. The loss runs are ``signoff
 sim signoff/arundo.toml il --corner CORNER`` and the compression runs ``signoff sim
 signoff/arundo.toml p1db --corner slow_cold``. The copies under build/ ran the same
-benches through a configuration of their own, which differs from signoff/arundo.toml only
-in the switch core's netlist.
+benches through a configuration of their own, which differs from signoff/arundo.toml in
+the switch core's netlist and, with the diodes, in the trim search.
 
 .. list-table::
    :header-rows: 1
