@@ -4,6 +4,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+JOBS ?= 2
+SAMPLES ?= 200
+MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
 
 .PHONY: all netlists logic function check test clean
 
@@ -36,6 +39,15 @@ test:
 
 check: netlists logic test
 	signoff run signoff/arundo.toml
+
+# records outside CI, written to doc/
+.PHONY: crossings mismatch
+
+crossings: netlists logic
+	tclsh scripts/crossings.tcl $(JOBS)
+
+mismatch: netlists logic
+	tclsh scripts/mismatch.tcl $(SAMPLES) $(MISMATCH_CORNERS) $(JOBS)
 
 clean:
 	rm -rf build
