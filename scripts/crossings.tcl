@@ -133,6 +133,18 @@ foreach bench $order {
             }
         }
         dict set runs $run netlists [join $netlists ", "]
+
+        # notes that the bench or its script printed, which signoff does not pass on
+        set notes {}
+        foreach log [glob -nocomplain $folder/$bench.$corner/spec/*/*/*.log] {
+            foreach {- note} [regexp -all -inline -line {^note: (.*)$} [read_text $log]] {
+                if {$note ni $notes} {
+                    lappend notes $note
+                }
+            }
+        }
+        dict set runs $run notes $notes
+
         if {[catch {parse_rows [dict get $result output]} rows]} {
             dict set runs $run verdict "signoff's output could not be read: $rows"
             incr failures
@@ -218,11 +230,15 @@ dict for {name by_corner} $table {
 }
 
 set run_rows {}
+set note_rows {}
 foreach bench $order {
     foreach corner $corner_names {
         set result [dict get $runs [list $bench $corner]]
         lappend run_rows [list $bench $corner [dict get $result seconds] \
             [dict get $result netlists] [dict get $result verdict]]
+        foreach note [dict get $result notes] {
+            lappend note_rows [list $bench $corner $note]
+        }
     }
 }
 
@@ -269,6 +285,13 @@ set text [list \
     [rst_paragraph "$outcome Logs are left in $folder, one file for each run."] \
     "" \
     [rst_table {10 16 8 12 40} {Bench Corner Seconds Netlist Result} $run_rows] \
+    "" \
+    "Notes" \
+    "-----" \
+    "" \
+    [rst_paragraph "Lines that a bench or its script printed as notes, which qualify its figure."] \
+    "" \
+    [rst_table {10 16 60} {Bench Corner Note} $note_rows] \
     ""]
 write_text $page [join $text \n]
 puts "crossings: $page written; $failures of $total runs failed"

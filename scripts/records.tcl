@@ -61,6 +61,10 @@ proc config_tables {root path kind} {
     return $tables
 }
 
+proc is_number {word} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word
+}
+
 # the "row NAME, STATUS: ..." lines that signoff sim prints
 proc parse_rows {text} {
     set rows {}
@@ -75,7 +79,7 @@ proc parse_rows {text} {
         if {[string match "not measured*" $status]} {
             dict set row note $rest
         } elseif {[regexp {^(\S+)(?: (\S+))? \(([^()]*)\) at ([^;]+)(?:; (.*))?$} $rest - value unit limit where note]} {
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "row $name has no number: $line"
             }
             dict set row value $value
@@ -100,7 +104,7 @@ proc log_figures {text names} {
             error "no $name in the log"
         }
         set value [lindex $matches end]
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "$name is not a number: $value"
         }
         dict set figures $name $value

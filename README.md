@@ -54,6 +54,8 @@ P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the h
 |---|---|
 | `make` | builds the leaf netlists from the xschem schematics and the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells), and runs the function bench at the typical corner |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run signoff/arundo.toml` |
+| `make crossings` | runs every bench once at the four crossings of supply and temperature that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
+| `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
@@ -86,8 +88,8 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | scripts/ | the logic synthesis script, the netlist-to-SPICE generator and the tone measurements |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every bench runs first |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | the project's own tests of its measurement code |
-| doc/ | the design review table and a note on each design failure |
+| tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
+| doc/ | the design review table, a note on each design failure, and the crossing and mismatch records that `make crossings` and `make mismatch` write |
 
 ## Verification
 
@@ -106,3 +108,7 @@ Every bench runs the whole macro, with the decode logic as the kit's transistors
 | idd | transient, transmit then receive | idd_ua |
 
 Insertion loss and isolation are specified on extracted transistors. The switch core is not drawn yet, so these figures come from the schematic, and the layout stands in `signoff/pending`.
+
+The crossings of supply and temperature (ss and ff at 1.62 V and 85 C, and at 1.98 V and -40 C) are outside CI. `make crossings` runs every bench there once through a configuration, written under build/, that includes signoff/arundo.toml and adds those corners. The longer mismatch sweep of the trim bench is `make mismatch`. Both pages name the commit and the date of the run that wrote them.
+
+The planted circuit fault dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 um long in place of 385 um. The set voltage then falls further than the trim code can correct, and `signoff run` requires the bias_trim row to fail with it at every corner.
