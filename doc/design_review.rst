@@ -25,7 +25,7 @@ First review
      - fatal
      - VB is held nearly flat (the trimmed set voltage rises 0.26 to 0.32 mV/K).
        Series arms are 1000 um. The RX shunt sits on the rx pin with its source at 0 V.
-     - il, iso and p1db at slow_cold; the crossings at block level
+     - il, iso and p1db at slow_cold; every bench at the crossings (make crossings)
    * - 2
      - A body driver fed from VB with a pfet_01v8 pull-up gives 31 kohm at 27 C and
        620 kohm at -40 C, so the on arm keeps about 0.1 V of body effect for tens of us.
