@@ -150,11 +150,11 @@ foreach row $verdicts {
 set reduced [expr {$samples < $record_samples || [lsort $corners] ne [lsort $record_corners]}]
 if {$reduced} {
     set title "Trim over mismatch, reduced run"
-    set scope "This is a reduced run of $samples samples at [join $corners {, }], which proves the\
-        path only. It is not the record of $record_samples samples at [join $record_corners {, }]."
+    set scope "This is a reduced run of $samples samples at [words $corners], which proves the\
+        path only. It is not the record of $record_samples samples at [words $record_corners]."
 } else {
     set title "Trim over mismatch"
-    set scope "This is the record of $samples samples at each of [join $corners {, }]."
+    set scope "This is the record of $samples samples at each of [words $corners]."
 }
 if {[llength $failures]} {
     set outcome "The run failed: [join $failures {; }]."

@@ -143,6 +143,13 @@ proc spread {pairs rule} {
     return [list $least $greatest [lrange $worst 0 1]]
 }
 
+proc words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc figure {value} {
     if {![string is double -strict $value]} {
         return $value

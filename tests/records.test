@@ -126,3 +126,7 @@ test table-shape {a list table has its header and one item for each cell} -body 
      - 12
    * - loss
      -}
+
+test words-list {corners are listed with a final and} -body {
+    list [words {tt}] [words {tt fast_hot}] [words {tt slow_cold fast_hot}]
+} -result {tt {tt and fast_hot} {tt, slow_cold and fast_hot}}
