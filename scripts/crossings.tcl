@@ -24,7 +24,7 @@ set corners {
     fast_cold_1v98 ff 1.98 -40 low
 }
 
-set commit [run_commit $root]
+set commit [run_commit $root $page]
 set started [clock seconds]
 
 # the macro's configuration with the crossings added

@@ -38,7 +38,7 @@ set rule_words {
     none      ""
 }
 
-set commit [run_commit $root]
+set commit [run_commit $root $page]
 set started [clock seconds]
 
 file delete -force $folder

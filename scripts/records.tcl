@@ -160,9 +160,10 @@ proc figure {value} {
     return [format %.4g $value]
 }
 
-proc run_commit {root} {
+# the page being written again is no change to the commit that writes it
+proc run_commit {root page} {
     set commit [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain] ne ""} {
+    if {[exec git -C $root status --porcelain -- . ":(exclude)$page"] ne ""} {
         append commit " (with uncommitted changes)"
     }
     return $commit
