@@ -46,6 +46,8 @@ Every figure below comes from the schematic (the leaf netlists with the kit's mo
 | untrimmed bias inside the trim range, least margin | at least 0% | 12.7% (slow_cold, sample 13); 16.2% and 15.7% at the crossings |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.0% of 0.80 V (about 0.3 mV/K) |
 
+Outside CI, every row was met at the four crossings of supply and temperature (ss and ff at 1.62 V and 85 C, and at 1.98 V and -40 C), with insertion loss at most 1.28 dB and isolation at least 37.0 dB, in `make crossings` on commit 2590835 (doc/crossings.rst). Over 200 mismatch samples at each of tt, slow_cold and fast_hot, the trimmed bias lay within 0.791 to 0.809 V and the untrimmed bias at least 10.2% inside the trim range, in `make mismatch` on commit c8c6a4e (doc/mismatch.rst).
+
 P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.7 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV. The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
 
 ## Use
