@@ -14,7 +14,7 @@ if {![string is integer -strict $samples] || $samples < 1
 }
 set corners [split $corner_list ,]
 
-# the record that the specification's sweep asks for
+# the full record
 set record_samples 200
 set record_corners {tt slow_cold fast_hot}
 
