@@ -46,6 +46,8 @@ Every figure below comes from the schematic (the leaf netlists with the kit's mo
 | untrimmed bias inside the trim range, least margin | at least 0% | 12.7% (slow_cold, sample 13); 16.2% and 15.7% at the crossings |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.0% of 0.80 V (about 0.3 mV/K) |
 
+Outside CI, every row was met at the four crossings of supply and temperature (ss and ff at 1.62 V and 85 C, and at 1.98 V and -40 C), with insertion loss at most 1.28 dB and isolation at least 37.0 dB, in `make crossings` on commit 2590835 (doc/crossings.rst). Over 200 mismatch samples at each of tt, slow_cold and fast_hot, the trimmed bias lay within 0.791 to 0.809 V and the untrimmed bias at least 10.2% inside the trim range, in `make mismatch` on commit c8c6a4e (doc/mismatch.rst).
+
 P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the highest step, at every corner. Up to 18 dBm the off RX series arm sees 2.25 V drain to source and the off TX shunt 2.4 to 2.7 V, over the 1.8 V rating of nfet_01v8. At a mode change VBODY dips 26 to 31 mV. The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
 
 ## Use
@@ -56,6 +58,8 @@ P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the h
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element, one element made ideal at a time (doc/loss_budget.rst) |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run signoff/arundo.toml` |
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
+| `make crossings` | runs every bench once at the four crossings of supply and temperature that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
+| `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
@@ -89,8 +93,8 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | scripts/ | the logic synthesis script, the netlist-to-SPICE generator and the tone measurements |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every bench runs first |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | the project's own tests of its measurement code |
-| doc/ | the design review table, the loss budget and a note on each design failure |
+| tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
+| doc/ | the design review table, a note on each design failure, and the crossing and mismatch records that `make crossings` and `make mismatch` write |
 
 ## Verification
 
@@ -107,6 +111,10 @@ Every bench runs the whole macro, with the decode logic as the kit's transistors
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value | bias_ready_us |
 | idd | transient, transmit then receive | idd_ua |
+
+The crossings of supply and temperature (ss and ff at 1.62 V and 85 C, and at 1.98 V and -40 C) are outside CI. `make crossings` runs every bench there once through a configuration, written under build/, that includes signoff/arundo.toml and adds those corners. The longer mismatch sweep of the trim bench is `make mismatch`. Both pages name the commit and the date of the run that wrote them.
+
+The planted circuit fault dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 um long in place of 385 um. The set voltage then falls further than the trim code can correct, and `signoff run` requires the bias_trim row to fail with it at every corner.
 
 Insertion loss and isolation are specified on extracted transistors. The macro's benches still simulate the switch core's schematic, and the layout stands in `signoff/pending` until they move to the extraction.
 
