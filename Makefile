@@ -50,7 +50,7 @@ function: netlists logic extract
 	signoff sim signoff/arundo.toml function --corner tt
 
 # each element of the switch core made ideal in turn at the worst il corner
-loss-budget: netlists logic
+loss-budget: netlists logic layout extract
 	tclsh scripts/loss_budget.tcl
 
 test:
@@ -63,10 +63,10 @@ check: netlists logic layout extract test
 # records outside CI, written to doc/
 .PHONY: crossings mismatch
 
-crossings: netlists logic
+crossings: netlists logic layout extract
 	tclsh scripts/crossings.tcl $(JOBS)
 
-mismatch: netlists logic
+mismatch: netlists logic layout extract
 	tclsh scripts/mismatch.tcl $(SAMPLES) $(MISMATCH_CORNERS) $(JOBS)
 
 clean:

@@ -2,18 +2,18 @@ arundo-switch function from power-up, transmit then receive
 .include ../spice/arundo_switch.spice
 .include macro_fixture.inc
 
-* supply ramp, transmit until 8.1 us, then receive
+* supply ramp, transmit until 12.1 us, then receive
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vtx_en tx_en_drive 0 dc {vdd} pwl(0 0 1u {vdd} 8.1u {vdd} 8.101u 0)
-vrx_en rx_en_drive 0 dc 0 pwl(0 0 8.1u 0 8.101u {vdd})
+vtx_en tx_en_drive 0 dc {vdd} pwl(0 0 1u {vdd} 12.1u {vdd} 12.101u 0)
+vrx_en rx_en_drive 0 dc 0 pwl(0 0 12.1u 0 12.101u {vdd})
 rtx_en tx_en_drive tx_en 1k
 rrx_en rx_en_drive rx_en 1k
 
 * -10 dBm tones after the bias has settled, 0.2 V open circuit behind 50 ohm
-* The second tx source cancels the first from 8.1 us, 245 whole periods later.
-vs_tx1 tx_src tx_mid dc 0 sin(0 0.2 2.45g 8u)
-vs_tx2 tx_mid 0 dc 0 sin(0 -0.2 2.45g 8.1u)
-vs_ant ant_src 0 dc 0 sin(0 0.2 2.45g 8.1u)
+* The second tx source cancels the first from 12.1 us, 245 whole periods later.
+vs_tx1 tx_src tx_mid dc 0 sin(0 0.2 2.45g 12u)
+vs_tx2 tx_mid 0 dc 0 sin(0 -0.2 2.45g 12.1u)
+vs_ant ant_src 0 dc 0 sin(0 0.2 2.45g 12.1u)
 rs_tx tx_src tx 50
 rs_ant ant_src ant 50
 rl_rx rx 0 50
@@ -24,11 +24,11 @@ xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switc
 .include trim_search.inc
 if $bias_live = 1
   save tx_src ant_src ant rx xdut.vb
-  * steps of at most 1 ns before the tones; a tight truncation error keeps
+  * tones from 12 us, once vbody has settled; steps of at most 1 ns before them and a tight truncation error keeps
   * about 28 points in each period of the tone
   option trtol=1 reltol=1e-4
-  tran 10p 8.25u 0 1n
-  meas tran settled_vb find v(xdut.vb) at=7.9u
+  tran 10p 12.25u 0 1n
+  meas tran settled_vb find v(xdut.vb) at=11.9u
   wrdata function.dat v(tx_src) v(ant) v(ant_src) v(rx)
 end
 .endc

@@ -56,6 +56,19 @@ print range_low range_high range_margin_pct
 let vbias_v = corner_vb
 print vbias_v
 
+* the rf nodes sit above vb by the forward-biased junctions' current through r_b
+let offset_ant = abs(v(xdut.xopen.xcore.ant_i) - v(xdut.vb))
+let offset_tx = abs(v(xdut.xopen.xcore.tx_i) - v(xdut.vb))
+let offset_rx = abs(v(xdut.xopen.xcore.rx_i) - v(xdut.vb))
+let rf_node_offset_mv = 1000 * offset_ant
+if offset_tx > offset_ant
+  let rf_node_offset_mv = 1000 * offset_tx
+end
+if offset_rx > rf_node_offset_mv / 1000
+  let rf_node_offset_mv = 1000 * offset_rx
+end
+print rf_node_offset_mv
+
 * drift with the picked code
 option temp = -40
 op
@@ -81,7 +94,7 @@ set text [read [set channel [open $log]]]
 close $channel
 puts $text
 
-foreach figure {untrimmed_v range_margin_pct vbias_v drift_pct trim_code} {
+foreach figure {untrimmed_v range_margin_pct vbias_v rf_node_offset_mv drift_pct trim_code} {
     if {![regexp -line "^$figure = \\S+" $text]} {
         puts stderr "trim: ngspice printed no $figure"
         exit 1

@@ -16,9 +16,9 @@ set folder build/crossings
 set config $folder/arundo_crossings.toml
 set page doc/crossings.rst
 
-# name process vdd temp res-and-cap
+# name process vdd temp res-and-cap; ss at 1.62 V and 85 C with res and cap high is a corner of the configuration
 set corners {
-    slow_hot_1v62  ss 1.62 85  high
+    slow_hot_res_low ss 1.62 85  low
     fast_hot_1v62  ff 1.62 85  low
     slow_cold_1v98 ss 1.98 -40 high
     fast_cold_1v98 ff 1.98 -40 low

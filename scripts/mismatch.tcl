@@ -29,6 +29,7 @@ set rules {
     untrimmed_v      {target 0.8}
     range_margin_pct least
     drift_pct        magnitude
+    rf_node_offset_mv magnitude
     trim_code        none
 }
 set rule_words {
@@ -171,7 +172,8 @@ set text [list \
     [rst_paragraph "The trim bench is run over fixed-seed mismatch samples at the process corners. Each\
         sample trims at 27 C and 1.62 V and reports the trimmed bias (vbias_v), the untrimmed bias at\
         code 8 (untrimmed_v), the margin of the untrimmed bias to the nearer end of the trim range\
-        (range_margin_pct), the drift of the trimmed bias from -40 to 85 C (drift_pct) and the code\
+        (range_margin_pct), the largest offset of the RF nodes from vb (rf_node_offset_mv), the drift of the\
+        trimmed bias from -40 to 85 C (drift_pct) and the code\
         picked (trim_code). $scope"] \
     "" \
     [rst_paragraph "The run was made by ``make mismatch`` (scripts/mismatch.tcl) on commit $commit,\

@@ -65,7 +65,7 @@ proc function_case {transmit_db receive_db} {
     file mkdir $folder
     set transmit [expr {0.1 * 10 ** (-$transmit_db / 20.0)}]
     set receive [expr {0.1 * 10 ** (-$receive_db / 20.0)}]
-    write_data [file join $folder function.dat] 8.0e-6 8.25e-6 \
+    write_data [file join $folder function.dat] 12.0e-6 12.25e-6 \
         [list {tone 0.2} [list tone $transmit] {tone 0.2} [list tone $receive]]
     set figures [run_post function_post.tcl $folder]
     file delete -force $folder

@@ -66,6 +66,20 @@ Wider series arms do not help either. With SERIES_NF=240 given to both the schem
 generator and the layout script, an earlier drawing gave 2.01 dB at slow_cold against
 1.98 dB with 200 fingers, because the off arm's capacitance grows with the on arm's width.
 
-The limit can therefore only be met by a change of the design, for example forward body
-bias of the on arm or a smaller off capacitance at the ports, and the row stays open until
-then.
+The limit could therefore only be met by a change of the design.
+
+Fix
+---
+
+The on arms now get forward body bias. Their body drivers take their high level from
+vbody, which body_bias holds one source-gate voltage of a weak-inversion pfet_01v8_lvt
+diode above vb (0.56 V at ss and -40 C, 0.43 V at ss and 27 C, 0.18 V at ff and 85 C, at
+1.62 V). The bias is largest where the cold, slow arm has least overdrive, and falls where
+hot junctions would conduct. A copy of the core bench with the body level as a source
+(0 to 0.6 V above vb), run on the drawing of commit 5421e05 and not committed, gave 1.98, 1.48, 1.39, 1.32 and 1.27 dB at slow_cold for 0, 0.3,
+0.4, 0.5 and 0.6 V, and moved tt and fast_hot by under 0.05 dB. With body_bias itself in
+the core bench, `signoff sim signoff/arundo_core.toml core --corner X` gave 1.23, 1.33 and
+1.23 dB at tt, slow_cold and fast_hot on the extraction (commit 48bcf68, 24 December 2026).
+
+The capacitance-only extraction is what the sign-off simulates. The "rc" figures above show
+that the wiring's resistance would add about 0.4 dB more at slow_cold, which no row holds.
