@@ -49,8 +49,8 @@ build/extracted/switch_core_merged.spice: build/layout/switch_core.mag build/xsc
 function: netlists logic extract
 	signoff sim signoff/arundo.toml function --corner tt
 
-# each element of the switch core made ideal in turn at the worst il corner
-loss-budget: netlists logic
+# each element of the extracted switch core made ideal in turn at the worst il corner
+loss-budget: netlists logic extract
 	tclsh scripts/loss_budget.tcl
 
 test:
