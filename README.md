@@ -55,7 +55,7 @@ P1dB was not reached: the gain moved by less than 0.3 dB from 0 to 18 dBm, the h
 | Command | What it does |
 |---|---|
 | `make` | builds the leaf netlists from the xschem schematics and the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells), and runs the function bench at the typical corner |
-| `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element, one element made ideal at a time (doc/loss_budget.rst) |
+| `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`) and then `signoff run signoff/arundo.toml` |
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
 | `make crossings` | runs every bench once at the four crossings of supply and temperature that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
