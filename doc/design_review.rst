@@ -37,8 +37,8 @@ First review
      - A deep n-well tied straight to vdd is an AC ground, so the body follows only
        75% of the swing and the on arm compresses early.
      - serious
-     - Each deep n-well is fed through about 100 kohm of res_high_po. Well diodes carry
-       their area and perimeter.
+     - Each deep n-well is fed through about 100 kohm of res_high_po. The well
+       junctions enter through the extracted core as capacitance (row 11).
      - p1db at every corner
    * - 4
      - RF benches at code 8 see VB up to 12% off, and a tight VB guard would reject
@@ -193,3 +193,117 @@ specification and the changed plan alone, with single-device and switch-core run
        half a step plus mismatch. Over 60 mismatch samples the trimmed VB lies within
        0.791 to 0.808 V.
      - bias_trim_mismatch
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors and every transistor row met on the
+schematic, was read for what drawing the switch core would break. Its findings are
+numbered on from the reviews of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 10
+     - Loss was 1.50 dB antenna to RX at ss_res_low on the schematic, with 0.15 to
+       0.2 V of overdrive at 1.62 V. The first drawing then gave 2.02 dB at slow_cold
+       on the extracted core alone, because the MIM bottom plates, the series arms'
+       finger metal and the wells add about 0.6 dB.
+     - serious
+     - A loss budget of the worst corner, one element made ideal at a time
+       (doc/loss_budget.rst). Forward body bias of the on arms from body_bias, reviewed
+       below. The core alone gives 1.23, 1.33 and 1.23 dB at tt, slow_cold and
+       fast_hot on its extraction. The macro's worst is given in the README.
+     - core, il and function on the extracted core at every corner; make loss-budget
+   * - 11
+     - The kit's Magic rules extract no well diode, so the eight diodes in switch_core
+       would stand in LVS as devices of the schematic only.
+     - fatal
+     - The diodes left the schematic, and the extraction gives the wells as linear
+       capacitance. doc/notes/well_junctions.rst compares runs with and without them
+       and says what the linear capacitance leaves out.
+     - lvs on the core; il and p1db on the extraction
+   * - 12
+     - The benches' altermod on the diodes by instance path would void every run on
+       an extracted, renamed netlist.
+     - fatal
+     - The workaround left with the diodes. Benches probe only nets that the core's
+       top cell labels (ant_i, tx_i, rx_i, sh_b, gate_* and body_*).
+     - every bench on the extraction
+   * - 13
+     - Magic's generator clamps a MIM side to 30 um, so 30 x 33 um units came out 9%
+       small.
+     - serious
+     - Units of 30 x 30 um, seven to a DC block (12.7 pF) and five for C_SH.
+     - lvs on the core
+   * - 14
+     - Magic extracts one MOS per finger, 520 in the core, which would add about 15
+       minutes a corner to p1db and 11 to tswitch.
+     - serious
+     - The macro simulates the project's own extraction, Magic's netlist with each
+       arm's fingers merged into one device by scripts/merge_fingers.tcl and every
+       extracted capacitor kept. On the core bench the merged netlist reads 0.03 to
+       0.05 dB more loss than the per-finger one.
+     - CI time, in the README's table of benches
+   * - 15
+     - p1db printed 18 dBm, the top of its sweep, where the gain had moved under
+       1 dB.
+     - serious
+     - The sweep runs to 26 dBm and gives no figure unless the gain has dropped 1 dB.
+       It prints the largest device voltage at 10 dBm and at P1dB, and the input
+       power where it first reaches 1.98 V.
+     - p1db at every corner
+
+Review of the forward body bias
+-------------------------------
+
+The change of the plan that gives the on arms forward body bias from body_bias was
+reviewed from the specification and the changed plan alone, with single-device and
+simplified switch-core runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - With forward bias the loss peaks at 85 C and 1.62 V, which none of the
+       configuration's corners held. The bias falls to about 0.30 V there, and the
+       simplified core lost 1.03 to 1.06 dB at ss against 0.76 dB at slow_cold.
+     - serious
+     - ss at 1.62 V and 85 C is a corner of the configuration (slow_hot), and the
+       crossings add the same with res and cap low. A trimmed VB that falls about
+       1 mV/K would balance the two ends and was not taken, because the worst corner of
+       the configuration at 27 C would not gain from it.
+     - il, iso and function at slow_hot; make crossings
+   * - 2
+     - With 320 kohm and 40 pF, vbody settled 27 us after the supply at slow_cold, past
+       the 20 us start-up row and after the function bench's first tone.
+     - serious
+     - R_UP is 160 kohm and C_BODY 20 pF. The start-up bench waits for vb within 3%
+       and vbody within 10 mV, and the function bench starts its tones at 12 us.
+     - startup and function at every corner
+   * - 3
+     - The forward-biased junctions' current returns to vb through R_B, so the RF nodes
+       sit 3.5 to 15.6 mV above vb, which the trim does not see.
+     - minor
+     - The trim bench prints the largest offset of ant_i, tx_i and rx_i from vb
+       (rf_node_offset_mv). The trim measures the pin, as production must.
+     - trim, make mismatch
+   * - 4
+     - The plan put a hot arm's junction current at 5 uA for 0.5 V of forward bias; the
+       kit gives 73 uA, and 1.7 uA at 0.35 V.
+     - minor
+     - The plan's figure was wrong. The forward bias is held by the diode, which falls
+       to 0.18 V at ff and 85 C, so the arms draw well under R_UP's current there.
+     - trim and idd at fast_hot

@@ -132,6 +132,18 @@ foreach bench $order {
                 }
             }
         }
+        # signoff calls a figure schematic while any block of the bench is; name the drawn ones
+        set drawn {}
+        foreach cells [glob -nocomplain $folder/$bench.$corner/spec/*/*/cells.spice] {
+            foreach {- cell} [regexp -all -inline -line {^\* (\S+), extracted by } [read_text $cells]] {
+                if {$cell ni $drawn} {
+                    lappend drawn $cell
+                }
+            }
+        }
+        if {[llength $drawn] && $netlists eq "schematic"} {
+            set netlists [list "[join $drawn ", "] extracted, the rest schematic"]
+        }
         dict set runs $run netlists [join $netlists ", "]
 
         # notes that the bench or its script printed, which signoff does not pass on
