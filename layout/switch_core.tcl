@@ -452,20 +452,12 @@ track $y [dict get $rtop Rb_rx x] [expr {[lindex $ccomp_rx 0] - 4}]
 track $y $xr [dict get $rtop Rb_rx x]
 
 # compensation nodes
-set y 22.0
-cap_bottom_down $ccomp_tx $y
-tap [dict get $rtop Rcomp_tx] $y
-track $y [dict get $rtop Rcomp_tx x] [expr {[lindex $ccomp_tx 0] + 3}]
-cap_bottom_down $ccomp_rx $y
-tap [dict get $rtop Rcomp_rx] $y
-track $y [dict get $rtop Rcomp_rx x] [expr {[lindex $ccomp_rx 0] + 3}]
-set y 23.0
-cap_bottom_down $ccomp_txa $y
-tap [dict get $rtop Rcomp_txa] $y
-track $y [dict get $rtop Rcomp_txa x] [expr {[lindex $ccomp_txa 0] + 3}]
-cap_bottom_down $ccomp_rxa $y
-tap [dict get $rtop Rcomp_rxa] $y
-track $y [dict get $rtop Rcomp_rxa x] [expr {[lindex $ccomp_rxa 0] + 3}]
+foreach {tag y} {tx 22.0 rx 22.0 txa 23.0 rxa 23.0} {
+    set cap [set ccomp_$tag]
+    cap_bottom_down $cap $y
+    tap [dict get $rtop Rcomp_$tag] $y
+    track $y [dict get $rtop Rcomp_$tag x] [expr {[lindex $cap 0] + 3}]
+}
 
 # sh_b up to its bias resistor
 set y 24.0
