@@ -141,6 +141,9 @@ Worst corner
    * - fast_hot
      - 1.315
      - 1.377
+   * - slow_hot
+     - 1.611
+     - 1.723
    * - ss_res_low
      - 1.580
      - 1.674
@@ -148,12 +151,15 @@ Worst corner
      - 1.397
      - 1.474
 
-The receive path at ss_res_low is the worst, at 1.674 dB. It meets the specification's
-limit of 1.8 dB by 0.126 dB and exceeds the design target of 1.5 dB on the extracted
-core by 0.174 dB. Every other corner is within the target.
+The receive path at slow_hot (ss, 1.62 V, 85 C) is the worst, at 1.723 dB. It meets the
+specification's limit of 1.8 dB by 0.077 dB and exceeds the design target of 1.5 dB on
+the extracted core by 0.223 dB, as does ss_res_low at 1.674 dB. At 85 C the forward body
+bias of the on arm has fallen to about 0.3 V and the trimmed VB has risen about 17 mV, so
+the hot, slow arm has the least overdrive of any corner. The other corners are within the
+target.
 
-Shares at ss_res_low
---------------------
+Shares at slow_hot
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -162,75 +168,74 @@ Shares at ss_res_low
      - Receive share (dB)
      - Transmit share (dB)
    * - on series arm's channel
-     - 0.297
-     - 0.298
+     - 0.425
+     - 0.425
    * - off series arm
-     - 0.514
-     - 0.470
+     - 0.523
+     - 0.468
    * - TX shunt arm
-     - 0.057 (on)
-     - 0.133 (off)
+     - 0.074 (on)
+     - 0.128 (off)
    * - RX shunt arm
      - 0.188 (off)
-     - 0.018 (on)
+     - 0.021 (on)
    * - DC blocks
-     - 0.376
-     - 0.345
+     - 0.292
+     - 0.267
    * - C_SH
-     - -0.022
+     - -0.017
      - -0.002
    * - compensation network
+     - 0.114
      - 0.112
-     - 0.110
    * - R_B
-     - 0.039
-     - 0.039
+     - 0.046
+     - 0.046
    * - R_G
-     - 0.093
-     - 0.091
+     - 0.072
+     - 0.069
    * - R_BODY
-     - 0.034
-     - 0.033
+     - 0.030
+     - 0.029
    * - top-level wire loads
-     - 0.084
-     - 0.084
+     - 0.080
+     - 0.080
    * - p-well and deep n-well
-     - 0.097
-     - 0.097
+     - 0.094
+     - 0.095
    * - MIM bottom plates
-     - 0.318
-     - 0.283
+     - 0.305
+     - 0.272
    * - series arms' finger metal
-     - 0.140
-     - 0.130
+     - 0.146
+     - 0.131
    * - drawn wiring
-     - 0.179
-     - 0.203
+     - 0.183
+     - 0.205
    * - sum of the shares
-     - 2.506
-     - 2.331
+     - 2.555
+     - 2.346
    * - total loss
-     - 1.674
-     - 1.580
+     - 1.723
+     - 1.611
    * - loss with every element ideal
      - 0.0001
      - 0.0001
 
-The off series arm takes the largest share, followed by the DC blocks, the MIM bottom
-plates and the on channel. The on channel costs 0.30 dB, half of its share in the
-schematic budget of commit 0cce059, which predates the forward body bias of the on arms.
-The two DC blocks in the path cost about 0.04 dB by their series reactance alone, and
-the rest of their share is their cross term with the shunt capacitance at the ports.
-C_SH has a small negative share, so a finite C_SH lowers the receive loss slightly.
+The off series arm takes the largest share, followed by the on channel, the MIM bottom
+plates and the DC blocks. The two DC blocks in the path cost about 0.04 dB by their series
+reactance alone, and the rest of their share is their cross term with the shunt
+capacitance at the ports. C_SH has a small negative share, so a finite C_SH lowers the
+receive loss slightly.
 
 With every element ideal at once, 0.0001 dB is left, so the list covers the whole loss
-of the extracted core. The shares do not add up to the total. Their sum is 0.832 dB
-(50%) over the total on the receive path and 0.751 dB (48%) over on the transmit path.
+of the extracted core. The shares do not add up to the total. Their sum is 0.832 dB over
+the total on the receive path and 0.735 dB over on the transmit path.
 
 The excess comes from the reactive loads. Mismatch loss goes as the square of the total
 reactance, so each load's share alone includes its cross terms with the other loads, and
 these are counted once for each load. The shares of the dissipative elements add up
-within 0.006 dB.
+within 0.015 dB.
 
 .. list-table::
    :header-rows: 1
@@ -241,34 +246,34 @@ within 0.006 dB.
      - Transmit (dB)
      - Sum of its shares
    * - dissipative: on channel, on shunt arm, compensation network, R_B, R_G, R_BODY
-     - 0.627
-     - 0.632
-     - 0.585
-     - 0.589
+     - 0.747
+     - 0.762
+     - 0.691
+     - 0.703
    * - reactive: off series and shunt arms, DC blocks, C_SH, wire loads, the four
        groups of extracted capacitors
-     - 1.206
-     - 1.874
-     - 1.113
-     - 1.743
+     - 1.161
+     - 1.794
+     - 1.051
+     - 1.643
    * - extracted capacitors: wells, MIM bottom plates, finger metal, drawn wiring
-     - 0.655
-     - 0.735
-     - 0.627
-     - 0.714
+     - 0.647
+     - 0.727
+     - 0.612
+     - 0.702
 
-The extracted capacitance as a whole costs 0.655 dB on the receive path. Without it the
-extracted core loses 1.019 dB, against 1.003 dB for the schematic at the same corner
+The extracted capacitance as a whole costs 0.647 dB on the receive path. The MIM bottom
+plates and the drawn wiring are the largest parts of it, and the bottom plates come with
+the DC blocks themselves. At ss_res_low, in the run of commit c2416c0, the extracted core
+without its extracted capacitance lost 1.019 dB against 1.003 dB for the schematic
 (``signoff sim signoff/arundo.toml il --corner ss_res_low --schematic``), so the
-extracted devices match the schematic within 0.016 dB. The MIM bottom plates and the
-drawn wiring are the largest parts of it, and the bottom plates come with the DC blocks
-themselves.
+extracted devices match the schematic within 0.016 dB.
 
 Run
 ---
 
-Every figure above comes from ``make loss-budget`` on commit c2416c0 (2026-12-24), on
-the merged extraction of the switch core, with the corners of ``signoff/arundo.toml``.
-The schematic figure comes from the ``signoff sim`` run named above on the same commit.
-The whole budget takes about 1.5 minutes. Only the il bench was run. Isolation was not
+Every figure above comes from ``make loss-budget`` on commit 986fb16 (2026-12-24), on
+the merged extraction of the switch core, with the corners of ``signoff/arundo.toml``,
+except the comparison with the schematic, which is from commit c2416c0 as stated. The
+whole budget takes about 1.3 minutes. Only the il bench was run. Isolation was not
 budgeted.
