@@ -218,8 +218,9 @@ numbered on from the reviews of the plan.
      - serious
      - A loss budget of the worst corner, one element made ideal at a time
        (doc/loss_budget.rst). Forward body bias of the on arms from body_bias, reviewed
-       below. The core alone gives 1.23, 1.33 and 1.23 dB at tt, slow_cold and
-       fast_hot on its extraction. The macro's worst is given in the README.
+       below. The core alone gives 1.23, 1.32 and 1.23 dB at tt, slow_cold and
+       fast_hot on its extraction, and the whole macro 1.72 dB at slow_hot (CI run of
+       commit dc28df2).
      - core, il and function on the extracted core at every corner; make loss-budget
    * - 11
      - The kit's Magic rules extract no well diode, so the eight diodes in switch_core
@@ -291,7 +292,9 @@ simplified switch-core runs.
        the 20 us start-up row and after the function bench's first tone.
      - serious
      - R_UP is 160 kohm and C_BODY 20 pF. The start-up bench waits for vb within 3%
-       and vbody within 10 mV, and the function bench starts its tones at 12 us.
+       and vbody within 10 mV (8.3 us at slow_cold), and the function bench starts its
+       tones at 12 us. At a mode change vbody now dips 60 to 141 mV, and the switching
+       row holds with 18.1 ns at slow_hot (CI run of commit dc28df2).
      - startup and function at every corner
    * - 3
      - The forward-biased junctions' current returns to vb through R_B, so the RF nodes

@@ -78,8 +78,8 @@ diode above vb (0.56 V at ss and -40 C, 0.43 V at ss and 27 C, 0.18 V at ff and 
 hot junctions would conduct. A copy of the core bench with the body level as a source
 (0 to 0.6 V above vb), run on the drawing of commit 5421e05 and not committed, gave 1.98, 1.48, 1.39, 1.32 and 1.27 dB at slow_cold for 0, 0.3,
 0.4, 0.5 and 0.6 V, and moved tt and fast_hot by under 0.05 dB. With body_bias itself in
-the core bench, `signoff sim signoff/arundo_core.toml core --corner X` gave 1.23, 1.33 and
-1.23 dB at tt, slow_cold and fast_hot on the extraction (commit 48bcf68, 24 December 2026).
+the core bench, the CI run of commit dc28df2 (24 December 2026) gave 1.23, 1.32 and 1.23 dB
+at tt, slow_cold and fast_hot on the extraction.
 
 The capacitance-only extraction is what the sign-off simulates. The "rc" figures above show
 that the wiring's resistance would add about 0.4 dB more at slow_cold, which no row holds.
