@@ -308,5 +308,6 @@ simplified switch-core runs.
        kit gives 73 uA, and 1.7 uA at 0.35 V.
      - minor
      - The plan's figure was wrong. The forward bias is held by the diode, which falls
-       to 0.18 V at ff and 85 C, so the arms draw well under R_UP's current there.
+       to 0.23 V at fast_hot (CI run of commit dc28df2), so the arms draw well under
+       R_UP's current there.
      - trim and idd at fast_hot

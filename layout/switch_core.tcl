@@ -434,22 +434,17 @@ proc cap_bottom_down {c y} {
 
 # tx_i and rx_i
 set y 21.0
-set xt [expr {([dict get $txh drain] + [dict get $txs drain]) / 2}]
-via1 $xt 14.0
-rect m1 [expr {$xt - 0.15}] 14.0 [expr {$xt + 0.15}] $y
-via1 $xt $y
-tap [dict get $rtop Rb_tx] $y
-cap_top_down $ccomp_tx $y
-track $y [dict get $rtop Rb_tx x] [expr {[lindex $ccomp_tx 0] - 4}]
-track $y $xt [dict get $rtop Rb_tx x]
-set xr [expr {[dict get $rxs drain] + 1.0}]
-via1 $xr 14.0
-rect m1 [expr {$xr - 0.15}] 14.0 [expr {$xr + 0.15}] $y
-via1 $xr $y
-tap [dict get $rtop Rb_rx] $y
-cap_top_down $ccomp_rx $y
-track $y [dict get $rtop Rb_rx x] [expr {[lindex $ccomp_rx 0] - 4}]
-track $y $xr [dict get $rtop Rb_rx x]
+set taps [list tx [expr {([dict get $txh drain] + [dict get $txs drain]) / 2}] rx [expr {[dict get $rxs drain] + 1.0}]]
+foreach {tag x} $taps {
+    via1 $x 14.0
+    rect m1 [expr {$x - 0.15}] 14.0 [expr {$x + 0.15}] $y
+    via1 $x $y
+    tap [dict get $rtop Rb_$tag] $y
+    set cap [set ccomp_$tag]
+    cap_top_down $cap $y
+    track $y [dict get $rtop Rb_$tag x] [expr {[lindex $cap 0] - 4}]
+    track $y $x [dict get $rtop Rb_$tag x]
+}
 
 # compensation nodes
 foreach {tag y} {tx 22.0 rx 22.0 txa 23.0 rxa 23.0} {

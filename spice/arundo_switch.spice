@@ -34,7 +34,7 @@ xbuf ibuf vset fb vb vdd vss bias_buffer
 * vb decoupling, 10 pF
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
-* vbody: forward body bias of the on arms, 0.2 to 0.56 V above vb, and its 20 pF reservoir
+* vbody: forward body bias of the on arms, 0.23 to 0.57 V above vb, and its 20 pF reservoir
 * a mode change raises two bodies from 0 V to vbody, which dips 60 to 140 mV and vb barely moves
 xbody_bias vbody vb vdd vss body_bias
 xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4

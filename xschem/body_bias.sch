@@ -40,6 +40,6 @@ N 360 30 360 50 {lab=vb}
 C {devices/lab_pin.sym} 360 50 0 1 {name=l6 sig_type=std_logic lab=vb}
 N 360 0 440 0 {lab=vbody}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l7 sig_type=std_logic lab=vbody}
-T {weak inversion, 0.56 V at ss -40 C, 0.20 V at ff 85 C} 270 60 0 0 0.2 0.2 {}
+T {weak inversion, 0.57 V at slow_cold, 0.23 V at fast_hot} 270 60 0 0 0.2 0.2 {}
 T {vbody sits one source-gate voltage of the lvt diode above vb} -40 -200 0 0 0.3 0.3 {}
 T {the drop falls as the die warms, so the on arms get the most forward bias where their loss is highest} -40 -160 0 0 0.3 0.3 {}

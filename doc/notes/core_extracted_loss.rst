@@ -73,11 +73,11 @@ Fix
 
 The on arms now get forward body bias. Their body drivers take their high level from
 vbody, which body_bias holds one source-gate voltage of a weak-inversion pfet_01v8_lvt
-diode above vb (0.56 V at ss and -40 C, 0.43 V at ss and 27 C, 0.18 V at ff and 85 C, at
-1.62 V). The bias is largest where the cold, slow arm has least overdrive, and falls where
+diode above vb (in the CI run of commit dc28df2, 0.57 V at slow_cold, 0.46 V at ss_res_low,
+0.34 V at slow_hot and 0.23 V at fast_hot). The bias is largest where the cold, slow arm has least overdrive, and falls where
 hot junctions would conduct. A copy of the core bench with the body level as a source
-(0 to 0.6 V above vb), run on the drawing of commit 5421e05 and not committed, gave 1.98, 1.48, 1.39, 1.32 and 1.27 dB at slow_cold for 0, 0.3,
-0.4, 0.5 and 0.6 V, and moved tt and fast_hot by under 0.05 dB. With body_bias itself in
+(0 to 0.6 V above vb), run on the drawing of commit 5421e05 and not committed, gave 1.98,
+1.48, 1.39, 1.32 and 1.27 dB at slow_cold for 0, 0.3, 0.4, 0.5 and 0.6 V, and moved tt and fast_hot by under 0.05 dB. With body_bias itself in
 the core bench, the CI run of commit dc28df2 (24 December 2026) gave 1.23, 1.32 and 1.23 dB
 at tt, slow_cold and fast_hot on the extraction.
 

@@ -12,5 +12,5 @@ def dev(model, name, col, row, pins, par, note=''):
 
 dev('res_high_po', 'RUP', 0, 0, dict(P='vdd', M='vbody', B='vss'), P['up'], '160k, 1.6 to 6 uA over the corners')
 dev('pfet_01v8_lvt', 'MPD', 1, 0, dict(S='vbody', G='vb', D='vb', B='vbody'), P['diode'],
-    'weak inversion, 0.56 V at ss -40 C, 0.20 V at ff 85 C')
+    'weak inversion, 0.57 V at slow_cold, 0.23 V at fast_hot')
 DEVICES = D

@@ -2,7 +2,7 @@
 
 arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 1000 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
 
-The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold. The forward bias is about 0.56 V at ss and -40 C and falls to about 0.18 V at ff and 85 C, where hot junctions would conduct. It pays for the drawn core's parasitics, which cost about 0.6 dB at slow_cold without it.
+The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold. The forward bias is about 0.57 V at slow_cold and falls to about 0.34 V at slow_hot and 0.23 V at fast_hot, where hot junctions would conduct. It pays for the drawn core's parasitics, which cost about 0.6 dB at slow_cold without it.
 
 ```
      tx_en rx_en                         trim[3:0]
