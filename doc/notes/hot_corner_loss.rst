@@ -1,0 +1,19 @@
+Loss at the hot, slow corner
+============================
+
+With forward body bias the on arm's loss no longer peaks at slow_cold. The diode's drop
+falls with temperature, to about 0.34 V at ss and 85 C, while the trimmed VB rises about
+0.3 mV/K, so the hot, slow arm has the least overdrive of any corner. In the CI run of
+commit dc28df2 the receive loss is 1.72 dB at slow_hot (ss, 1.62 V, 85 C, res and cap
+high), against 1.45 dB at slow_cold. At the crossing with res and cap low (``make
+crossings`` on commit 4aeaaae) it is 1.813 dB on il and 1.851 dB on function, over the
+1.8 dB limit. The function figure is higher because its receive tone follows the vbody
+dip of the mode change.
+
+slow_hot is now a corner of the configuration, where every row holds. The crossing with
+low passives is not mended and stands in signoff/pending. Raising the forward bias at 85 C
+does not help: a source resistor that added 0.1 V moved the loss by under 0.01 dB, because
+the hot junctions then take the diode's current. The levers left are a trimmed VB that
+falls about 1 mV/K, worth about 0.15 dB at 85 C on the core bench and costing about 0.1 dB
+at -40 C, and a larger R_G on the series arms (its share is 0.07 dB at slow_hot), which slows
+switching.

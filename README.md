@@ -27,30 +27,30 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The macro's figures below come from the CI run of commit dc28df2 (`.ci/run` on a clean clone, 24 December 2026), in which `signoff run signoff/arundo.toml` ended in SIGNOFF OPEN with every transistor row met. In those runs the switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C).
+The macro's figures below come from the CI run of commit dc28df2 (`.ci/run` on a clean clone, 24 December 2026), and the CI run of commit 3235f4d gave the same figures. In both, `signoff run signoff/arundo.toml` ended in SIGNOFF OPEN with every transistor row met. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. No figure comes from the model, which is not built yet. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C).
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench |
-|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.38 | 1.48 | 1.36 | 1.75 | 1.72 | 1.48 | function |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.32 | 1.38 | 1.32 | 1.61 | 1.58 | 1.40 | il |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.39 | 1.45 | 1.38 | 1.72 | 1.67 | 1.47 | il |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 38.2 | 38.0 | 37.1 | 35.4 | 36.5 | 39.1 | iso |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.7 | 22.3 | 23.0 | 23.0 | 22.0 | p1db |
-| switching time, worst of four mode changes (ns) | at most 50 | 9.9 | 16.0 | 9.1 | 18.1 | 14.8 | 14.0 | tswitch |
-| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.799 | 0.794 | 0.803 | 0.794 | 0.797 | 0.801 | trim |
-| buffer phase margin (degrees) | at least 55 | 70.7 | 79.4 | 65.4 | 73.3 | 74.1 | 70.9 | pm |
-| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 5.1 | 8.3 | 6.8 | 6.5 | 5.6 | 6.0 | startup |
-| static supply current, worst mode (µA) | at most 60 at tt | 23.0 | | | | | | idd |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.38 | 1.48 | 1.36 | 1.75 | 1.72 | 1.48 | function | switch core extracted, the rest schematic |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.32 | 1.38 | 1.32 | 1.61 | 1.58 | 1.40 | il | switch core extracted, the rest schematic |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.39 | 1.45 | 1.38 | 1.72 | 1.67 | 1.47 | il | switch core extracted, the rest schematic |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 38.2 | 38.0 | 37.1 | 35.4 | 36.5 | 39.1 | iso | switch core extracted, the rest schematic |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.7 | 22.3 | 23.0 | 23.0 | 22.0 | p1db | switch core extracted, the rest schematic |
+| switching time, worst of four mode changes (ns) | at most 50 | 9.9 | 16.0 | 9.1 | 18.1 | 14.8 | 14.0 | tswitch | switch core extracted, the rest schematic |
+| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.799 | 0.794 | 0.803 | 0.794 | 0.797 | 0.801 | trim | switch core extracted, the rest schematic |
+| buffer phase margin (degrees) | at least 55 | 70.7 | 79.4 | 65.4 | 73.3 | 74.1 | 70.9 | pm | switch core extracted, the rest schematic |
+| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 5.1 | 8.3 | 6.8 | 6.5 | 5.6 | 6.0 | startup | switch core extracted, the rest schematic |
+| static supply current, worst mode (µA) | at most 60 at tt | 23.0 | | | | | | idd | switch core extracted, the rest schematic |
 
 The same runs give the device voltages of the compression bench. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.35 V over the 10 dBm step and 3.41 to 3.77 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.7 to 16.9 dBm of available input power.
 
 For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on the same commit, with every block as its schematic, gives 0.75, 0.80, 0.75, 1.05, 1.00 and 0.84 dB antenna to RX at the six corners above. The extraction costs 0.63 to 0.68 dB.
 
-| Trim row | Limit | Result |
-|---|---|---|
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.808 V |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 12.8% (fast_hot, sample 3); 16.1% and 15.7% at ss_res_low and ff_res_high |
-| drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) |
+| Trim row | Limit | Result | Netlist |
+|---|---|---|---|
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.808 V | switch core extracted, the rest schematic |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 12.8% (fast_hot, sample 3); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
+| drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
 
 Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
 
