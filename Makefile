@@ -8,7 +8,7 @@ JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
 
-.PHONY: all netlists logic layout extract function loss-budget check test clean
+.PHONY: all netlists logic layout extract model function loss-budget check test clean
 
 all: netlists logic function
 
@@ -29,6 +29,12 @@ build/logic/arundo_ctrl.v: rtl/arundo_ctrl.sv scripts/synth_ctrl.tcl
 
 build/logic/arundo_ctrl.spice: build/logic/arundo_ctrl.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) $@
+
+model: build/model/switch_arm.osdi
+
+build/model/switch_arm.osdi: model/switch_arm.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/switch_core.mag
 
@@ -56,12 +62,16 @@ loss-budget: netlists logic layout extract
 test:
 	tclsh tests/run.tcl
 
-check: netlists logic layout extract test
+check: netlists logic layout extract model test
 	signoff run signoff/arundo_core.toml
 	signoff run signoff/arundo.toml
 
-# records outside CI, written to doc/
-.PHONY: crossings mismatch
+# records outside CI, written to doc/ or build/
+.PHONY: crossings mismatch sparams
+
+# the branch model's three-port S-parameters of each mode, 0.1 to 6 GHz, at every corner
+sparams: netlists layout extract model
+	tclsh scripts/sparams.tcl build/sparams
 
 crossings: netlists logic layout extract
 	tclsh scripts/crossings.tcl $(JOBS)
