@@ -63,9 +63,11 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make` | builds the leaf netlists from the xschem schematics, the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells) and the switch core's layout and extraction, and runs the function bench at the typical corner |
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
 | `make extract` | extracts the drawn core (`signoff extract`) and merges each arm's fingers into one device (scripts/merge_fingers.tcl), the netlist that the macro's benches simulate |
+| `make model` | compiles the switch arm's Verilog-A branch model (model/switch_arm.va) with OpenVAF into build/model |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`), then `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` |
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
+| `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
@@ -95,6 +97,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 |---|---|
 | xschem/ | leaf schematics and symbols; they are typed out from device tables by the scripts in xschem/generators, which are committed beside them |
 | layout/ | the switch core's layout script (Magic Tcl) |
+| model/ | the Verilog-A branch model of one switch arm |
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
 | rtl/ | the mode decode, arundo_ctrl.sv |
 | scripts/ | the logic synthesis script, the netlist-to-SPICE generator, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
@@ -140,10 +143,11 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
+| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 5 |
 | core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
 
 Wire resistance is not extracted. An "rc" extraction of the same core, run outside CI, gave about 0.4 dB more loss at slow_cold (doc/notes/core_extracted_loss.rst), so the figures above hold for the capacitance-only extraction that the sign-off simulates.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report.
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
