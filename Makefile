@@ -8,7 +8,7 @@ JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
 
-.PHONY: all netlists logic layout extract function loss-budget check test clean
+.PHONY: all netlists logic layout extract function flow loss-budget check test clean
 
 all: netlists logic function
 
@@ -48,6 +48,10 @@ build/extracted/switch_core_merged.spice: build/layout/switch_core.mag build/xsc
 # the main job: the whole macro from power-up at the typical corner
 function: netlists logic extract
 	signoff sim signoff/arundo.toml function --corner tt
+
+# the decode through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # each element of the extracted switch core made ideal in turn at the worst il corner
 loss-budget: netlists logic layout extract
