@@ -64,11 +64,12 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
 | `make extract` | extracts the drawn core (`signoff extract`) and merges each arm's fingers into one device (scripts/merge_fingers.tcl), the netlist that the macro's benches simulate |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`), then `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` |
+| `make flow` | takes the decode logic through the stock OpenROAD flow into build/flow (scripts/flow.tcl) and prints its slack at the slow and fast corners and the routed block's violations, as the flow bench does; `FLOW_CORES` (default 2) sets the flow's cores |
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
-The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ## Ports
 
@@ -97,11 +98,12 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | layout/ | the switch core's layout script (Magic Tcl) |
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
 | rtl/ | the mode decode, arundo_ctrl.sv |
-| scripts/ | the logic synthesis script, the netlist-to-SPICE generator, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
+| flow/ | the decode's OpenROAD flow configuration for sky130hd (config.mk and the SDC) and the OpenROAD session that reads the final database |
+| scripts/ | the logic synthesis script, the netlist-to-SPICE generator, the flow script of the decode, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
-| doc/ | the design review table, the loss budget, the crossing and mismatch records, the layout picture (rendered by doc/render_layout.py) and a note on each design failure |
+| doc/ | the design review table, the loss budget, the crossing and mismatch records, the layout pictures of the switch core and the routed decode (rendered by doc/render_layout.py and doc/render_flow.py) and a note on each design failure |
 
 ## Switch core layout
 
@@ -120,6 +122,22 @@ signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn co
 |---|---|
 | switch_core.area_um2 | 48 735 (0.049 mm2) |
 | switch_core.wiring_fF | 4 004 |
+
+## Decode logic
+
+The mode decode (rtl/arundo_ctrl.sv) is combinational, so the macro has no clock. The flow bench takes it through the stock OpenROAD flow for sky130hd, from the SystemVerilog to a routed and filled block in build/flow, at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The SDC (flow/arundo_ctrl.sdc) times tx_en and rx_en to the four arm enables against a 5 ns virtual clock. The specification allows 50 ns for a mode change and the arms' gate and body settling is budgeted at 35 ns. Of the 15 ns left, the decode and its arm drivers get 5 ns, and 1 ns of that is output delay kept for the drivers. The inputs have 1 ns transitions, each enable drives 0.35 pF (two arm_driver inputs) or 0.18 pF (shunt_rx_n, one input), and a 5% derate applies early and late at both corners.
+
+After the flow, one OpenROAD session reads the final database with the flow's own extracted parasitics, sets the derate again, and fails if a port is untimed. It gives the worst setup and hold slack at each corner, the antenna violations, the unrouted nets and a DRC check of the final block. The script also counts the router's own DRC report. slack_slow_ns and slack_fast_ns are the smaller of the setup and hold slack at each corner, and violations is the larger of the two DRC counts plus the antenna violations and unrouted nets.
+
+| Figure | Limit | Result | Parts |
+|---|---|---|---|
+| slack_slow_ns (ns) | at least 0 | 1.160 | setup 2.103, hold 1.160 |
+| slack_fast_ns (ns) | at least 0 | 0.317 | setup 3.147, hold 0.317 |
+| violations | at most 0 | 0 | DRC 0 after routing and 0 on the final block, antenna 0, unrouted 0 |
+
+The figures come from `signoff sim signoff/arundo.toml flow` on commit e5f4ec6. The routed block holds 10 logic cells (125 µm2) in a 50 x 50 µm die. The flow sizes the gates and adds port buffers, so its netlist is not the one that the macro's SPICE benches simulate. Those benches use the project's own Yosys netlist (`make logic`, build/logic/arundo_ctrl.v) as the kit's transistors. The flow's KLayout DRC (`make drc`) was not run, nor its LVS, which fails as installed. The routed block is not yet placed in the macro. The picture below is the block of the same run without its fill and tap cells, rendered by doc/render_flow.py.
+
+![routed decode without its fill and tap cells](doc/arundo_ctrl.png)
 
 ## Verification
 
@@ -140,6 +158,7 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
+| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | about 40 for the whole flow (one run of `signoff sim signoff/arundo.toml flow` on commit e5f4ec6) |
 | core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
 
 Wire resistance is not extracted. An "rc" extraction of the same core, run outside CI, gave about 0.4 dB more loss at slow_cold (doc/notes/core_extracted_loss.rst), so the figures above hold for the capacitance-only extraction that the sign-off simulates.
