@@ -8,7 +8,7 @@ JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
 
-.PHONY: all netlists logic layout extract model function loss-budget check test clean
+.PHONY: all netlists logic logic-bench layout extract model function loss-budget check test clean
 
 all: netlists logic function
 
@@ -29,6 +29,9 @@ build/logic/arundo_ctrl.v: rtl/arundo_ctrl.sv scripts/synth_ctrl.tcl
 
 build/logic/arundo_ctrl.spice: build/logic/arundo_ctrl.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) $@
+
+logic-bench: logic
+	SIGNOFF_DIR=build/logic/bench tclsh benches/logic.tcl
 
 model: build/model/switch_arm.osdi
 
