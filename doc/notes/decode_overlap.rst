@@ -8,7 +8,7 @@ more slowly than the other enable falls. On every change between transmit and re
 series enables are low for a short time, and tx is joined to rx at the logic's outputs.
 
 The logic bench finds it on the gate netlist with the kit's Liberty delays and not on the
-RTL. `signoff sim signoff/arundo.toml logic` on commit 13cb086 gave 106 failures, every one
+RTL. `signoff sim signoff/arundo.toml logic` on commit ddf9d98 gave 106 failures, every one
 a join on a change between transmit and receive, directly or through a stay of up to
 300 ps in isolate. The overlap is 0.32 ns with the tt Liberty, 1.75 ns with ss at -40 C and
 1.60 V, and 0.32 ns with ff at -40 C and 1.95 V.

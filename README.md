@@ -64,6 +64,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
 | `make extract` | extracts the drawn core (`signoff extract`) and merges each arm's fingers into one device (scripts/merge_fingers.tcl), the netlist that the macro's benches simulate |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`), then `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` |
+| `make logic-bench` | runs the logic bench outside signoff and leaves its logs in build/logic/bench |
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
@@ -140,10 +141,24 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
+| logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 (`signoff sim signoff/arundo.toml logic` on commit ddf9d98) |
 | core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
 
 Wire resistance is not extracted. An "rc" extraction of the same core, run outside CI, gave about 0.4 dB more loss at slow_cold (doc/notes/core_extracted_loss.rst), so the figures above hold for the capacitance-only extraction that the sign-off simulates.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report.
+The logic bench (benches/logic.tcl) simulates the decode in Icarus Verilog 13 with the testbench benches/logic_tb.sv, once on the RTL and once on the synthesised netlist at each of three Liberty corners of sky130_fd_sc_hd (tt at 25 C and 1.80 V, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V). The gate netlist runs on the kit's timing models with an SDF that OpenSTA writes from that Liberty, with each enable loaded by its arm drivers' inputs (0.28 pF, or 0.17 pF on shunt_rx_n, measured in ngspice as charge over swing). The kit's functional models give combinational cells no delay even with UNIT_DELAY, so they would hide a hazard. A gate run in which an output responds with no delay is therefore counted as a failure.
+
+The testbench first holds both requests unknown and then defines them towards each of the four states, together or one 20 ps before the other, and counts every output still unknown or floating 40 ns later in unknown_outputs. It then makes every change from each state to each other state, both inputs at once where both change, and every pair of changes from one state through a second to a third with the second held 5, 20, 80 or 300 ps. These pairs include both orders of two changes closer than a gate delay. Every output is compared with the mode table 40 ns after the last change, and both series enables low together for any nonzero time is counted as tx joined to rx. The figure failures is the sum of failed comparisons, joins and delay checks over the four runs.
+
+| Run | Checks | Failures | Joins | Unknown outputs | Fastest response (ps) |
+|---|---|---|---|---|---|
+| RTL | 720 | 0 | 0 | 0 | 0 |
+| gate netlist, tt | 720 | 34 | 34 | 0 | 700 |
+| gate netlist, ss | 720 | 36 | 36 | 0 | 1004 |
+| gate netlist, ff | 720 | 36 | 36 | 0 | 387 |
+
+These figures are from `signoff sim signoff/arundo.toml logic` on commit ddf9d98. logic_reset is met and logic_bench is not. On the gate netlist the series enable that turns off rises more slowly than the other one falls, so on every change between transmit and receive both are low for 0.32 ns at tt and 1.75 ns at ss. ngspice on the cells and arm drivers gives 0.30 ns at tt and 0.94 ns at ss, 1.62 V, -40 C (doc/notes/decode_overlap.rst). logic_bench stands in signoff/pending until the decode is changed.
+
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. On a copy of commit ddf9d98 with the patch, `signoff sim signoff/arundo.toml logic` counted 826 failures against 106 without it (180 against none on the RTL), but the fault cannot count in the sign-off while logic_bench fails on the clean design.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
