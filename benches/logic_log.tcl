@@ -1,5 +1,4 @@
-# totals of one logic_tb run; a log that did not reach $finish, lacks a total or
-# carries a simulator error gives none
+# totals of one testbench log
 proc logic_totals {text} {
     if {![regexp -line {\$finish called at} $text]} {
         error "the simulation did not reach its end"

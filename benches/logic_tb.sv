@@ -51,6 +51,15 @@ module logic_tb;
     endcase
   endfunction
 
+  function automatic string output_name(input int bit_index);
+    case (bit_index)
+      3:       return "series_tx_n";
+      2:       return "series_rx_n";
+      1:       return "shunt_tx_n";
+      default: return "shunt_rx_n";
+    endcase
+  endfunction
+
   task automatic drive(input logic [1:0] request);
     if (request !== {tx_en, rx_en}) step = $sformatf("%b to %b", {tx_en, rx_en}, request);
     {tx_en, rx_en} = request;
@@ -66,7 +75,7 @@ module logic_tb;
       checks++;
       if (outputs[bit_index] !== wanted[bit_index]) begin
         failures++;
-        $display("FAIL %s: output %0d is %b, want %b in %s at %.3f ns", label, 3 - bit_index,
+        $display("FAIL %s: %s is %b, want %b in %s at %.3f ns", label, output_name(bit_index),
                  outputs[bit_index], wanted[bit_index], mode_name(request), $realtime);
       end
     end
@@ -130,7 +139,7 @@ module logic_tb;
         for (int bit_index = 3; bit_index >= 0; bit_index--) begin
           if ($isunknown(outputs[bit_index])) begin
             unknown_outputs++;
-            $display("UNKNOWN output %0d after power-up to %s (order %0d)", 3 - bit_index,
+            $display("UNKNOWN %s after power-up to %s (order %0d)", output_name(bit_index),
                      mode_name(request), order);
           end
         end
