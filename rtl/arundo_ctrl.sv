@@ -15,9 +15,25 @@ module arundo_ctrl (
   assign transmit = tx_en & ~rx_en;
   assign receive  = rx_en & ~tx_en;
 
-  assign series_tx_n = ~transmit;
-  assign series_rx_n = ~receive;
-  assign shunt_tx_n  = transmit;
-  assign shunt_rx_n  = receive;
+  // break before make: a series enable falls only once the other one has risen,
+  // because the enable being released rises more slowly than the other falls
+  arundo_ctrl_interlock tx_interlock (.request(transmit), .other_n(series_rx_n), .enable_n(series_tx_n));
+  arundo_ctrl_interlock rx_interlock (.request(receive), .other_n(series_tx_n), .enable_n(series_rx_n));
+
+  assign shunt_tx_n = transmit;
+  assign shunt_rx_n = receive;
+
+endmodule
+
+// Kept as its own module through synthesis. Flattened first, the loop is
+// logically redundant and Yosys removes it.
+(* keep_hierarchy *)
+module arundo_ctrl_interlock (
+  input  logic request,
+  input  logic other_n,
+  output logic enable_n
+);
+
+  assign enable_n = ~(request & other_n);
 
 endmodule

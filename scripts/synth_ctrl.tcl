@@ -3,6 +3,10 @@ yosys synth -flatten -top arundo_ctrl
 
 # lpflow and probe cells are not for plain logic
 yosys abc -liberty $::env(LIBERTY) -dont_use *lpflow* -dont_use *probe* -dont_use *clkdly*
+
+# the interlock is mapped on its own, then flattened with its loop intact
+yosys setattr -mod -unset keep_hierarchy arundo_ctrl_interlock
+yosys flatten
 yosys opt_clean -purge
 yosys stat -liberty $::env(LIBERTY)
 yosys write_verilog -noattr -noexpr build/logic/arundo_ctrl.v
