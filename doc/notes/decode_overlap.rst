@@ -57,17 +57,19 @@ state. A break-before-make decode therefore needs a structure that synthesis kee
 as instantiated kit cells or a delayed turn-on. The row logic_bench stands pending until
 the decode is changed.
 
-The fix is an interlock. Each series enable is now a nand2_1 of its request and the
-other series enable, so an enable can fall only once the other one has risen past the
-gate's threshold. Flattened before mapping, the loop is logically redundant and Yosys
-removed it, so the interlock is a module of its own (arundo_ctrl_interlock, with
-keep_hierarchy) that scripts/synth_ctrl.tcl maps alone and flattens afterwards. The decode
-is now two nor2b_1 cells for the requests, which also drive the shunt enables, and the two
-cross-coupled nand2_1 cells. The deck above gives a gap of 2.16 ns at tt, 3.40 ns at ss,
-1.62 V, -40 C and 1.67 ns at ff, 1.98 V, 85 C between the released enable crossing half
-the supply and the other one doing so, and the logic bench counts no failure in its 2880
-checks. The stock OpenROAD flow keeps the loop and OpenSTA breaks it at one arc, which it
-reports as one combinational loop.
+The fix is an interlock. Each series enable is now a NAND of its request and the other
+series enable, so an enable can fall only once the other one has risen past the gate's
+threshold. Flattened before mapping, the loop is logically redundant and Yosys removed it,
+so the interlock is a module of its own (arundo_ctrl_interlock, with keep_hierarchy) that
+scripts/synth_ctrl.tcl maps alone and flattens afterwards. With x1 cells the request
+(nor2b_1, which also drives the shunt enables) rose so slowly into its arm drivers that
+tswitch grew from 18.1 ns to 27.0 ns at slow_hot. The decode is now two nor2b_4 cells for
+the requests and two cross-coupled nand2_4 cells. The deck above gives a gap of 0.57 ns at
+tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C between the released
+enable crossing half the supply and the other one doing so, tswitch gives 17.6 ns at
+slow_hot (`signoff sim signoff/arundo.toml tswitch --corner slow_hot`), and the logic bench
+counts no failure in its 2880 checks. The stock OpenROAD flow keeps the loop and OpenSTA
+breaks it at one arc, which it reports as one combinational loop.
 
 The kit's functional cell models (FUNCTIONAL with UNIT_DELAY) give no delay to
 combinational cells, because UNIT_DELAY reaches only the flip-flops. A gate-level run on
