@@ -127,6 +127,14 @@ signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn co
 | switch_core.area_um2 | 48 735 (0.049 mm2) |
 | switch_core.wiring_fF | 4 004 |
 
+## Branch model
+
+model/switch_arm.va describes one arm about its bias point for small signals. The channel is a resistance r_ch with a capacitance c_ch across it, the gate meets the channel's ends through c_gd and c_gs, and the drain junction, the source junction and the gate's body capacitance meet at an inner body node that reaches the body pin through r_body. An on arm is mostly its r_ch, and an off arm is its capacitances with the loss of r_body and of the gate and body resistors around it. OpenVAF compiles the model (`make model`), and ngspice loads it with pre_osdi.
+
+The model bench (benches/model.tcl, scripts/model_fit.tcl) takes its parameters at the corner of the run. It simulates the extracted core in transmit, receive and isolate modes, with its gates and bodies driven as in the core bench and VB at 0.80 V, and reads every arm's DC levels. Each arm's transistor, as the extraction gives it, is then driven alone from each of its four pins at 2.45 GHz at those levels. The fit takes r_body from the body pin's admittance, removes the body star from the other pin pairs and reads the channel and the gate capacitances from what is left, so the model is exact at 2.45 GHz. The same core netlist with each transistor replaced by its model gives the model's loss, which is compared with the extraction's across 2.4 to 2.5 GHz in both modes (il_error_db). The bench prints each arm's on-resistance and off capacitance (drain to source with the gate and body floating).
+
+`make sparams` runs the model bench at every corner with SPARAMS_DIR set, and the bench then also writes the three-port S-parameters of each mode from 0.1 to 6 GHz and compares the model's loss with the extraction's over that sweep.
+
 ## Decode logic
 
 The mode decode (rtl/arundo_ctrl.sv) is combinational, so the macro has no clock. The flow bench takes it through the stock OpenROAD flow for sky130hd, from the SystemVerilog to a routed and filled block in build/flow, at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The SDC (flow/arundo_ctrl.sdc) times tx_en and rx_en to the four arm enables against a 5 ns virtual clock. The specification allows 50 ns for a mode change and the arms' gate and body settling is budgeted at 35 ns. Of the 15 ns left, the decode and its arm drivers get 5 ns, and 1 ns of that is output delay kept for the drivers. The inputs have 1 ns transitions, each enable drives 0.35 pF (two arm_driver inputs) or 0.18 pF (shunt_rx_n, one input), and a 5% derate applies early and late at both corners.
