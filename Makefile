@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
+TRIM_SAMPLES ?= 20
 
 .PHONY: all netlists logic layout extract model function loss-budget check test clean
 
@@ -65,6 +66,12 @@ test:
 check: netlists logic layout extract model test
 	signoff run signoff/arundo_core.toml
 	signoff run signoff/arundo.toml
+
+# the production trim at every corner of the configuration, nominal part and mismatch samples
+.PHONY: trim
+
+trim: netlists logic layout extract
+	tclsh scripts/trim_corners.tcl $(TRIM_SAMPLES) $(JOBS)
 
 # records outside CI, written to doc/ or build/
 .PHONY: crossings mismatch sparams

@@ -68,6 +68,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
+| `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
 The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
@@ -100,7 +101,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | model/ | the Verilog-A branch model of one switch arm |
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
 | rtl/ | the mode decode, arundo_ctrl.sv |
-| scripts/ | the logic synthesis script, the netlist-to-SPICE generator, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
+| scripts/ | the production trim procedure and its corner run, the logic synthesis script, the netlist-to-SPICE generator, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
@@ -126,7 +127,7 @@ signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn co
 
 ## Verification
 
-Every macro bench runs the whole macro, with the decode logic as the kit's transistors, the bias made by its own blocks and the switch core as its extraction. Before its own analysis each bench tries every trim code at 27 C and 1.62 V, keeps the code nearest to 0.80 V on vbias_test, prints the code, VB and I_REF, and returns to its corner. It gives no figure when VB lies outside 0.5 to 1.1 V or I_REF is under half its nominal 0.95 µA. RF ports are driven and loaded through 50 ohm, and control pins through 1 kohm with 1 ns edges.
+Every macro bench runs the whole macro, with the decode logic as the kit's transistors, the bias made by its own blocks and the switch core as its extraction. Before its own analysis each bench other than trim tries every trim code at 27 C and 1.62 V, keeps the code nearest to 0.80 V on vbias_test, prints the code, VB and I_REF, and returns to its corner. It gives no figure when VB lies outside 0.5 to 1.1 V or I_REF is under half its nominal 0.95 µA. RF ports are driven and loaded through 50 ohm, and control pins through 1 kohm with 1 ns edges.
 
 The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
 
@@ -139,7 +140,7 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 5 to 6 |
 | p1db | transient at 2.45 GHz in 40 ns steps of available power (0 dBm, then 10 to 26 dBm by 1 dB), time steps of at most 2 ps, about 360 000 points. Gain is taken over the last 20 ns of each step and P1dB is interpolated between steps, with no figure unless the gain has dropped 1 dB. The largest device voltage is given over the 10 dBm step and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm | 195 to 207 |
 | tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns | 142 to 151 |
-| trim | Tcl command: all codes in one ngspice process, range, picked code, the RF nodes' offset from VB, drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct | 5 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 5 |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
