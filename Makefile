@@ -8,6 +8,8 @@ JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
 TRIM_SAMPLES ?= 20
+PYTHON_EXE ?= python3
+PLOT_PYTHON := build/venv/bin/python
 
 .PHONY: all netlists logic layout extract model function loss-budget check test clean
 
@@ -74,11 +76,20 @@ trim: netlists logic layout extract
 	tclsh scripts/trim_corners.tcl $(TRIM_SAMPLES) $(JOBS)
 
 # records outside CI, written to doc/ or build/
-.PHONY: crossings mismatch sparams
+.PHONY: crossings mismatch sparams plots
 
 # the branch model's three-port S-parameters of each mode, 0.1 to 6 GHz, at every corner
 sparams: netlists layout extract model
 	tclsh scripts/sparams.tcl build/sparams
+
+# the datasheet's plots in doc/, from their own runs; the S-parameter plot needs make sparams first
+plots: netlists logic layout extract $(PLOT_PYTHON)
+	tclsh scripts/plots.tcl $(PLOT_PYTHON) $(JOBS)
+	$(PYTHON_EXE) doc/render_layout.py
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
 
 crossings: netlists logic layout extract
 	tclsh scripts/crossings.tcl $(JOBS)

@@ -69,9 +69,10 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
 | `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
+| `make plots` | draws the datasheet's plots in doc/ (doc/plots.py) from its own runs of the p1db and trim benches at tt, slow_cold and fast_hot and of the tswitch bench at tt, and from the Touchstone files of `make sparams`, which must be run first; without them it draws the rest and fails. It renders the layout picture again too |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
-The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, Tcl and the sky130A PDK under `$PDK_ROOT`. `make plots` installs matplotlib from PyPI with pip into a virtual environment under build/venv on its first run, and needs `$PYTHON_EXE` with the klayout module for the layout picture. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ## Ports
 
