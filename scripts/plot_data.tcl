@@ -15,27 +15,23 @@ proc plot_data::read_text {path} {
 }
 
 # the folder of a bench's nominal run at a corner, under the --out folder of signoff sim;
-# a deck's run.sp starts "* run at CORNER, ...", a command's header.spice "* CORNER ..."
+# a command's header.spice starts "* CORNER ...", and a deck's folder is named
+# CORNER, then the "at" settings (tt_vdd_1.62), then any sample (tt_vdd_1.62_sample_3)
 proc plot_data::run_folder {out bench corner} {
     set found {}
     foreach folder [glob -nocomplain -type d -directory [file join $out spec $bench] *] {
-        if {[file exists $folder/run.sp]} {
-            set line [lindex [split [read_text $folder/run.sp] \n] 0]
-            if {![regexp {^\* run at (\w+),} $line - place]} {
-                error "$folder/run.sp: unread first line: $line"
-            }
-            if {[string match "* sample *" $line]} {
-                continue
-            }
-        } elseif {[file exists $folder/header.spice]} {
+        if {[file exists $folder/header.spice]} {
             lassign [trim::run_place [read_text $folder/header.spice]] place sample
-            if {$sample != 0} {
-                continue
+            if {$place eq $corner && $sample == 0} {
+                lappend found $folder
             }
-        } else {
             continue
         }
-        if {$place eq $corner} {
+        set name [file tail $folder]
+        if {[string first $corner $name] != 0} {
+            continue
+        }
+        if {[regexp {^(_(temp|vdd)_-?[0-9.]+)*$} [string range $name [string length $corner] end]]} {
             lappend found $folder
         }
     }

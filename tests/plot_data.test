@@ -97,18 +97,17 @@ test staircase-gap {a staircase without code 7 fails} -body {
 
 test run-folder {the nominal run of a bench at a corner is found among samples and corners} -body {
     set out [file join [::tcltest::temporaryDirectory] out_[pid]]
-    foreach {name first} {
-        tt "* run at tt, 1.8 V, 27 C"
-        slow_cold "* run at slow_cold, 1.62 V, -40 C"
-        tt_sample_2 "* run at tt, 1.8 V, 27 C, sample 2"
-    } {
+    foreach name {tt_vdd_1.62 slow_cold_vdd_1.62 tt_vdd_1.62_sample_2 tt_extra_vdd_1.62} {
         file mkdir $out/spec/p1db/$name
-        scratch out_[pid]/spec/p1db/$name/run.sp "$first\n.param vdd=1.8\n"
     }
-    set found [file tail [plot_data::run_folder $out p1db tt]]
+    file mkdir $out/spec/trim/tt_temp_27_vdd_1.62 $out/spec/trim/tt_temp_27_vdd_1.62_sample_1
+    scratch out_[pid]/spec/trim/tt_temp_27_vdd_1.62/header.spice "* tt temp=27 vdd=1.62\n"
+    scratch out_[pid]/spec/trim/tt_temp_27_vdd_1.62_sample_1/header.spice "* tt temp=27 vdd=1.62 sample 1\n"
+    set found [list [file tail [plot_data::run_folder $out p1db tt]] [file tail [plot_data::run_folder $out p1db slow_cold]] \
+        [file tail [plot_data::run_folder $out trim tt]]]
     file delete -force $out
     set found
-} -result tt
+} -result {tt_vdd_1.62 slow_cold_vdd_1.62 tt_temp_27_vdd_1.62}
 
 test run-folder-none {a corner that did not run fails} -body {
     plot_data::run_folder [::tcltest::temporaryDirectory] p1db fast_hot
