@@ -106,9 +106,9 @@ def sparameters(data, marks, output):
         axes.set_xlim(0, 6)
         axes.set_xlabel("frequency (GHz)")
     loss.set_ylabel("insertion loss (dB)")
-    loss.set_title("Insertion loss")
+    loss.set_title("Insertion loss, branch model")
     isolation.set_ylabel("isolation tx to rx, transmit (dB)")
-    isolation.set_title("Isolation")
+    isolation.set_title("Isolation, branch model")
     finish(figure, [loss, isolation], output, "sparameters")
 
 
