@@ -52,7 +52,7 @@ For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on t
 | untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 12.8% (fast_hot, sample 3); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 68309f8 ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration. The untrimmed spread lay inside the trim range with at least 12.9% of margin, and the trimmed parts read 0.791 to 0.810 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
 
 The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the loss at slow_hot into the share of each element.
 
@@ -118,7 +118,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
-| doc/ | the design review table, the loss budget, the crossing and mismatch records, the layout picture (rendered by doc/render_layout.py) and a note on each design failure |
+| doc/ | the datasheet (so far its trim procedure) and its plots with doc/plots.py, the design review table, the loss budget, the crossing and mismatch records, the layout picture (rendered by doc/render_layout.py) and a note on each design failure |
 
 ## Switch core layout
 
@@ -144,7 +144,7 @@ Every macro bench runs the whole macro, with the decode logic as the kit's trans
 
 The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
 
-The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
+The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
@@ -153,7 +153,7 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 5 to 6 |
 | p1db | transient at 2.45 GHz in 40 ns steps of available power (0 dBm, then 10 to 26 dBm by 1 dB), time steps of at most 2 ps, about 360 000 points. Gain is taken over the last 20 ns of each step and P1dB is interpolated between steps, with no figure unless the gain has dropped 1 dB. The largest device voltage is given over the 10 dBm step and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm | 195 to 207 |
 | tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns | 142 to 151 |
-| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 5 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 7 |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
