@@ -7,6 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 2
 SAMPLES ?= 200
 MISMATCH_CORNERS ?= tt,slow_cold,fast_hot
+TRIM_SAMPLES ?= 20
+PYTHON_EXE ?= python3
+PLOT_PYTHON := build/venv/bin/python
 
 .PHONY: all netlists logic logic-bench layout extract model function flow loss-budget check test clean
 
@@ -73,12 +76,27 @@ check: netlists logic layout extract model test
 	signoff run signoff/arundo_core.toml
 	signoff run signoff/arundo.toml
 
+# the production trim at every corner of the configuration, nominal part and mismatch samples
+.PHONY: trim
+
+trim: netlists logic layout extract
+	tclsh scripts/trim_corners.tcl $(TRIM_SAMPLES) $(JOBS)
+
 # records outside CI, written to doc/ or build/
-.PHONY: crossings mismatch sparams
+.PHONY: crossings mismatch sparams plots
 
 # the branch model's three-port S-parameters of each mode, 0.1 to 6 GHz, at every corner
 sparams: netlists layout extract model
 	tclsh scripts/sparams.tcl build/sparams
+
+# the datasheet's plots in doc/, from their own runs; the S-parameter plot needs make sparams first
+plots: netlists logic layout extract $(PLOT_PYTHON)
+	tclsh scripts/plots.tcl $(PLOT_PYTHON) $(JOBS)
+	$(PYTHON_EXE) doc/render_layout.py
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
 
 crossings: netlists logic layout extract
 	tclsh scripts/crossings.tcl $(JOBS)

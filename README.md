@@ -52,9 +52,21 @@ For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on t
 | untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 12.8% (fast_hot, sample 3); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 68309f8 ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration. The untrimmed spread lay inside the trim range with at least 12.9% of margin, and the trimmed parts read 0.791 to 0.810 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
 
 The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the loss at slow_hot into the share of each element.
+
+## Plots
+
+`make plots` ran on commit 5e31117 (scripts/plots.tcl runs the benches, doc/plots.py draws). Its figures come from the switch core extracted and the rest schematic, except the S-parameters, which come from the branch model.
+
+| Plot | Contents | Run |
+|---|---|---|
+| doc/compression.png | gain TX to antenna against available input power at 2.45 GHz and 1.62 V in transmit mode, P1dB marked, at tt, slow_cold and fast_hot | `signoff sim signoff/arundo.toml p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/corners` |
+| doc/switching.png | output envelope of the slowest mode change at tt (isolate to receive, 9.9 ns) against the 0.5 dB window | `signoff sim signoff/arundo.toml tswitch --corner tt -j 1 --out build/plots/tswitch` |
+| doc/trim_staircase.png | vbias_test at every trim code at 27 C and 1.62 V, with 0.80 V and the 0.776 to 0.824 V band, at tt, slow_cold and fast_hot | the trim runs of the first command above |
+| doc/sparameters.png | insertion loss (TX to antenna in transmit, antenna to RX in receive) and isolation (TX to RX in transmit) from 0.1 to 6 GHz at tt, slow_cold and fast_hot | the Touchstone files of `make sparams` on commit 5e31117 |
+| doc/switch_core.png | the switch core's layout | doc/render_layout.py on the layout of `make layout` |
 
 ## Use
 
@@ -70,9 +82,11 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
+| `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
+| `make plots` | draws the datasheet's plots in doc/ (doc/plots.py) from its own runs of the p1db and trim benches at tt, slow_cold and fast_hot and of the tswitch bench at tt, and from the Touchstone files of `make sparams`, which must be run first; without them it draws the rest and fails. It renders the layout picture again too |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
-The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl and the sky130A PDK under `$PDK_ROOT`. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl and the sky130A PDK under `$PDK_ROOT`. `make plots` installs matplotlib from PyPI with pip into a virtual environment under build/venv on its first run, and needs `$PYTHON_EXE` with the klayout module for the layout picture. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 
 ## Ports
 
@@ -103,11 +117,11 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
 | rtl/ | the mode decode, arundo_ctrl.sv |
 | flow/ | the decode's OpenROAD flow configuration for sky130hd (config.mk and the SDC) and the OpenROAD session that reads the final database |
-| scripts/ | the logic synthesis script, the netlist-to-SPICE generator, the flow script of the decode, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
+| scripts/ | the production trim procedure and its corner run, the logic synthesis script, the netlist-to-SPICE generator, the flow script of the decode, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
-| doc/ | the design review table, the loss budget, the crossing and mismatch records, the layout pictures of the switch core and the routed decode (rendered by doc/render_layout.py and doc/render_flow.py) and a note on each design failure |
+| doc/ | the datasheet (so far its trim procedure) and its plots with doc/plots.py, the design review table, the loss budget, the crossing and mismatch records, the layout pictures of the switch core and the routed decode (rendered by doc/render_layout.py and doc/render_flow.py) and a note on each design failure |
 
 ## Switch core layout
 
@@ -153,11 +167,11 @@ The figures come from `signoff sim signoff/arundo.toml flow` on commit e5f4ec6. 
 
 ## Verification
 
-Every macro bench runs the whole macro, with the decode logic as the kit's transistors, the bias made by its own blocks and the switch core as its extraction. Before its own analysis each bench tries every trim code at 27 C and 1.62 V, keeps the code nearest to 0.80 V on vbias_test, prints the code, VB and I_REF, and returns to its corner. It gives no figure when VB lies outside 0.5 to 1.1 V or I_REF is under half its nominal 0.95 µA. RF ports are driven and loaded through 50 ohm, and control pins through 1 kohm with 1 ns edges.
+Every macro bench runs the whole macro, with the decode logic as the kit's transistors, the bias made by its own blocks and the switch core as its extraction. Before its own analysis each bench other than trim tries every trim code at 27 C and 1.62 V, keeps the code nearest to 0.80 V on vbias_test, prints the code, VB and I_REF, and returns to its corner. It gives no figure when VB lies outside 0.5 to 1.1 V or I_REF is under half its nominal 0.95 µA. RF ports are driven and loaded through 50 ohm, and control pins through 1 kohm with 1 ns edges.
 
 The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
 
-The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
+The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
@@ -166,7 +180,7 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 5 to 6 |
 | p1db | transient at 2.45 GHz in 40 ns steps of available power (0 dBm, then 10 to 26 dBm by 1 dB), time steps of at most 2 ps, about 360 000 points. Gain is taken over the last 20 ns of each step and P1dB is interpolated between steps, with no figure unless the gain has dropped 1 dB. The largest device voltage is given over the 10 dBm step and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm | 195 to 207 |
 | tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns | 142 to 151 |
-| trim | Tcl command: all codes in one ngspice process, range, picked code, the RF nodes' offset from VB, drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct | 5 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 7 |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
