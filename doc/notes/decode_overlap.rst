@@ -54,8 +54,8 @@ An interlock written in the RTL, with each series enable gated by the other
 (series_tx_n = ~(transmit & series_rx_n)), was tried on a scratch copy. Yosys broke the
 loop and synthesised the same four cells, because the interlock is redundant in steady
 state. A break-before-make decode therefore needs a structure that synthesis keeps, such
-as instantiated kit cells or a delayed turn-on. The row logic_bench stands pending until
-the decode is changed.
+as instantiated kit cells or a delayed turn-on. The row logic_bench stood pending until
+the decode was changed.
 
 The fix is an interlock. Each series enable is now a NAND of its request and the other
 series enable, so an enable can fall only once the other one has risen past the gate's

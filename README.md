@@ -27,45 +27,54 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The macro's figures below come from the CI run of commit dc28df2 (`.ci/run` on a clean clone, 24 December 2026), and the CI run of commit 3235f4d gave the same figures. In both, `signoff run signoff/arundo.toml` ended in SIGNOFF OPEN with every transistor row met. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. No figure comes from the model, which is not built yet. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C).
+The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.38 | 1.48 | 1.36 | 1.75 | 1.72 | 1.48 | function | switch core extracted, the rest schematic |
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.38 | 1.49 | 1.36 | 1.76 | 1.73 | 1.49 | function | switch core extracted, the rest schematic |
 | insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.32 | 1.38 | 1.32 | 1.61 | 1.58 | 1.40 | il | switch core extracted, the rest schematic |
 | insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.39 | 1.45 | 1.38 | 1.72 | 1.67 | 1.47 | il | switch core extracted, the rest schematic |
 | isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 38.2 | 38.0 | 37.1 | 35.4 | 36.5 | 39.1 | iso | switch core extracted, the rest schematic |
 | input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.7 | 22.3 | 23.0 | 23.0 | 22.0 | p1db | switch core extracted, the rest schematic |
-| switching time, worst of four mode changes (ns) | at most 50 | 9.9 | 16.0 | 9.1 | 18.1 | 14.8 | 14.0 | tswitch | switch core extracted, the rest schematic |
+| switching time, worst of four mode changes (ns) | at most 50 | 9.5 | 16.4 | 7.0 | 17.6 | 14.4 | 14.0 | tswitch | switch core extracted, the rest schematic |
 | bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.799 | 0.794 | 0.803 | 0.794 | 0.797 | 0.801 | trim | switch core extracted, the rest schematic |
 | buffer phase margin (degrees) | at least 55 | 70.7 | 79.4 | 65.4 | 73.3 | 74.1 | 70.9 | pm | switch core extracted, the rest schematic |
 | start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 5.1 | 8.3 | 6.8 | 6.5 | 5.6 | 6.0 | startup | switch core extracted, the rest schematic |
 | static supply current, worst mode (µA) | at most 60 at tt | 23.0 | | | | | | idd | switch core extracted, the rest schematic |
+| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.011 | 0.016 | 0.010 | 0.015 | 0.016 | 0.010 | model | model against the extracted core |
 
-The same runs give the device voltages of the compression bench. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.35 V over the 10 dBm step and 3.41 to 3.77 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.7 to 16.9 dBm of available input power.
+| Logic row | Limit | Result | Bench |
+|---|---|---|---|
+| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic |
+| unknown outputs after power-up | at most 0 | 0 | logic |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow |
+| routing, DRC and antenna violations | at most 0 | 0 | flow |
 
-For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on the same commit, with every block as its schematic, gives 0.75, 0.80, 0.75, 1.05, 1.00 and 0.84 dB antenna to RX at the six corners above. The extraction costs 0.63 to 0.68 dB.
+The same runs give the device voltages of the compression bench. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.35 V over the 10 dBm step and 3.40 to 3.77 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.68 to 16.93 dBm of available input power.
+
+For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on commit dc28df2, with every block as its schematic, gave 0.75, 0.80, 0.75, 1.05, 1.00 and 0.84 dB antenna to RX at the six corners above. The extraction costs 0.63 to 0.68 dB.
 
 | Trim row | Limit | Result | Netlist |
 |---|---|---|---|
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.808 V | switch core extracted, the rest schematic |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 12.8% (fast_hot, sample 3); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core extracted, the rest schematic |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.4% (fast_hot, sample 15); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 68309f8 ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration. The untrimmed spread lay inside the trim range with at least 12.9% of margin, and the trimmed parts read 0.791 to 0.810 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 1d9f0be ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in 3 minutes 21 seconds with three runs in parallel. The untrimmed spread lay inside the trim range with at least 11.3% of margin, and the trimmed parts read 0.791 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
 
 The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the loss at slow_hot into the share of each element.
 
 ## Plots
 
-`make plots` ran on commit 5e31117 (scripts/plots.tcl runs the benches, doc/plots.py draws). Its figures come from the switch core extracted and the rest schematic, except the S-parameters, which come from the branch model.
+`make plots` ran on commit 1d9f0be (scripts/plots.tcl runs the benches, doc/plots.py draws), after `make sparams` on the same commit. Its figures come from the switch core extracted and the rest schematic, except the S-parameters, which come from the branch model.
 
 | Plot | Contents | Run |
 |---|---|---|
 | doc/compression.png | gain TX to antenna against available input power at 2.45 GHz and 1.62 V in transmit mode, P1dB marked, at tt, slow_cold and fast_hot | `signoff sim signoff/arundo.toml p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/corners` |
-| doc/switching.png | output envelope of the slowest mode change at tt (isolate to receive, 9.9 ns) against the 0.5 dB window | `signoff sim signoff/arundo.toml tswitch --corner tt -j 1 --out build/plots/tswitch` |
+| doc/switching.png | output envelope of the slowest mode change at tt (isolate to transmit, 9.5 ns) against the 0.5 dB window | `signoff sim signoff/arundo.toml tswitch --corner tt -j 1 --out build/plots/tswitch` |
 | doc/trim_staircase.png | vbias_test at every trim code at 27 C and 1.62 V, with 0.80 V and the 0.776 to 0.824 V band, at tt, slow_cold and fast_hot | the trim runs of the first command above |
-| doc/sparameters.png | insertion loss (TX to antenna in transmit, antenna to RX in receive) and isolation (TX to RX in transmit) from 0.1 to 6 GHz at tt, slow_cold and fast_hot | the Touchstone files of `make sparams` on commit 5e31117 |
+| doc/sparameters.png | insertion loss (TX to antenna in transmit, antenna to RX in receive) and isolation (TX to RX in transmit) from 0.1 to 6 GHz at tt, slow_cold and fast_hot | the Touchstone files of `make sparams` |
 | doc/switch_core.png | the switch core's layout | doc/render_layout.py on the layout of `make layout` |
 
 ## Use
@@ -86,7 +95,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make plots` | draws the datasheet's plots in doc/ (doc/plots.py) from its own runs of the p1db and trim benches at tt, slow_cold and fast_hot and of the tswitch bench at tt, and from the Touchstone files of `make sparams`, which must be run first; without them it draws the rest and fails. It renders the layout picture again too |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
-The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl and the sky130A PDK under `$PDK_ROOT`. `make plots` installs matplotlib from PyPI with pip into a virtual environment under build/venv on its first run, and needs `$PYTHON_EXE` with the klayout module for the layout picture. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. While rows or parts stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command, the sign-off tool of these machines, together with ngspice, xschem, Magic, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Tcl and the sky130A PDK under `$PDK_ROOT`. `make plots` installs matplotlib from PyPI with pip into a virtual environment under build/venv on its first run, and needs `$PYTHON_EXE` with the klayout module for the layout picture. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. It ends in `SIGNOFF OPEN` while a row that failed stands in `signoff/pending`.
 
 ## Ports
 
@@ -121,7 +130,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
-| doc/ | the datasheet (so far its trim procedure) and its plots with doc/plots.py, the design review table, the loss budget, the crossing and mismatch records, the layout pictures of the switch core and the routed decode (rendered by doc/render_layout.py and doc/render_flow.py) and a note on each design failure |
+| doc/ | the datasheet and its plots with doc/plots.py, the design review table, the loss budget, the crossing and mismatch records, the layout pictures of the switch core and the routed decode (rendered by doc/render_layout.py and doc/render_flow.py) and a note on each design failure |
 
 ## Switch core layout
 
@@ -129,7 +138,7 @@ The switch core is drawn by layout/switch_core.tcl with the kit's own device gen
 
 ![switch core layout](doc/switch_core.png)
 
-signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp), which drives its gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports. In the CI run of commit dc28df2 it ended in SIGNOFF PASS. The schematic figures are from `signoff sim signoff/arundo_core.toml core --corner X --schematic` on the same commit.
+signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp), which drives its gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports. In `make check` on commit 1d9f0be it ended in SIGNOFF PASS with the figures below. The schematic figures are from `signoff sim signoff/arundo_core.toml core --corner X --schematic` on commit dc28df2, and the core's schematic has not changed since.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -157,11 +166,11 @@ After the flow, one OpenROAD session reads the final database with the flow's ow
 
 | Figure | Limit | Result | Parts |
 |---|---|---|---|
-| slack_slow_ns (ns) | at least 0 | 1.160 | setup 2.103, hold 1.160 |
-| slack_fast_ns (ns) | at least 0 | 0.317 | setup 3.147, hold 0.317 |
+| slack_slow_ns (ns) | at least 0 | 1.156 | setup 1.743, hold 1.156 |
+| slack_fast_ns (ns) | at least 0 | 0.308 | setup 3.023, hold 0.308 |
 | violations | at most 0 | 0 | DRC 0 after routing and 0 on the final block, antenna 0, unrouted 0 |
 
-The figures come from `signoff sim signoff/arundo.toml flow` on commit e5f4ec6. The routed block holds 10 logic cells (125 µm2) in a 50 x 50 µm die. The flow sizes the gates and adds port buffers, so its netlist is not the one that the macro's SPICE benches simulate. Those benches use the project's own Yosys netlist (`make logic`, build/logic/arundo_ctrl.v) as the kit's transistors. The flow's KLayout DRC (`make drc`) was not run, nor its LVS, which fails as installed. The routed block is not yet placed in the macro. The picture below is the block of the same run without its fill and tap cells, rendered by doc/render_flow.py.
+The figures come from the flow bench in `make check` on commit 1d9f0be, which took 41 s. The routed block holds four gates and six buffers, 119 µm2 with its tap cells, in a 50 x 50 µm die. OpenSTA reports one combinational loop, the interlock of the two series enables, which it breaks for timing. The flow sizes the gates and adds port buffers, so its netlist is not the one that the macro's SPICE benches simulate. Those benches use the project's own Yosys netlist (`make logic`, build/logic/arundo_ctrl.v) as the kit's transistors. The flow's KLayout DRC (`make drc`) was not run, nor its LVS, which fails as installed. The routed block is not yet placed in the macro. The picture below is the block of the same run without its fill and tap cells, rendered by doc/render_flow.py.
 
 ![routed decode without its fill and tap cells](doc/arundo_ctrl.png)
 
@@ -171,7 +180,7 @@ Every macro bench runs the whole macro, with the decode logic as the kit's trans
 
 The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
 
-The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
+The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The model and logic times are from `signoff sim signoff/arundo.toml model --corner tt` and `signoff sim signoff/arundo.toml logic`, each run alone on commit 1d9f0be, and the flow's is from `make check` on the same commit. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
@@ -184,9 +193,9 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
 | idd | transient, transmit then receive | idd_ua | 6 to 9 |
-| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 5 |
-| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | about 40 for the whole flow (one run of `signoff sim signoff/arundo.toml flow` on commit e5f4ec6) |
-| logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 (`signoff sim signoff/arundo.toml logic` on commit ddf9d98) |
+| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 6 |
+| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 41 for the whole flow |
+| logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 |
 | core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
 
 Wire resistance is not extracted. An "rc" extraction of the same core, run outside CI, gave about 0.4 dB more loss at slow_cold (doc/notes/core_extracted_loss.rst), so the figures above hold for the capacitance-only extraction that the sign-off simulates.
@@ -198,12 +207,12 @@ The testbench first holds both requests unknown and then defines them towards ea
 | Run | Checks | Failures | Joins | Unknown outputs | Fastest response (ps) |
 |---|---|---|---|---|---|
 | RTL | 720 | 0 | 0 | 0 | 0 |
-| gate netlist, tt | 720 | 34 | 34 | 0 | 700 |
-| gate netlist, ss | 720 | 36 | 36 | 0 | 1004 |
-| gate netlist, ff | 720 | 36 | 36 | 0 | 387 |
+| gate netlist, tt | 720 | 0 | 0 | 0 | 135 |
+| gate netlist, ss | 720 | 0 | 0 | 0 | 396 |
+| gate netlist, ff | 720 | 0 | 0 | 0 | 53 |
 
-These figures are from `signoff sim signoff/arundo.toml logic` on commit ddf9d98. logic_reset is met and logic_bench is not. On the gate netlist the series enable that turns off rises more slowly than the other one falls, so on every change between transmit and receive both are low for 0.32 ns at tt and 1.75 ns at ss. ngspice on the cells and arm drivers gives 0.30 ns at tt and 0.94 ns at ss, 1.62 V, -40 C (doc/notes/decode_overlap.rst). logic_bench stands in signoff/pending until the decode is changed.
+These figures are from the logic bench in `make check` on commit 1d9f0be. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. On a copy of commit ddf9d98 with the patch, `signoff sim signoff/arundo.toml logic` counted 826 failures against 106 without it (180 against none on the RTL), but the fault cannot count in the sign-off while logic_bench fails on the clean design.
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. In `make check` on commit 1d9f0be every fault was caught: bias_trim read 0.696 to 0.704 V, LVS reported the resistor's length, model_agreement was 114.9 to 121.1 dB and logic_bench counted 720 failures.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
