@@ -200,23 +200,10 @@ proc trim::run_place {header} {
     return [list $corner $sample]
 }
 
-# the tester's figures of one part from its log
+# the tester's figures of one part from its log, with log_figures of records.tcl
 proc trim::part_figures {text} {
-    set names {untrimmed_reading_v range_low_reading_v range_high_reading_v trimmed_reading_v
-        predicted_code trim_code search_code vbias_v}
-    set figures [dict create]
-    foreach name $names {
-        set matches [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
-        if {![llength $matches]} {
-            error "no $name in the log"
-        }
-        set value [lindex $matches end]
-        if {![is_number $value]} {
-            error "$name is not a number: $value"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+    log_figures $text {untrimmed_reading_v range_low_reading_v range_high_reading_v
+        trimmed_reading_v predicted_code trim_code search_code vbias_v}
 }
 
 # Spread of the parts of one corner, parts being {sample figures ...}. The

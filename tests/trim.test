@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::test
+source [file join $::project_root scripts records.tcl]
 source [file join $::project_root scripts trim_procedure.tcl]
 
 proc read_file {path} {
