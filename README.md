@@ -27,7 +27,7 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The CI run of commit 21fa0ea (`.ci/run` on a clean clone with an empty home, 24 December 2026) gave the same figures and verdicts. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -180,7 +180,7 @@ Every macro bench runs the whole macro, with the decode logic as the kit's trans
 
 The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
 
-The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The model and logic times are from `signoff sim signoff/arundo.toml model --corner tt` and `signoff sim signoff/arundo.toml logic`, each run alone on commit 1d9f0be, and the flow's is from `make check` on the same commit. The whole of CI took 8 minutes 13 seconds on 8 cores in the run of commit dc28df2.
+The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The model and logic times are from `signoff sim signoff/arundo.toml model --corner tt` and `signoff sim signoff/arundo.toml logic`, each run alone on commit 1d9f0be, and the flow's is from `make check` on the same commit. The whole of CI took 14 minutes 1 second on 8 cores in the run of commit 21fa0ea.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
