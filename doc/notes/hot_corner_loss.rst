@@ -17,3 +17,36 @@ the hot junctions then take the diode's current. The levers left are a trimmed V
 falls about 1 mV/K, worth about 0.15 dB at 85 C on the core bench and costing about 0.1 dB
 at -40 C, and a larger R_G on the series arms (its share is 0.07 dB at slow_hot), which slows
 switching.
+
+Three attempts at the crossing are recorded. The first is the source resistor above. The
+other two were run on a scratch copy of commit f578540 with the crossing added to the
+configuration as a corner (slow_hot_res_low), by ``signoff sim signoff/arundo.toml BENCH
+--corner slow_hot_res_low`` on the extracted core. None of them is in the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - il, ant to rx (dB)
+     - function (dB)
+     - tswitch at slow_hot (ns)
+   * - none
+     - 1.813
+     - 1.851 (make crossings)
+     - 17.6
+   * - series R_G 24 µm long in place of 12 µm, schematic and extraction
+     - 1.775
+     - 1.825
+     - 25.0
+   * - the same, and C_BODY 40 pF in place of 20 pF
+     -
+     - 1.809
+     -
+
+Doubling R_G meets the insertion loss row at the crossing and costs 7.4 ns of switching
+time. The function figure falls with the larger reservoir, because its receive tone is
+taken while vbody recovers from the mode change, but it stays 0.009 dB over the limit. The
+two changes together would also cost 0.01 mm2 of MIM area and a redrawn core. The lever
+not yet tried is a trimmed VB that falls with temperature, which the core bench puts at
+about 0.15 dB at 85 C, so the crossing stays in signoff/pending with 1.809 dB as its best
+figure.

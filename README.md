@@ -61,7 +61,7 @@ For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on c
 | untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.4% (fast_hot, sample 15); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
 | drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 1d9f0be ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in 3 minutes 21 seconds with three runs in parallel. The untrimmed spread lay inside the trim range with at least 11.3% of margin, and the trimmed parts read 0.791 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 1d9f0be ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in 3 minutes 21 seconds with three runs in parallel. The untrimmed spread lay inside the trim range with at least 11.3% of margin, and the trimmed parts read 0.791 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`. Of three attempts recorded in doc/notes/hot_corner_loss.rst, the best (series R_G and C_BODY doubled, on a scratch copy) reached 1.775 dB on il and 1.809 dB on function.
 
 The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the loss at slow_hot into the share of each element.
 
