@@ -146,7 +146,7 @@ Electrical characteristics
 
 The figures below are the minimum, typical (tt) and maximum over the six corners of the
 sign-off, all from ``signoff run signoff/arundo.toml`` in ``make check`` on commit 1d9f0be.
-The CI run of commit 21fa0ea gave the same figures. The corners are listed below.
+The CI runs of commits 21fa0ea and 4fdf6ea gave the same figures. The corners are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The CI run of commit 21fa0ea (`.ci/run` on a clean clone with an empty home, 24 December 2026) gave the same figures and verdicts. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The CI runs of commits 21fa0ea and 4fdf6ea (`.ci/run` in a fresh clone with an empty home, 24 December 2026) gave the same figures and verdicts. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -43,13 +43,13 @@ The figures below come from `make check` on commit 1d9f0be, in which `signoff ru
 | static supply current, worst mode (µA) | at most 60 at tt | 23.0 | | | | | | idd | switch core extracted, the rest schematic |
 | branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.011 | 0.016 | 0.010 | 0.015 | 0.016 | 0.010 | model | model against the extracted core |
 
-| Logic row | Limit | Result | Bench |
-|---|---|---|---|
-| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic |
-| unknown outputs after power-up | at most 0 | 0 | logic |
-| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow |
-| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow |
-| routing, DRC and antenna violations | at most 0 | 0 | flow |
+| Logic row | Limit | Result | Bench | Netlist |
+|---|---|---|---|---|
+| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic | RTL, and the Yosys gate netlist with Liberty delays |
+| unknown outputs after power-up | at most 0 | 0 | logic | RTL, and the Yosys gate netlist with Liberty delays |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics |
+| routing, DRC and antenna violations | at most 0 | 0 | flow | routed block |
 
 The same runs give the device voltages of the compression bench. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.35 V over the 10 dBm step and 3.40 to 3.77 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.68 to 16.93 dBm of available input power.
 
@@ -91,7 +91,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
-| `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
+| `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20, and 0 or at least 2, as `signoff sim` takes) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
 | `make plots` | draws the datasheet's plots in doc/ (doc/plots.py) from its own runs of the p1db and trim benches at tt, slow_cold and fast_hot and of the tswitch bench at tt, and from the Touchstone files of `make sparams`, which must be run first; without them it draws the rest and fails. It renders the layout picture again too |
 | `make mismatch` | runs the trim bench over 200 fixed-seed mismatch samples at tt, slow_cold and fast_hot, and writes doc/mismatch.rst; `SAMPLES` and `MISMATCH_CORNERS` make a reduced run, which the page marks as such |
 
