@@ -68,7 +68,9 @@ Pins
      - from the power amplifier, 50 ohm, DC blocked on chip
    * - rx
      - RF output
-     - to the low-noise amplifier, 50 ohm, DC blocked on chip
+     - to the low-noise amplifier, 50 ohm. The RX shunt arm sits on the pin itself and
+       holds it at 0 V in transmit and isolate, so the amplifier's input must be AC
+       coupled or tolerate 0 V
    * - tx_en, rx_en
      - digital input
      - mode request, CMOS levels of vdd, active high
