@@ -1,4 +1,4 @@
-arundo-switch core alone, insertion loss in transmit and receive, 2.4 to 2.5 GHz
+arundo-switch core alone, insertion loss in transmit and receive and isolation tx to rx in transmit, 2.4 to 2.5 GHz
 .include ../build/xschem/body_bias.spice
 
 vsup vdd 0 dc {vdd}
@@ -48,6 +48,9 @@ ac lin 11 2.4g 2.5g
 let loss = -db(2 * v(ant))
 meas ac tx_loss_db max loss
 set tx_loss = "$&tx_loss_db"
+let leak = -db(2 * v(rx))
+meas ac isolation_min min leak
+set isolation = "$&isolation_min"
 
 * receive: the mirror of every drive
 alter vg_txs dc = 0
@@ -72,6 +75,8 @@ meas ac rx_loss_db max loss
 
 let tx_loss = $tx_loss
 let loss_db = (tx_loss + rx_loss_db + abs(tx_loss - rx_loss_db)) / 2
+let isolation_db = $isolation
 print loss_db
+print isolation_db
 .endc
 .end
