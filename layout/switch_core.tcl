@@ -1,7 +1,7 @@
-set series_nf [expr {[info exists env(SERIES_NF)] ? $env(SERIES_NF) : 200}]
+set series_nf [expr {[info exists env(SERIES_NF)] ? $env(SERIES_NF) : 140}]
 set shunt_nf [expr {[info exists env(SHUNT_NF)] ? $env(SHUNT_NF) : 60}]
 set series_rows 2
-set shunt_rows 1
+set shunt_rows [expr {[info exists env(SHUNT_ROWS)] ? $env(SHUNT_ROWS) : 1}]
 
 file mkdir build/layout
 cd build/layout
@@ -154,7 +154,7 @@ set cap_px 33.0
 set cap_py 32.0
 set gap 6.0
 proc unit_xy {col row} {
-    # col -4..-1 left of the ant axis, 1..4 right of it
+    # col -5..-1 left of the ant axis, 1..3 right of it
     global cap_px cap_py gap
     set k [expr {abs($col) - 1}]
     set x [expr {($gap / 2 + $cap_px / 2 + $k * $cap_px) * ($col < 0 ? -1 : 1)}]
@@ -166,10 +166,13 @@ proc unit {name x y} {
     place $name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 15.93}] [expr {$y - 15.2}] w 30 l 30 nx 1 ny 1
 }
 
+# each dc block sits right under the arm terminal it feeds, bottom plate on the inner node,
+# so the port's own node carries only the top plate
 set groups {
-    Cdc_tx {{-3 0} {-2 0} {-2 1} {-2 2} {-1 0} {-1 1} {-1 2}}
-    Cdc_rx {{3 0} {2 0} {2 1} {2 2} {1 0} {1 1} {1 2}}
-    Csh {{-4 0} {-4 1} {-4 2} {-3 1} {-3 2}}
+    Cdc_ant {{-1 0} {-1 1} {-1 2} {1 0} {1 1} {1 2}}
+    Cdc_tx {{-2 0} {-2 1} {-2 2} {-3 0} {-3 1} {-3 2}}
+    Cdc_rx {{2 0} {2 1} {2 2} {3 0} {3 1} {3 2}}
+    Csh {{-4 0} {-4 1} {-4 2} {-5 0} {-5 1}}
 }
 foreach {name slots} $groups {
     set i 0
@@ -178,11 +181,6 @@ foreach {name slots} $groups {
         unit ${name}_$i $x $y
         incr i
     }
-}
-# the ant row sits 4 um lower, for a wide ant_i channel above it
-set y3 [expr {-$cap_py / 2 - 3 * $cap_py - 4.0}]
-for {set k 0} {$k < 7} {incr k} {
-    unit Cdc_ant_$k [expr {($k - 3) * $cap_px}] $y3
 }
 
 # join plates of a group: tops down a column on m4, bottoms on m3
@@ -195,7 +193,8 @@ proc join_group {slots} {
                 rect m4 [expr {$xa - 15.535}] [expr {$yb + 14.8}] [expr {$xa + 14.075}] [expr {$ya - 14.8}]
                 rect m3 [expr {$xa - 15.93}] [expr {$yb + 15.2}] [expr {$xa + 15.93}] [expr {$ya - 15.2}]
             }
-            if {[lindex $a 1] == [lindex $b 1] && [lindex $b 0] == [lindex $a 0] + 1} {
+            set next [expr {[lindex $a 0] == -1 ? 1 : [lindex $a 0] + 1}]
+            if {[lindex $a 1] == [lindex $b 1] && [lindex $b 0] == $next} {
                 rect m3 [expr {$xa + 15.93}] [expr {$ya - 15.2}] [expr {$xb - 15.93}] [expr {$ya + 15.2}]
             }
         }
@@ -203,7 +202,36 @@ proc join_group {slots} {
 }
 foreach {name slots} $groups { join_group $slots }
 
-# across columns the tops join on m4 in the gap above a row, clear of the bottom plates' m4 strips
+# port bar under the lowest row of a group, m4 doubled by m5, with each column's top plate run down onto it
+proc port_bar {cols row} {
+    lassign [unit_xy [lindex $cols 0] $row] x1 y
+    lassign [unit_xy [lindex $cols end] $row] x2
+    set xl [expr {min($x1, $x2) - 15.535}]
+    set xr [expr {max($x1, $x2) + 14.075}]
+    set ytop [expr {$y - 15.6}]
+    set ybot [expr {$ytop - 6.0}]
+    foreach col $cols {
+        set x [lindex [unit_xy $col $row] 0]
+        rect m4 [expr {$x - 15.535}] $ytop [expr {$x + 14.075}] [expr {$y - 14.8}]
+    }
+    rect m4 $xl $ybot $xr $ytop
+    rect m5 $xl $ybot $xr $ytop
+    for {set x [expr {$xl + 1.5}]} {$x < $xr - 3.0} {set x [expr {$x + 4.0}]} {
+        rect via4 $x [expr {$ybot + 1.0}] [expr {$x + 2.0}] [expr {$ytop - 1.0}]
+    }
+    return [list $xl $ybot $xr $ytop]
+}
+set ant_bar [port_bar {-1 1} 2]
+set tx_bar [port_bar {-3 -2} 2]
+set rx_bar [port_bar {2 3} 2]
+
+# the ant_i bottom plates also join across the axis
+foreach row {0 1 2} {
+    set y [lindex [unit_xy 1 $row] 1]
+    rect m3 -4.0 [expr {$y - 15.2}] 4.0 [expr {$y + 15.2}]
+}
+
+# csh tops join across its two columns in the gaps above rows 0 and 1
 proc channel {xc_list yrow x1 x2 {width 0.9}} {
     set y1 [expr {$yrow + 15.55}]
     rect m4 $x1 $y1 $x2 [expr {$y1 + $width}]
@@ -212,26 +240,10 @@ proc channel {xc_list yrow x1 x2 {width 0.9}} {
     }
     return $y1
 }
-set xl [lmap c {-3 -2 -1} {lindex [unit_xy $c 0] 0}]
-set xr [lmap c {3 2 1} {lindex [unit_xy $c 0] 0}]
-set y0 [expr {-$cap_py / 2}]
-# above row 0 the channels can grow up to the arms; rows 1 and 2 add parallel paths
-channel $xl $y0 [expr {[lindex $xl 0] - 12}] [expr {[lindex $xl end] + 10}] 2.45
-channel $xr $y0 [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 0] + 10}] 2.45
-foreach row {1 2} {
-    set yrow [expr {-$cap_py / 2 - $row * $cap_py}]
-    channel [lrange $xl 1 end] $yrow [expr {[lindex $xl 1] - 12}] [expr {[lindex $xl end] + 10}]
-    channel [lrange $xr 1 end] $yrow [expr {[lindex $xr end] - 12}] [expr {[lindex $xr 1] + 10}]
-}
-set y1 [expr {-$cap_py / 2 - $cap_py}]
-set xcsh [lmap c {-4 -3} {lindex [unit_xy $c 1] 0}]
-channel $xcsh $y1 [expr {[lindex $xcsh 0] - 12}] [expr {[lindex $xcsh end] + 10}]
-set xant {}
-for {set k 0} {$k < 7} {incr k} { lappend xant [expr {($k - 3) * $cap_px}] }
-set ant_channel [channel $xant $y3 [expr {[lindex $xant 0] - 12}] [expr {[lindex $xant end] + 10}] 2.0]
-for {set k 0} {$k < 6} {incr k} {
-    set x [lindex $xant $k]
-    rect m3 [expr {$x + 15.93}] [expr {$y3 - 15.2}] [expr {$x + $cap_px - 15.93}] [expr {$y3 + 15.2}]
+set xcsh [lmap c {-5 -4} {lindex [unit_xy $c 0] 0}]
+foreach row {0 1} {
+    set yrow [lindex [unit_xy -4 $row] 1]
+    channel $xcsh $yrow [expr {[lindex $xcsh 0] - 12}] [expr {[lindex $xcsh end] + 10}] [expr {$row == 0 ? 2.45 : 0.9}]
 }
 
 # arms above the grid, mirrored about the ant axis
@@ -239,8 +251,9 @@ set yarm 11.0
 proc arm_half {nf rows} { return [expr {(($nf / $rows - 1) * 0.48 + 0.77) / 2 + 2.72}] }
 set half_series [arm_half $series_nf $series_rows]
 set half_shunt [arm_half $shunt_nf $shunt_rows]
-set xs [expr {4.135 + $half_series}]
-set xh [expr {$xs + $half_series + 8.07 + $half_shunt}]
+# arm centres stay put over the dc blocks whatever the finger counts
+set xs 31.0
+set xh 83.2
 # offsets of the resistor band's items from their places at 200 and 60 fingers
 set dxs [expr {$xs - 31.0}]
 set dxh [expr {$xh - 83.2}]
@@ -249,7 +262,14 @@ set rxs [arm rxs $xs $yarm $series_nf $series_rows 1]
 set txh [arm txh [expr {-$xh}] $yarm $shunt_nf $shunt_rows 1]
 set rxh [arm rxh $xh $yarm $shunt_nf $shunt_rows -1]
 
-# rf buses, as wide as the channels allow
+# vertical bus of m2 and m3 whose via2 stops short of the arm's own doubled bars,
+# because overlapping via2 areas come out of Magic as misaligned cut arrays
+proc bus {x1 y1 x2 y2 yvia} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$yvia - 0.5}]
+}
+
 proc bus_y {args} {
     set lo 1e9; set hi -1e9
     foreach d $args {
@@ -258,55 +278,42 @@ proc bus_y {args} {
     }
     return [list $lo $hi]
 }
-proc stack_down {x1 x2 ytop ybot} {
-    # m2 bus foot to m4 through via2 and via3 arrays, then m4 down to ybot
-    set xm [expr {($x1 + $x2) / 2}]
-    set hx [expr {($x2 - $x1) / 2 - 0.3}]
-    via2 $xm 2.2 $hx 0.6
-    via3 $xm 2.2 $hx 0.6
-    rect m4 $x1 $ybot $x2 3.0
-}
+set yplate [expr {[lindex [unit_xy 1 0] 1] + 15.2}]
 
-# tx_i: both tx arms' drains, down to the tx_i channel above row 0
+# tx_i: both tx drains, straight down onto the Cdc_tx bottom plates
 lassign [bus_y $txs $txh] lo hi
 set x1 [dict get $txh drain]
 set x2 [dict get $txs drain]
-rect m2 $x1 1.2 $x2 $hi
-double $x1 1.2 $x2 $hi
-stack_down $x1 $x2 $hi -0.2
+bus $x1 $yplate $x2 $hi $lo
 pin tx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
 
-# rx_i and rx, apart on the rx side because the rx shunt sits on the port
+# rx_i: the rx series drain, straight down onto the Cdc_rx bottom plates
 lassign [bus_y $rxs] lo hi
 set x1 [expr {[dict get $rxs drain] - 1.9}]
 set x2 [expr {[dict get $rxs drain] + 2.0}]
-rect m2 $x1 1.2 $x2 $hi
-double $x1 1.2 $x2 $hi
-stack_down $x1 $x2 $hi -0.2
+bus $x1 $yplate $x2 $hi $lo
 pin rx_i m2 $x1 [expr {$hi - 1}] $x2 $hi
+
+# rx: the rx shunt's drains onto the Cdc_rx top plates through via2 and via3 arrays;
+# the rx pin sits on that stack, next to the vss pin on the shunt's source strap
 lassign [bus_y $rxh] lo hi
 set x1 [dict get $rxh drain]
-set x2 [expr {$x1 + 1.9}]
-rect m2 $x1 1.2 $x2 $hi
-via2 [expr {($x1 + $x2) / 2}] 2.2 0.65 0.6
-rect m3 $x1 -2.0 $x2 2.8
-pin rx m2 $x1 [expr {$hi - 1}] $x2 $hi
+set x2 [expr {$x1 + 2.4}]
+bus $x1 1.2 $x2 $hi $lo
+via3 [expr {($x1 + $x2) / 2}] 3.4 0.9 1.9
+rect m4 $x1 [expr {$yplate - 0.4}] $x2 5.5
+rect m5 $x1 1.0 $x2 5.5
+rect via4 [expr {$x1 + 0.4}] 2.4 [expr {$x2 - 0.4}] 4.6
+pin rx m5 $x1 1.0 $x2 5.5
 
-# ant_i: the series sources meet on the axis, then a spine down to the ant_i channel
+# ant_i: the series sources meet on the axis and drop onto the Cdc_ant bottom plates
 lassign [bus_y $txs $rxs] lo hi
 rect m2 [dict get $txs source] $lo [dict get $rxs source] $hi
 double [dict get $txs source] $lo [dict get $rxs source] $hi
-via2 0 2.2 2.2 0.6
-via3 0 2.2 2.2 0.6
-rect m4 -1.5 [expr {$ant_channel + 1.0}] 1.5 3.0
-# m5 doubles the spine, with via4 only on plain m4 since none may sit on a mim contact
-rect m5 -2.8 [expr {$ant_channel + 0.1}] 2.8 2.6
-rect via4 -1.3 1.0 1.3 2.2
-rect via4 -1.3 [expr {$ant_channel + 0.4}] 1.3 [expr {$ant_channel + 1.6}]
-rect m2 [dict get $txs source] 1.2 [dict get $rxs source] $lo
+bus -2.5 $yplate 2.5 $lo $lo
 pin ant_i m2 [dict get $txs source] [expr {$hi - 1}] [dict get $rxs source] $hi
 
-# sh_b: tx shunt source, over to the top plate of the Csh column at the left edge
+# sh_b: tx shunt source, over to the top plate of the Csh column
 lassign [bus_y $txh] lo hi
 set x2 [dict get $txh source]
 set x1 [expr {$x2 - 1.9}]
@@ -317,13 +324,11 @@ via3 -107.0 2.2 1.7 0.6
 rect m4 -109.0 -1.5 -105.0 3.0
 pin sh_b m2 $x1 [expr {$hi - 1}] $x2 $hi
 
-# ports on the plates
-set xb [expr {[lindex [unit_xy -2 0] 0] + 15.93}]
-pin tx m3 $xb -10 [expr {$xb + 1.14}] -6
-set xb [expr {[lindex [unit_xy 1 0] 0] + 15.93}]
-pin rx m3 $xb -10 [expr {$xb + 1.14}] -6
-set xb [expr {[lindex $xant 3] + 15.93}]
-pin ant m3 $xb [expr {$y3 - 4}] [expr {$xb + 1.14}] $y3
+# ports on the bars
+lassign $tx_bar xl yb xr yt
+set x [expr {($xl + $xr) / 2}]
+pin tx m5 [expr {$x - 2}] $yb [expr {$x + 2}] [expr {$yb + 1.0}]
+pin ant m5 -2 [lindex $ant_bar 1] 2 [expr {[lindex $ant_bar 1] + 1.0}]
 
 # poly resistors: segments of one generated array joined in series on m1
 # returns the bottom terminal (first segment) and the top terminal (last segment)
@@ -503,9 +508,9 @@ foreach {row members} $rows {
 }
 
 # substrate tap ring, the one vss tap
-set rx1 [expr {min(-137.0, -129.5 - $dxh)}]
+set rx1 [expr {[lindex [unit_xy -5 0] 0] - 19.0}]
 set rx2 [expr {117.5 + $dxh}]
-set ry1 [expr {$y3 - 17.5}]
+set ry1 [expr {[lindex $ant_bar 1] - 12.0}]
 set ry2 [expr {$yupper + 7.5}]
 proc ring_side {x1 y1 x2 y2} {
     set cx [expr {($x1 + $x2) / 2}]
@@ -528,16 +533,42 @@ ring_side [expr {$rx1 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry
 ring_side [expr {$rx1 - 0.5}] [expr {$ry2 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.5}]
 ring_side [expr {$rx1 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx1 + 0.5}] [expr {$ry2 + 0.5}]
 ring_side [expr {$rx2 - 0.5}] [expr {$ry1 - 0.5}] [expr {$rx2 + 0.5}] [expr {$ry2 + 0.5}]
-pin vss m1 [expr {$rx1 - 0.5}] [expr {$ry2 - 0.5}] [expr {$rx1 + 2.5}] [expr {$ry2 + 0.5}]
 
-# vss: Csh bottom plates at the left edge, rx shunt source, Rbody_rxh
-set ysh [lindex [unit_xy -4 1] 1]
-rect m3 $rx1 [expr {$ysh - 10}] [expr {[lindex [unit_xy -4 1] 0] - 15.93}] [expr {$ysh + 10}]
-via2 $rx1 $ysh 0.2 9.0
-via1 $rx1 $ysh 0.2 9.0
-set ysrc [expr {$yarm + 0.94}]
-rect m2 [dict get $rxh source] $ysrc $rx2 [expr {$yarm + 2.46}]
-via1 $rx2 [expr {$yarm + 1.7}] 0.2 0.5
+# vss strap: Csh bottom plates along the bottom edge and up the right side to the rx shunt source
+set ys1 [expr {$ry1 + 2.0}]
+set ys2 [expr {$ys1 + 6.0}]
+set xv1 104.0
+set xv2 [expr {$rx2 - 2.0}]
+set xcl [expr {[lindex [unit_xy -5 0] 0] - 15.93}]
+rect m2 $xcl $ys1 $xv2 $ys2
+double $xcl $ys1 $xv2 $ys2
+foreach col {-5 -4} {
+    set x [lindex [unit_xy $col 0] 0]
+    set row [expr {$col == -5 ? 1 : 2}]
+    set y [lindex [unit_xy $col $row] 1]
+    rect m3 [expr {$x - 15.93}] $ys2 [expr {$x + 15.93}] [expr {$y - 15.2}]
+}
+set ysrc [expr {$yarm + 2.46}]
+lassign [bus_y $rxh] lo hi
+set ysrc [expr {max($ysrc, $hi)}]
+rect m2 $xv1 $ys1 $xv2 $ysrc
+double $xv1 $ys1 $xv2 $ysrc
+rect m4 $xv1 [expr {$ys1 + 0.5}] $xv2 $ysrc
+for {set y [expr {$ys1 + 1.0}]} {$y < $ysrc - 1.5} {set y [expr {$y + 3.0}]} {
+    via3 [expr {($xv1 + $xv2) / 2}] [expr {$y + 0.6}] [expr {($xv2 - $xv1) / 2 - 0.4}] 0.6
+}
+lassign [bus_y $rxh] lo hi
+rect m2 [dict get $rxh source] $lo $xv1 $hi
+rect m3 [dict get $rxh source] $lo $xv1 $hi
+pin vss m4 $xv1 [expr {$ysrc - 6.0}] $xv2 $ysrc
+
+# strap to the ring at the bottom and on the right
+rect m2 $xv2 [expr {$yarm - 1.0}] [expr {$rx2 + 0.4}] [expr {$yarm + 2.46}]
+via1 $rx2 [expr {$yarm + 0.7}] 0.2 1.2
+for {set x [expr {$xcl + 2.0}]} {$x < $xv2 - 4.0} {set x [expr {$x + 20.0}]} {
+    rect m2 $x $ry1 [expr {$x + 2.0}] $ys1
+    via1 [expr {$x + 1.0}] $ry1 0.6 0.2
+}
 lassign $upper(vss) y x1 x2
 track $y $x1 $rx2
 via1 $rx2 $y

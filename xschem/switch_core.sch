@@ -60,13 +60,13 @@ C {devices/lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {3k, gate within 10 mV in 16 ns} 75 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=Mtxs
 L=0.15
-W=1000
-nf=200
+W=700
+nf=140
 mult=1
-ad=145
-as=146.45
-pd=1058
-ps=1068.58
+ad=101.5
+as=102.95
+pd=740.6
+ps=751.18
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -80,7 +80,7 @@ N 240 400 220 400 {lab=gate_txs}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l19 sig_type=std_logic lab=gate_txs}
 N 280 400 360 400 {lab=body_txs}
 C {devices/lab_pin.sym} 360 400 0 1 {name=l20 sig_type=std_logic lab=body_txs}
-T {200 x 5 um, Ron 9.3 ohm at slow_cold} 330 450 0 0 0.2 0.2 {}
+T {140 x 5 um, least loss on the extraction with wires} 330 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 640 0 0 {name=Rbody_txs
 W=1.41
 L=43
@@ -123,13 +123,13 @@ C {devices/lab_pin.sym} 1420 400 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {3k, gate within 10 mV in 16 ns} 1475 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=Mrxs
 L=0.15
-W=1000
-nf=200
+W=700
+nf=140
 mult=1
-ad=145
-as=146.45
-pd=1058
-ps=1068.58
+ad=101.5
+as=102.95
+pd=740.6
+ps=751.18
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -143,7 +143,7 @@ N 1640 400 1620 400 {lab=gate_rxs}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l32 sig_type=std_logic lab=gate_rxs}
 N 1680 400 1760 400 {lab=body_rxs}
 C {devices/lab_pin.sym} 1760 400 0 1 {name=l33 sig_type=std_logic lab=body_rxs}
-T {200 x 5 um, Ron 9.3 ohm at slow_cold} 1730 450 0 0 0.2 0.2 {}
+T {140 x 5 um, least loss on the extraction with wires} 1730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1660 640 0 0 {name=Rbody_rxs
 W=1.41
 L=43
@@ -297,24 +297,24 @@ N 4740 640 4720 640 {lab=vss}
 C {devices/lab_pin.sym} 4720 640 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 4775 700 0 0 0.2 0.2 {}
 T {dc blocks and bias feed} 0 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
-N 60 1170 60 1150 {lab=ant_i}
-C {devices/lab_pin.sym} 60 1150 1 0 {name=l66 sig_type=std_logic lab=ant_i}
-N 60 1230 60 1250 {lab=ant}
-C {devices/lab_pin.sym} 60 1250 3 0 {name=l67 sig_type=std_logic lab=ant}
-T {7 x 1.82 pF, 0.1 dB less loss than 8 pF} 75 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
-N 360 1170 360 1150 {lab=tx_i}
-C {devices/lab_pin.sym} 360 1150 1 0 {name=l68 sig_type=std_logic lab=tx_i}
-N 360 1230 360 1250 {lab=tx}
-C {devices/lab_pin.sym} 360 1250 3 0 {name=l69 sig_type=std_logic lab=tx}
-T {7 x 1.82 pF} 375 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=30 MF=7 spiceprefix=X}
-N 660 1170 660 1150 {lab=rx_i}
-C {devices/lab_pin.sym} 660 1150 1 0 {name=l70 sig_type=std_logic lab=rx_i}
-N 660 1230 660 1250 {lab=rx}
-C {devices/lab_pin.sym} 660 1250 3 0 {name=l71 sig_type=std_logic lab=rx}
-T {7 x 1.82 pF} 675 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 60 1170 60 1150 {lab=ant}
+C {devices/lab_pin.sym} 60 1150 1 0 {name=l66 sig_type=std_logic lab=ant}
+N 60 1230 60 1250 {lab=ant_i}
+C {devices/lab_pin.sym} 60 1250 3 0 {name=l67 sig_type=std_logic lab=ant_i}
+T {6 x 1.82 pF, bottom plate on the inner node} 75 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 360 1170 360 1150 {lab=tx}
+C {devices/lab_pin.sym} 360 1150 1 0 {name=l68 sig_type=std_logic lab=tx}
+N 360 1230 360 1250 {lab=tx_i}
+C {devices/lab_pin.sym} 360 1250 3 0 {name=l69 sig_type=std_logic lab=tx_i}
+T {6 x 1.82 pF, bottom plate inside} 375 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 660 1170 660 1150 {lab=rx}
+C {devices/lab_pin.sym} 660 1150 1 0 {name=l70 sig_type=std_logic lab=rx}
+N 660 1230 660 1250 {lab=rx_i}
+C {devices/lab_pin.sym} 660 1250 3 0 {name=l71 sig_type=std_logic lab=rx_i}
+T {6 x 1.82 pF, bottom plate inside} 675 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=Csh model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 N 960 1170 960 1150 {lab=sh_b}
 C {devices/lab_pin.sym} 960 1150 1 0 {name=l72 sig_type=std_logic lab=sh_b}
