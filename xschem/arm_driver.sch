@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/generators/switch_core.py} -400 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -100 0 0 {name=p1 lab=in}
 N -400 -100 -360 -100 {lab=in}
 C {devices/lab_pin.sym} -360 -100 0 1 {name=l1 sig_type=std_logic lab=in}

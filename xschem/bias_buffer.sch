@@ -5,7 +5,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/generators/bias_buffer.py} -300 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -760 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -300 -730 0 0 {name=p2 lab=inp}
 C {devices/ipin.sym} -300 -700 0 0 {name=p3 lab=inm}

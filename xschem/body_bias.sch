@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/generators/bias_cells.py from body_bias.py} -200 -500 0 0 0.3 0.3 {}
 C {devices/opin.sym} -200 -400 0 0 {name=p100 lab=vbody}
 C {devices/iopin.sym} -200 -360 0 0 {name=p101 lab=vb}
 C {devices/iopin.sym} -200 -320 0 0 {name=p102 lab=vdd}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/generators/switch_core.py} -400 -900 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ant}
 N -400 -200 -440 -200 {lab=ant}
 C {devices/lab_pin.sym} -440 -200 0 0 {name=l1 sig_type=std_logic lab=ant}

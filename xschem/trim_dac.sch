@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/generators/bias_cells.py from trim_dac.py} -200 -500 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p100 lab=iref}
 C {devices/ipin.sym} -200 -360 0 0 {name=p101 lab=trim0}
 C {devices/ipin.sym} -200 -320 0 0 {name=p102 lab=trim1}
