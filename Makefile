@@ -50,12 +50,14 @@ build/layout/switch_core.mag: layout/switch_core.tcl
 	  layout/switch_core.tcl < /dev/null
 	test -s $@
 
-# magic gives one transistor per finger; the macro's long transients run on the fingers merged
-extract: build/extracted/switch_core_merged.spice
+# magic's resistance extraction has one transistor per finger and thousands of wire resistors;
+# the macro's benches run on one node a net, fingers merged and RF wiring as lumped resistors
+extract: build/extracted/switch_core_reduced.spice
 
-build/extracted/switch_core_merged.spice: build/layout/switch_core.mag build/xschem/switch_core.spice scripts/merge_fingers.tcl
+build/extracted/switch_core_reduced.spice: build/layout/switch_core.mag build/xschem/switch_core.spice \
+  scripts/reduce_core.tcl scripts/merge_fingers.tcl
 	signoff extract signoff/arundo_core.toml switch_core
-	tclsh scripts/merge_fingers.tcl build/extracted/switch_core.spice $@
+	tclsh scripts/reduce_core.tcl build/extracted/switch_core.spice build/xschem/switch_core.spice $@
 
 # the main job: the whole macro from power-up at the typical corner
 function: netlists logic extract
