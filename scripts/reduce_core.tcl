@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] merge_fingers.tc
 
 namespace eval reduce {
     variable rf_nets {ant ant_i tx tx_i rx rx_i sh_b vss}
-    variable short 1e-3
+    variable short 1e-6
 }
 
 # name, nodes, model and parameters of an X line
