@@ -83,7 +83,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 |---|---|
 | `make` | builds the leaf netlists from the xschem schematics, the decode logic from its SystemVerilog (Yosys to sky130_fd_sc_hd, then a SPICE subcircuit of kit cells) and the switch core's layout and extraction, and runs the function bench at the typical corner |
 | `make layout` | draws the switch core with the kit's Magic device generators into build/layout (switch_core.mag with its generated cells, and a GDS copy) |
-| `make extract` | extracts the drawn core (`signoff extract`) and merges each arm's fingers into one device (scripts/merge_fingers.tcl), the netlist that the macro's benches simulate |
+| `make extract` | extracts the drawn core with its wire resistance (`signoff extract`) and reduces it to the netlist that the macro's benches simulate (scripts/reduce_core.tcl), build/extracted/switch_core_reduced.spice, printing the wire resistance of every RF path |
 | `make model` | compiles the switch arm's Verilog-A branch model (model/switch_arm.va) with OpenVAF into build/model |
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`), then `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` |
 | `make flow` | takes the decode logic through the stock OpenROAD flow into build/flow (scripts/flow.tcl) and prints its slack at the slow and fast corners and the routed block's violations, as the flow bench does; `FLOW_CORES` (default 2) sets the flow's cores |
@@ -126,7 +126,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
 | rtl/ | the mode decode, arundo_ctrl.sv |
 | flow/ | the decode's OpenROAD flow configuration for sky130hd (config.mk and the SDC) and the OpenROAD session that reads the final database |
-| scripts/ | the production trim procedure and its corner run, the logic synthesis script, the netlist-to-SPICE generator, the flow script of the decode, the finger merge of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
+| scripts/ | the production trim procedure and its corner run, the logic synthesis script, the netlist-to-SPICE generator, the flow script of the decode, the finger merge and reduction of the extraction, the tone measurements, and the scripts of the loss budget, crossing and mismatch records |
 | benches/ | one ngspice deck or command for each bench, and the trim search that every macro bench runs first |
 | signoff/ | the two configurations (the macro, and the switch core alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement and record code, and the planted faults in tests/faults |
@@ -178,7 +178,42 @@ The figures come from the flow bench in `make check` on commit 1d9f0be, which to
 
 Every macro bench runs the whole macro, with the decode logic as the kit's transistors, the bias made by its own blocks and the switch core as its extraction. Before its own analysis each bench other than trim tries every trim code at 27 C and 1.62 V, keeps the code nearest to 0.80 V on vbias_test, prints the code, VB and I_REF, and returns to its corner. It gives no figure when VB lies outside 0.5 to 1.1 V or I_REF is under half its nominal 0.95 µA. RF ports are driven and loaded through 50 ohm, and control pins through 1 kohm with 1 ns edges.
 
-The extraction that the macro simulates is Magic's capacitance-only netlist of the drawn core with each arm's fingers merged into one device, so a transient costs what it cost on the schematic. Every extracted capacitor is kept. On the core bench the merged netlist gives 0.03 to 0.05 dB more loss than Magic's netlist with one device per finger.
+The switch core that the macro simulates is a reduction of Magic's resistance extraction of the drawn core, written by `make extract` (scripts/reduce_core.tcl). Magic's own netlist holds about 13 000 wire resistors and one transistor per finger, and an operating point of the macro on it takes over a minute. In the reduced netlist each arm's fingers are merged into one device as scripts/merge_fingers.tcl merges them, and each net is one node. Every extracted capacitor is kept, summed between each pair of nets, and the substrate capacitors stay on the vss port, where Magic places them.
+
+The wiring of the RF nets (ant, ant_i, tx, tx_i, rx, rx_i, sh_b and vss) is kept as a star of lumped resistors on each net. The terminals of a net are its port label, the drain or source fingers of each arm on it, and each MIM group between two RF nets. The bias resistors and the compensation caps, which carry little RF current, sit at the star's centre. An ngspice operating point of Magic's wire resistors alone, with the pieces of each terminal joined by 1 µΩ, gives the resistance between every pair of terminals. The star is fitted to these (exactly for three terminals, by least squares in relative error for more, and split evenly for two). Nets are found by the schematic's instances and the layout's labels, so the script follows a redrawn layout. It leaves the solve and its table of paths in build/extracted/switch_core_reduced_wires.
+
+The paths below come from `make extract` on commit 1e9b8e6. A series arm's straps are solved from label to label with every finger of the arm shorted.
+
+| Path | Resistance (ohm) |
+|---|---|
+| ant label to the Cdc_ant bottom plates | 0.01 |
+| tx label to the Cdc_tx bottom plates | 0.33 |
+| Cdc_tx top plates to the TX series arm's drains | 0.93 |
+| Cdc_tx top plates to the TX shunt's drains | 1.89 |
+| Cdc_ant top plates to the sources of either series arm | 1.82 |
+| rx label to the Cdc_rx bottom plates | 1.20 |
+| rx label to the RX shunt's drains | 2.35 |
+| Cdc_rx top plates to the RX series arm's drains | 0.93 |
+| TX shunt's sources to the Csh top plates | 3.49 |
+| Csh bottom plates to the vss label | 10.46 |
+| RX shunt's sources to the vss label | 27.54 |
+| across the TX series arm's straps, tx_i label to ant_i label | 1.62 |
+| across the RX series arm's straps, rx_i label to ant_i label | 1.54 |
+| across the TX shunt's straps, tx_i label to sh_b label | 4.20 |
+| across the RX shunt's straps, rx label to vss label | 30.06 |
+
+On the reduced netlist, `signoff sim signoff/arundo.toml il --corner tt` on commit 1e9b8e6 gave 1.70 dB TX to antenna and 1.79 dB antenna to RX, and `iso` at tt gave 20.1 dB, under the 25 dB limit. The RX shunt's return of 27.5 ohm to the vss label costs most of that isolation.
+
+The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from `signoff sim signoff/arundo_core.toml agreement --corner X` on commit 1e9b8e6.
+
+| Figure (dB) | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced |
+|---|---|---|---|---|
+| loss TX to antenna, transmit | 1.615 | 1.606 | 1.700 | 1.700 |
+| loss antenna to RX, receive | 1.712 | 1.700 | 1.804 | 1.801 |
+| isolation TX to RX, transmit | 19.80 | 19.98 | 19.52 | 19.75 |
+| isolation antenna to TX, receive | 21.39 | 21.62 | 20.35 | 20.62 |
+| loss_difference_db | 0.015 | | 0.006 | |
+| isolation_difference_db | 0.23 | | 0.28 | |
 
 The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The model and logic times are from `signoff sim signoff/arundo.toml model --corner tt` and `signoff sim signoff/arundo.toml logic`, each run alone on commit 1d9f0be, and the flow's is from `make check` on the same commit. The whole of CI took 14 minutes 1 second on 8 cores in the run of commit 21fa0ea.
 
@@ -197,8 +232,7 @@ The run times below are wall-clock seconds of one bench at one corner, from `mak
 | flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 41 for the whole flow |
 | logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 |
 | core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
-
-Wire resistance is not extracted. An "rc" extraction of the same core, run outside CI, gave about 0.4 dB more loss at slow_cold (doc/notes/core_extracted_loss.rst), so the figures above hold for the capacitance-only extraction that the sign-off simulates.
+| agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 24 to 25 (commit 1e9b8e6) |
 
 The logic bench (benches/logic.tcl) simulates the decode in Icarus Verilog 13 with the testbench benches/logic_tb.sv, once on the RTL and once on the synthesised netlist at each of three Liberty corners of sky130_fd_sc_hd (tt at 25 C and 1.80 V, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V). The gate netlist runs on the kit's timing models with an SDF that OpenSTA writes from that Liberty, with each enable loaded by its arm drivers' inputs (0.28 pF, or 0.17 pF on shunt_rx_n, measured in ngspice as charge over swing). The kit's functional models give combinational cells no delay even with UNIT_DELAY, so they would hide a hazard. A gate run in which an output responds with no delay is therefore counted as a failure.
 
@@ -213,6 +247,6 @@ The testbench first holds both requests unknown and then defines them towards ea
 
 These figures are from the logic bench in `make check` on commit 1d9f0be. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. In `make check` on commit 1d9f0be every fault was caught: bias_trim read 0.696 to 0.704 V, LVS reported the resistor's length, model_agreement was 114.9 to 121.1 dB and logic_bench counted 720 failures.
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. In `make check` on commit 1d9f0be every fault was caught: bias_trim read 0.696 to 0.704 V, LVS reported the resistor's length, model_agreement was 114.9 to 121.1 dB and logic_bench counted 720 failures. reduced_wires_dropped was applied by hand to a copy of commit 1e9b8e6 and run with `signoff sim signoff/arundo_core.toml agreement --corner tt`, which read 0.426 dB for loss_difference_db and 18.4 dB for isolation_difference_db.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
