@@ -219,7 +219,7 @@ T {lvt, room for MB when cold} 950 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MP6
 L=8
 W=4
-nf=1 mult=2
+nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -234,11 +234,11 @@ N 1380 30 1380 50 {lab=nd}
 C {devices/lab_pin.sym} 1380 50 0 1 {name=l48 sig_type=std_logic lab=nd}
 N 1380 0 1460 0 {lab=vdd}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l49 sig_type=std_logic lab=vdd}
-T {VBE/R share, 1:1} 1290 60 0 0 0.2 0.2 {}
+T {VBE/R share, three units: VB falls 0.84 mV/K} 1290 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=MP7
 L=8
 W=4
-nf=1 mult=2
+nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -253,7 +253,7 @@ N 1720 30 1720 50 {lab=nd}
 C {devices/lab_pin.sym} 1720 50 0 1 {name=l52 sig_type=std_logic lab=nd}
 N 1720 0 1800 0 {lab=vdd}
 C {devices/lab_pin.sym} 1800 0 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {PTAT share, two units} 1630 60 0 0 0.2 0.2 {}
+T {PTAT share, one unit} 1630 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=MN6
 L=16
 W=2
