@@ -50,3 +50,16 @@ two changes together would also cost 0.01 mm2 of MIM area and a redrawn core. Th
 not yet tried is a trimmed VB that falls with temperature, which the core bench puts at
 about 0.15 dB at 85 C, so the crossing stays in signoff/pending with 1.809 dB as its best
 figure.
+
+Fourth attempt
+--------------
+
+The crossing was made a corner of the configuration (hot_crossing), and the core was
+redrawn with its wires (doc/notes/wired_core_loss.rst). On that core ``signoff sim
+signoff/arundo.toml il --corner hot_crossing`` on commit 8390057 gave 1.933 dB ant to rx.
+The core bench with VB set by hand at the hot crossing lost about 3.5 dB per volt of VB,
+so the bias reference's output mirror now takes three units of its V_BE/R current to one
+of its PTAT current, and the trimmed VB falls about 0.84 mV/K (0.750 V at 85 C at tt).
+``signoff sim signoff/arundo.toml function --corner hot_crossing`` on commit 82f50d9 gave
+1.781 dB, and il on a scratch copy of commit 8390057 with the same change gave 1.767 dB,
+so the crossing is met and left signoff/pending. R_G and C_BODY are unchanged.

@@ -59,8 +59,9 @@ removed with every wire resistor at 1 µΩ.
 
 Magic's resistance extraction also carries each finger's diffusion and contact
 resistance (120 ohm per square of n+ and 185 ohm per contact in the kit's Magic
-technology file), about 70 ohm a finger, so a series arm's terminal sits about 0.7 ohm
-and a shunt's about 1.7 ohm from its straps. The layout cannot remove that share.
+technology file), about 70 ohm a finger. The 140 fingers of a series arm put about
+0.5 ohm at each of its ends and the 60 fingers of a shunt about 1.2 ohm, of the 0.77 and
+1.7 ohm that the reduced netlist gives those terminals. The layout cannot remove that share.
 
 Fix
 ---

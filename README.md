@@ -1,6 +1,6 @@
 # arundo-switch
 
-arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 1000 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
+arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 700 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
 
 The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold. The forward bias is about 0.57 V at slow_cold and falls to about 0.34 V at slow_hot and 0.23 V at fast_hot, where hot junctions would conduct. It pays for the drawn core's parasitics, which cost about 0.6 dB at slow_cold without it.
 
@@ -120,7 +120,7 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols; they are typed out from device tables by the scripts in xschem/generators, which are committed beside them |
+| xschem/ | leaf schematics and symbols, edited in xschem; `make netlists` writes their SPICE into build/xschem |
 | layout/ | the switch core's layout script (Magic Tcl) |
 | model/ | the Verilog-A branch model of one switch arm |
 | spice/ | the top level (arundo_switch, and arundo_switch_open with the buffer's loop open) and the wire-load estimates of the undrawn top level |
@@ -134,7 +134,11 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 
 ## Switch core layout
 
-The switch core is drawn by layout/switch_core.tcl with the kit's own device generators. Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net), and the TX and RX arms, buses and DC blocks are mirrored about the ant spine. The MIM units (30 x 30 µm, seven to a DC block and five for C_SH) lie in a grid below the arms, the gate, body, bias and compensation resistors in a band above them, and a substrate ring carries vss, the only substrate tap. The RF bars are metal 2 doubled by metal 3, and the ant_i spine is metal 4 doubled by metal 5. Every port and the nets that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) are labelled on metal in the top cell. The series and shunt finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF as for the schematic generator.
+The switch core is drawn by layout/switch_core.tcl with the kit's own device generators, as an RF layout whose wires are part of the circuit. Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net). The two series arms (140 fingers of 5 µm each, in two rows) stand either side of ant_i, each with its source and drain straps on metal 2 doubled by metal 3 and fed from the middle of the array. The shunts (60 fingers in one row) stand outside them. The gate, body, bias and compensation resistors lie in a band above the arms, and a substrate ring carries the substrate tap.
+
+Each DC block is six MIM units of 30 x 30 µm lying directly under the arm terminal that it feeds. Its bottom plate (metal 3) is on the inner node (ant_i, tx_i, rx_i), so the arms' straps drop onto it, and its top plate (metal 4) is on the port. The ant and tx pins are metal 5 on metal 4 bars under their blocks, at the core's bottom edge. The rx pin sits on the via stack at the RX shunt's drains, and the vss pin on a stacked strap at the RX shunt's sources beside it, so the integrator's ground reaches that shunt directly. C_SH (five units) returns to the same strap along the bottom edge. Every net that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) is labelled on metal in the top cell. The finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF, and must match the schematic's.
+
+doc/notes/wired_core_loss.rst records why the core was drawn again and how the finger counts were chosen on the wired extraction.
 
 ![switch core layout](doc/switch_core.png)
 
@@ -182,25 +186,27 @@ The switch core that the macro simulates is a reduction of Magic's resistance ex
 
 The wiring of the RF nets (ant, ant_i, tx, tx_i, rx, rx_i, sh_b and vss) is kept as a star of lumped resistors on each net. The terminals of a net are its port label, the drain or source fingers of each arm on it, and each MIM group between two RF nets. The bias resistors and the compensation caps, which carry little RF current, sit at the star's centre. An ngspice operating point of Magic's wire resistors alone, with the pieces of each terminal joined by 1 µΩ, gives the resistance between every pair of terminals. The star is fitted to these (exactly for three terminals, by least squares in relative error for more, and split evenly for two). Nets are found by the schematic's instances and the layout's labels, so the script follows a redrawn layout. It leaves the solve and its table of paths in build/extracted/switch_core_reduced_wires.
 
-The paths below come from `make extract` on commit 1e9b8e6. A series arm's straps are solved from label to label with every finger of the arm shorted.
+The paths below come from `make extract` on commit 5174eaf (the layout of commit 0833caa). A star's arm is the resistance from the net's centre to one terminal. The arms' terminals carry each finger's diffusion and contact resistance as Magic's technology file gives it (about 70 ohm a finger), which is about 0.5 ohm at each end of a series arm and 1.2 ohm at each end of a shunt. A series arm's straps are solved from label to label with every finger of the arm shorted.
 
-| Path | Resistance (ohm) |
+| Net | Terminal | Star arm (ohm) |
+|---|---|---|
+| ant | pin, Cdc_ant top plates | 0.025, 0.025 |
+| ant_i | TX series arm, RX series arm, Cdc_ant bottom plates | 0.772, 0.772, 0.154 |
+| tx | pin, Cdc_tx top plates | 0.025, 0.025 |
+| tx_i | TX series arm, TX shunt, Cdc_tx bottom plates | 0.733, 1.598, 0.033 |
+| rx | pin, RX shunt's drains, Cdc_rx top plates | 0.386, 1.732, 0.117 |
+| rx_i | RX series arm, Cdc_rx bottom plates | 0.402, 0.402 |
+| sh_b | TX shunt's sources, Csh top plates | 1.805, 1.805 |
+| vss | pin, RX shunt's sources, Csh bottom plates | 0.050, 1.675, 1.508 |
+
+| Straps, fingers shorted | Resistance (ohm) |
 |---|---|
-| ant label to the Cdc_ant bottom plates | 0.01 |
-| tx label to the Cdc_tx bottom plates | 0.33 |
-| Cdc_tx top plates to the TX series arm's drains | 0.93 |
-| Cdc_tx top plates to the TX shunt's drains | 1.89 |
-| Cdc_ant top plates to the sources of either series arm | 1.82 |
-| rx label to the Cdc_rx bottom plates | 1.20 |
-| rx label to the RX shunt's drains | 2.35 |
-| Cdc_rx top plates to the RX series arm's drains | 0.93 |
-| TX shunt's sources to the Csh top plates | 3.49 |
-| Csh bottom plates to the vss label | 10.46 |
-| RX shunt's sources to the vss label | 27.54 |
-| across the TX series arm's straps, tx_i label to ant_i label | 1.62 |
-| across the RX series arm's straps, rx_i label to ant_i label | 1.54 |
-| across the TX shunt's straps, tx_i label to sh_b label | 4.20 |
-| across the RX shunt's straps, rx label to vss label | 30.06 |
+| TX series arm, tx_i label to ant_i label | 1.66 |
+| RX series arm, rx_i label to ant_i label | 1.91 |
+| TX shunt, tx_i label to sh_b label | 4.12 |
+| RX shunt, rx label to vss label | 3.89 |
+
+The series path from the ant pin to the tx pin thus holds 1.79 ohm besides the channel, of which about 1.0 ohm is the fingers' diffusion and contacts, so its metal (about 0.8 ohm) is within the 1.3 ohm aimed at. The RX shunt's sources reach the vss pin through 1.7 ohm, of which about 1.2 ohm is its fingers' diffusion and contacts and 0.5 ohm metal, the share aimed at.
 
 On the reduced netlist, `signoff sim signoff/arundo.toml il --corner tt` on commit 1e9b8e6 gave 1.70 dB TX to antenna and 1.79 dB antenna to RX, and `iso` at tt gave 20.1 dB, under the 25 dB limit. The RX shunt's return of 27.5 ohm to the vss label costs most of that isolation.
 
