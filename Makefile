@@ -67,7 +67,7 @@ function: netlists logic extract
 flow:
 	tclsh scripts/flow.tcl
 
-# each element of the extracted switch core made ideal in turn at the worst il corner
+# each element of the reduced switch core made ideal in turn at the worst il and iso corners
 loss-budget: netlists logic layout extract
 	tclsh scripts/loss_budget.tcl
 
