@@ -584,7 +584,7 @@ proc loss_groups {path} {
 }
 
 set group_titles {
-    dissipative {on channel, on shunt, compensation, R_B, R_G, R_BODY, every wire}
+    dissipative {on channel and shunt, compensation, R_B, R_G, R_BODY, wires}
     reactive    {off arms, DC blocks, C_SH, wire loads, extracted capacitors}
     extracted   {wells, RF nets to substrate, across MIMs and arms, other drawn}
     wires       {every lumped wire resistor}
@@ -821,11 +821,10 @@ proc main {} {
     }
     set rx_all [{*}$loss $figures all [dict get $rx_sets all] rx]
     set tx_all [{*}$loss $figures all [dict get $tx_sets all] tx]
-    set width 89
-    lappend report [format "%-${width}s %8.4f %17.4f" "sum of the shares" $rx_sum $tx_sum]
-    lappend report [format "%-${width}s %8.4f %17.4f" "total (nothing ideal)" $rx_none $tx_none]
-    lappend report [format "%-${width}s %8.4f %17.4f" "left with every element ideal" $rx_all $tx_all]
-    lappend report [format "%-${width}s %8.4f %17.4f" "total less what is left, less the sum" \
+    lappend report [format "%-98s %8.4f %17.4f" "sum of the shares" $rx_sum $tx_sum]
+    lappend report [format "%-89s %8.4f %17.4f" "total (nothing ideal)" $rx_none $tx_none]
+    lappend report [format "%-89s %8.4f %17.4f" "left with every element ideal" $rx_all $tx_all]
+    lappend report [format "%-98s %8.4f %17.4f" "total less what is left, less the sum" \
         [expr {$rx_none - $rx_all - $rx_sum}] [expr {$tx_none - $tx_all - $tx_sum}]]
 
     lappend report "" "groups made ideal at once, against the sum of their members' shares"
