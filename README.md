@@ -63,7 +63,7 @@ For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on c
 
 Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 1d9f0be ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in 3 minutes 21 seconds with three runs in parallel. The untrimmed spread lay inside the trim range with at least 11.3% of margin, and the trimmed parts read 0.791 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`. Of three attempts recorded in doc/notes/hot_corner_loss.rst, the best (series R_G and C_BODY doubled, on a scratch copy) reached 1.775 dB on il and 1.809 dB on function.
 
-The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the loss at slow_hot into the share of each element.
+The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the worst loss and the least isolation on the reduced core into the share of each element.
 
 ## Plots
 
@@ -88,7 +88,7 @@ The design aims at 1.5 dB on the extracted core. The core alone meets it (below)
 | `make check` | runs the project's own tests (`tclsh tests/run.tcl`), then `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` |
 | `make flow` | takes the decode logic through the stock OpenROAD flow into build/flow (scripts/flow.tcl) and prints its slack at the slow and fast corners and the routed block's violations, as the flow bench does; `FLOW_CORES` (default 2) sets the flow's cores |
 | `make logic-bench` | runs the logic bench outside signoff and leaves its logs in build/logic/bench |
-| `make loss-budget` | runs il at every corner and splits the worst loss into the share of each element of the extracted switch core and the top level, one element made ideal at a time (doc/loss_budget.rst) |
+| `make loss-budget` | runs il and iso at every corner and splits the worst loss and the least isolation into the share of each element of the reduced switch core and the top level, its wires included, one element made ideal at a time (doc/loss_budget.rst) |
 | `make crossings` | runs every bench once at four crossings of supply, temperature and passives that the configuration leaves out, and writes doc/crossings.rst; `JOBS` (default 2) bounds the parallel runs |
 | `make sparams` | runs the model bench at every corner of the configuration and writes the macro's three-port S-parameters from 0.1 to 6 GHz for transmit, receive and isolate modes into build/sparams (Touchstone, ports 1 ant, 2 tx, 3 rx), with the model's error against the extracted core over the band and over the sweep in summary.txt |
 | `make trim` | runs the production trim procedure (scripts/trim.tcl) through `signoff sim` at every corner of the configuration, on the nominal part and `TRIM_SAMPLES` (default 20, and 0 or at least 2, as `signoff sim` takes) mismatch samples each. It prints the untrimmed spread against the trim range at each corner, then the trimmed readings, keeps the report in build/trim/report.txt, and fails when the spread leaves the trim range, a trimmed bias misses the specification's limit or a run fails |
