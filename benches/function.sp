@@ -23,13 +23,29 @@ xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switc
 .control
 .include trim_search.inc
 if $bias_live = 1
-  save tx_src ant_src ant rx xdut.vb
+  set trimmed_vb = "$&corner_vb"
+  save tx_src ant_src ant rx xdut.vb @m.xdut.xopen.xref.xmn8c.msky130_fd_pr__nfet_01v8_lvt[id]
   * tones from 12 us, once vbody has settled; steps of at most 1 ns before them and a tight truncation error keeps
   * about 28 points in each period of the tone
   option trtol=1 reltol=1e-4
   tran 10p 12.25u 0 1n
   meas tran settled_vb find v(xdut.vb) at=11.9u
-  wrdata function.dat v(tx_src) v(ant) v(ant_src) v(rx)
+
+  * the supply ramp must have started the reference and brought vb to its trimmed value
+  let vb_error = abs(v(xdut.vb) - $trimmed_vb) / $trimmed_vb
+  let iref_ua = 1e6 * @m.xdut.xopen.xref.xmn8c.msky130_fd_pr__nfet_01v8_lvt[id]
+  meas tran transmit_vb_error max vb_error from=12.05u to=12.09u
+  meas tran receive_vb_error max vb_error from=12.2u to=12.24u
+  meas tran transmit_iref_ua min iref_ua from=12.05u to=12.09u
+  meas tran receive_iref_ua min iref_ua from=12.2u to=12.24u
+  let vb_error_pct = 100 * ((transmit_vb_error gt receive_vb_error) * transmit_vb_error + (transmit_vb_error le receive_vb_error) * receive_vb_error)
+  let tone_iref_ua = (transmit_iref_ua lt receive_iref_ua) * transmit_iref_ua + (transmit_iref_ua ge receive_iref_ua) * receive_iref_ua
+  print vb_error_pct tone_iref_ua
+  if vb_error_pct lt 3 and tone_iref_ua gt 0.5 * 0.95
+    wrdata function.dat v(tx_src) v(ant) v(ant_src) v(rx)
+  else
+    echo "vb off its trimmed value or iref under half its nominal while the tones ran: no figure"
+  end
 end
 .endc
 .end

@@ -3,36 +3,58 @@
 source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
 
 set frequency 2.45e9
-set step 40e-9
-set powers {0 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26}
+set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 350e-9 21 550e-9 22 450e-9 23 400e-9 24 400e-9}
+set window 100e-9
+set drift_limit_mv 3
 set device_limit 1.98
 
-# gain of each step over its last 20 ns
-lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 4] times source - ant
+# reading window of each power: the last 100 ns of its hold
+set powers {}
+set windows {}
+set end 0.0
+foreach {power hold} $steps {
+    set end [expr {$end + $hold}]
+    lappend powers $power
+    lappend windows [expr {$end - $window - 1e-9}] [expr {$end - 1e-9}]
+}
+
+# gain over each window, and the bias drift between its first and last 10 ns
+lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 8] times source - ant - tx_i - ant_i
 rf_measure::check_times $times $source
 set gains {}
-foreach power $powers {
-    set end [expr {$step * ([lsearch $powers $power] + 1)}]
-    set from [expr {$end - 20e-9}]
-    set input [rf_measure::tone_amplitude $times $source $frequency $from [expr {$end - 1e-9}] 1]
-    set output [rf_measure::tone_amplitude $times $ant $frequency $from [expr {$end - 1e-9}] 1]
+set worst_drift 0.0
+foreach power $powers {from to} $windows {
+    set input [rf_measure::tone_amplitude $times $source $frequency $from $to 1]
+    set output [rf_measure::tone_amplitude $times $ant $frequency $from $to 1]
     set input_dbm [expr {10 * log10(($input / 2) ** 2 / 100 / 1e-3)}]
     if {abs($input_dbm - $power) > 0.05} {
         error "step $power dBm drives [format %.2f $input_dbm] dBm"
     }
-    lappend gains [expr {20 * log10(2 * $output / $input)}]
+    set gain [expr {20 * log10(2 * $output / $input)}]
+    lappend gains $gain
+    puts [format "gain_%s_dbm_db = %.4f" $power $gain]
+
+    foreach node {tx_i ant_i} {
+        set values [set $node]
+        set first [rf_measure::mean_level $times $values $frequency $from [expr {$from + 10e-9}] 1]
+        set last [rf_measure::mean_level $times $values $frequency [expr {$to - 10e-9}] $to 1]
+        set drift [expr {1000 * ($last - $first)}]
+        puts [format "drift_%s_%s_dbm_mv = %.2f" $node $power $drift]
+        set worst_drift [expr {max($worst_drift, abs($drift))}]
+    }
+}
+puts [format "drift_mv = %.2f" $worst_drift]
+if {$worst_drift > $drift_limit_mv} {
+    error [format "the bias of tx_i or ant_i moves %.2f mV across a reading window, over %s mV, so the readings are not settled" $worst_drift $drift_limit_mv]
 }
 set p1db [rf_measure::compression_point $powers $gains]
 
-# largest device voltage of each step
+# largest device voltage of each reading window
 lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db_devices.dat] 2] times device
-set peaks [rf_measure::step_peaks $times $device $step [llength $powers]]
+set peaks [lmap {from to} $windows {rf_measure::largest_in $times $device $from $to}]
 set safe [rf_measure::power_reaching $powers $peaks $device_limit]
 set at_p1db [rf_measure::largest_up_to $powers $peaks $p1db]
 
-foreach power $powers gain $gains {
-    puts [format "gain_%s_dbm_db = %.4f" $power $gain]
-}
 puts [format "p1db_dbm = %.2f" $p1db]
 puts [format "device_10dbm_v = %.3f" [lindex $peaks [lsearch -exact $powers 10]]]
 puts [format "device_p1db_v = %.3f" $at_p1db]

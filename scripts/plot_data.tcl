@@ -92,26 +92,21 @@ proc plot_data::staircase {path} {
 
 # envelope of one mode change relative to its final value, as {time_after_edge dB ...},
 # with its switching time; the same windows as the switching-time bench
-proc plot_data::edge_envelope {path control_column output_column nominal supply frequency} {
-    set columns [rf_measure::read_columns $path 6]
-    set times [lindex $columns 0]
-    set control [lindex $columns $control_column]
-    set output [lindex $columns $output_column]
-    set edge [rf_measure::crossing $times $control [expr {$supply / 2}] rise [expr {$nominal - 5e-9}]]
-    set envelope [rf_measure::envelope $times $output $frequency [expr {$nominal - 10e-9}] [expr {$nominal + 500e-9}]]
-    set time [rf_measure::switch_time $envelope $edge [expr {$edge + 395e-9}] [expr {$edge + 495e-9}]]
-    set final {}
-    foreach {at amplitude} $envelope {
-        if {$at > $edge + 395e-9 && $at <= $edge + 495e-9} {
-            lappend final $amplitude
+proc plot_data::edge_envelope {path name supply frequency} {
+    lassign [rf_measure::read_columns $path 6] times tx_en - rx_en - output
+    foreach {edge from to envelope final_from final_to} [rf_measure::change_windows $times $tx_en $rx_en $output $supply $frequency] {
+        if {"${from}_to_$to" ne $name} {
+            continue
         }
+        set time [rf_measure::switch_time $envelope $edge $final_from $final_to]
+        set mean [lindex [rf_measure::final_level $envelope $final_from $final_to] 0]
+        set points {}
+        foreach {at amplitude} $envelope {
+            lappend points [expr {$at - $edge}] [expr {$amplitude > 0 ? 20 * log10($amplitude / $mean) : -200.0}]
+        }
+        return [list $points $time]
     }
-    set mean [expr {[::tcl::mathop::+ {*}$final] / [llength $final]}]
-    set points {}
-    foreach {at amplitude} $envelope {
-        lappend points [expr {$at - $edge}] [expr {$amplitude > 0 ? 20 * log10($amplitude / $mean) : -200.0}]
-    }
-    return [list $points $time]
+    error "$path: no $name change"
 }
 
 # {GHz tx_loss rx_loss isolation ...} from the transmit and receive files of a corner:

@@ -21,12 +21,12 @@ set corners {tt slow_cold fast_hot}
 set sparams build/sparams
 set frequency 2.45e9
 
-# file, control column, output column and nominal time of each edge of the switching bench
+# data file of each mode change that turns an output on in the switching bench
 set edges {
-    isolate_to_transmit tswitch_tx.dat 1 5 20e-9
-    receive_to_transmit tswitch_tx.dat 1 5 1020e-9
-    isolate_to_receive tswitch_rx.dat 3 5 20e-9
-    transmit_to_receive tswitch_rx.dat 3 5 1020e-9
+    isolate_to_transmit tswitch_tx.dat
+    receive_to_transmit tswitch_tx.dat
+    isolate_to_receive tswitch_rx.dat
+    transmit_to_receive tswitch_rx.dat
 }
 
 set commit [run_commit $root doc]
@@ -111,15 +111,15 @@ set ready [attempt switching {
     set post [plot_data::read_text $run/post.log]
     set supply [plot_data::run_supply $run/run.sp]
     set slowest_time ""
-    foreach {name file control output nominal} $edges {
+    foreach {name file} $edges {
         set time [dict get [log_figures $post ${name}_ns] ${name}_ns]
         if {$slowest_time eq "" || $time > $slowest_time} {
             set slowest_time $time
-            set slowest [list $name $file $control $output $nominal]
+            set slowest [list $name $file]
         }
     }
-    lassign $slowest name file control output nominal
-    lassign [plot_data::edge_envelope $run/$file $control $output $nominal $supply $frequency] points time
+    lassign $slowest name file
+    lassign [plot_data::edge_envelope $run/$file $name $supply $frequency] points time
     if {abs(1e9 * $time - $slowest_time) > 0.01} {
         error "the envelope gives [format %.2f [expr {1e9 * $time}]] ns against the bench's $slowest_time ns"
     }

@@ -110,6 +110,47 @@ proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
     return [expr {2.0 / $length * hypot($in_phase, $quadrature)}]
 }
 
+# Mean of a signal over the whole periods of the tone inside [from, to], which
+# takes the tone out and leaves its DC level.
+proc rf_measure::mean_level {times values frequency from to {checked 0}} {
+    if {!$checked} {
+        check_times $times $values
+    }
+    set periods [expr {floor(($to - $from) * $frequency + 1e-9)}]
+    if {$periods < 1} {
+        error "window from $from to $to holds no whole period"
+    }
+    set stop [expr {$from + $periods / $frequency}]
+    if {$from < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-12)} {
+        error "window from $from to $to lies outside the data"
+    }
+    set sum 0.0
+    set points 0
+    set index [expr {max([first_after $times $from] - 1, 0)}]
+    set last_time [lindex $times $index]
+    set last_value [lindex $values $index]
+    set count [llength $times]
+    for {incr index} {$index < $count && $last_time < $stop} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        set start [expr {min(max($last_time, $from), $stop)}]
+        set clipped [expr {min(max($time, $from), $stop)}]
+        if {$clipped > $start} {
+            set step [expr {$time - $last_time}]
+            set v0 [expr {$last_value + ($value - $last_value) * ($start - $last_time) / $step}]
+            set v1 [expr {$last_value + ($value - $last_value) * ($clipped - $last_time) / $step}]
+            set sum [expr {$sum + 0.5 * ($clipped - $start) * ($v0 + $v1)}]
+            incr points
+        }
+        set last_time $time
+        set last_value $value
+    }
+    if {$points < 8 * $periods} {
+        error "only $points time steps in $periods periods; the tone is undersampled"
+    }
+    return [expr {$sum / ($stop - $from)}]
+}
+
 # One amplitude for each whole period from 'from' to 'to', as {time amplitude}
 # pairs, the time being the end of that period.
 proc rf_measure::envelope {times values frequency from to} {
@@ -145,16 +186,12 @@ proc rf_measure::crossing {times values level direction {after -inf}} {
     error "no $direction through $level after $after"
 }
 
-# Time from edge until the envelope stays within band_db of its final value.
-# The final value is the mean over [final_from, final_to], which must start at
-# least settle_after past the edge and move less than flat_db across.
-proc rf_measure::switch_time {envelope edge final_from final_to {band_db 0.5} {flat_db 0.05} {settle_after 300e-9}} {
-    if {$final_from - $edge < $settle_after * (1 - 1e-9)} {
-        error [format "final window starts %.0f ns after the edge, under %.0f ns" [expr {($final_from - $edge) * 1e9}] [expr {$settle_after * 1e9}]]
-    }
+# Mean of the envelope over (from, to] and how far it moves there in dB. A window
+# that moves flat_db or more has not settled and gives no value.
+proc rf_measure::final_level {envelope from to {flat_db 0.05}} {
     set final {}
     foreach {time amplitude} $envelope {
-        if {$time > $final_from && $time <= $final_to} {
+        if {$time > $from && $time <= $to} {
             lappend final $amplitude
         }
     }
@@ -168,7 +205,17 @@ proc rf_measure::switch_time {envelope edge final_from final_to {band_db 0.5} {f
     if {$spread >= $flat_db} {
         error [format "envelope moves %.3f dB across the final window, not settled" $spread]
     }
-    set mean [expr {[::tcl::mathop::+ {*}$final] / [llength $final]}]
+    return [list [expr {[::tcl::mathop::+ {*}$final] / [llength $final]}] $spread]
+}
+
+# Time from edge until the envelope stays within band_db of its final value.
+# The final value is the mean over [final_from, final_to], which must start at
+# least settle_after past the edge and move less than flat_db across.
+proc rf_measure::switch_time {envelope edge final_from final_to {band_db 0.5} {flat_db 0.05} {settle_after 300e-9}} {
+    if {$final_from - $edge < $settle_after * (1 - 1e-9)} {
+        error [format "final window starts %.0f ns after the edge, under %.0f ns" [expr {($final_from - $edge) * 1e9}] [expr {$settle_after * 1e9}]]
+    }
+    set mean [lindex [final_level $envelope $final_from $final_to $flat_db] 0]
     set last_outside $edge
     foreach {time amplitude} $envelope {
         if {$time <= $edge || $time > $final_to} {
@@ -179,6 +226,102 @@ proc rf_measure::switch_time {envelope edge final_from final_to {band_db 0.5} {f
         }
     }
     return [expr {$last_outside - $edge}]
+}
+
+# Time from edge until the envelope stays at or under level, up to until. An
+# envelope that is still over level at until never got there and gives no value.
+proc rf_measure::time_under {envelope edge level until} {
+    set last_over $edge
+    set seen {}
+    foreach {time amplitude} $envelope {
+        if {$time <= $edge || $time > $until} {
+            continue
+        }
+        lappend seen $time
+        if {$amplitude > $level} {
+            set last_over $time
+        }
+    }
+    if {[llength $seen] < 2} {
+        error "no envelope between the edge and [format %.0f [expr {$until * 1e9}]] ns"
+    }
+    if {$last_over == [lindex $seen end]} {
+        error [format "the envelope is still over %.4g V at %.0f ns" $level [expr {$until * 1e9}]]
+    }
+    return [expr {$last_over - $edge}]
+}
+
+# Mode of the two enables: tx_en alone is transmit, rx_en alone receive, and both
+# or neither isolate.
+proc rf_measure::mode {tx_en rx_en threshold} {
+    set transmit [expr {$tx_en > $threshold}]
+    set receive [expr {$rx_en > $threshold}]
+    if {$transmit && !$receive} {
+        return transmit
+    }
+    if {$receive && !$transmit} {
+        return receive
+    }
+    return isolate
+}
+
+# Mode changes of the enables as {time from to ...}, the time being where the first
+# enable crosses half the supply. Crossings closer than gather make one change, so
+# both enables moving together pass through no mode of their own.
+proc rf_measure::mode_changes {times tx_en rx_en supply {gather 5e-9}} {
+    check_times $times $tx_en
+    check_times $times $rx_en
+    set threshold [expr {$supply / 2.0}]
+    set raw {}
+    set last_time {}
+    foreach time $times tx $tx_en rx $rx_en {
+        set mode [mode $tx $rx $threshold]
+        if {$last_time ne "" && $mode ne $last_mode} {
+            set crossings {}
+            foreach {before after} [list $last_tx $tx $last_rx $rx] {
+                if {($before - $threshold) * ($after - $threshold) <= 0 && $before != $after} {
+                    lappend crossings [expr {$last_time + ($threshold - $before) * ($time - $last_time) / ($after - $before)}]
+                }
+            }
+            lappend raw [::tcl::mathfunc::min {*}$crossings] $last_mode $mode
+        }
+        set last_time $time
+        set last_tx $tx
+        set last_rx $rx
+        set last_mode $mode
+    }
+    set changes {}
+    foreach {time from to} $raw {
+        if {[llength $changes] && $time - [lindex $changes end-2] < $gather} {
+            lset changes end $to
+        } else {
+            lappend changes $time $from $to
+        }
+    }
+    set result {}
+    foreach {time from to} $changes {
+        if {$from ne $to} {
+            lappend result $time $from $to
+        }
+    }
+    return $result
+}
+
+# Every mode change of the enables, with the envelope of signal from 10 ns before
+# it to the end of its final window, the last window before the next change or
+# the end of the data, as {edge from to envelope final_from final_to ...}.
+proc rf_measure::change_windows {times tx_en rx_en signal supply frequency {window 100e-9} {margin 5e-9}} {
+    set changes [mode_changes $times $tx_en $rx_en $supply]
+    set ends [lrange [lmap {time from to} $changes {set time}] 1 end]
+    lappend ends [lindex $times end]
+    set result {}
+    foreach {edge from to} $changes next $ends {
+        set final_to [expr {$next - $margin}]
+        set final_from [expr {$final_to - $window}]
+        set envelope [envelope $times $signal $frequency [expr {$edge - 10e-9}] $final_to]
+        lappend result $edge $from $to $envelope $final_from $final_to
+    }
+    return $result
 }
 
 # Input power where gain has fallen drop_db under the first (small-signal) step,
@@ -213,6 +356,21 @@ proc rf_measure::check_steps {powers values} {
             error "'$value' is no number"
         }
     }
+}
+
+# Largest value at the time points inside [from, to].
+proc rf_measure::largest_in {times values from to} {
+    check_times $times $values
+    set largest {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "no data from $from to $to"
+    }
+    return $largest
 }
 
 # Largest value inside each step of a stepped sweep, steps of equal length from 0.

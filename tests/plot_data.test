@@ -119,7 +119,7 @@ test run-supply {the supply of a run comes from its parameter line} -body {
 } -result {1.8 1}
 
 test envelope-known {a tone that settles with a 5 ns time constant switches in 5 ns times ln(1 / (1 - 10^(-0.5/20)))} -body {
-    # control at column 1 rises at 20 ns; output at column 5 is a 2.45 GHz tone, 0 before the edge
+    # tx_en rises at 20 ns, from isolate to transmit; the output is a 2.45 GHz tone, 0 before the edge
     set lines {}
     set frequency 2.45e9
     for {set index 0} {$index <= 52000} {incr index} {
@@ -129,7 +129,7 @@ test envelope-known {a tone that settles with a 5 ns time constant switches in 5
         lappend lines "$time $control $time 0 $time [expr {$amplitude * sin(2 * acos(-1) * $frequency * $time)}]"
     }
     set path [scratch edge.dat [join $lines \n]\n]
-    lassign [plot_data::edge_envelope $path 1 5 20e-9 1.8 $frequency] points time
+    lassign [plot_data::edge_envelope $path isolate_to_transmit 1.8 $frequency] points time
     # the envelope ends each period, so the time is known to within one
     list [expr {abs($time - 14.42e-9) < 1 / $frequency}] [expr {abs([lindex $points end]) < 0.01}]
 } -result {1 1}

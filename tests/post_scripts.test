@@ -88,90 +88,199 @@ test function-missing {no data file fails} -body {
     set message
 } -match glob -result {*no data file*}
 
-# one tswitch run: the output turns on at the edges given, with time constants tau_first and tau_second
-proc tswitch_files {folder tau_tx tau_rx} {
-    set supply 1.8
-    write_data [file join $folder tswitch_tx.dat] 0 1.52e-6 [list \
-        [list level [list 20.5e-9 $supply 520.5e-9 0 1020.5e-9 $supply]] \
-        [list level [list 520.5e-9 $supply 1020.5e-9 0]] \
-        [list tx_output $tau_tx]]
-    write_data [file join $folder tswitch_rx.dat] 0 1.52e-6 [list \
-        [list level [list 520.5e-9 $supply 1020.5e-9 0]] \
-        [list level [list 20.5e-9 $supply 520.5e-9 0 1020.5e-9 $supply]] \
-        [list rx_output $tau_rx]]
+# The switching bench's two runs: edges at 20.5 ns and after holds of 420 and
+# 500 ns, the enables of each mode, an output that moves towards its mode's
+# level with one time constant for turning on and another for turning off, and
+# a device voltage that peaks at its own level 10 ns into each mode.
+set switch_edges {20.5e-9 440.5e-9 940.5e-9 1360.5e-9}
+set switch_stop 1860.5e-9
+
+proc enables {mode} {
+    dict get {isolate {0.0 0.0} transmit {1.8 0.0} receive {0.0 1.8}} $mode
 }
 
-# on from 20.5 ns to 520.5 ns and from 1020.5 ns; off between, from 0.1 to 0.4 V
-proc on_off {tau time} {
-    foreach {on off} {20.5e-9 520.5e-9 1020.5e-9 1e9} {
-        if {$time >= $on && $time < $off} {
-            return [settling_tone $on 0.001 0.4 $tau $time]
-        }
+proc switching_file {path modes on_mode tau_on tau_off off_level {stop {}} {peaks {3.0 1.0 1.0 1.0 1.0}}} {
+    if {$stop eq ""} {
+        set stop $::switch_stop
     }
-    return [expr {0.001 * sin(2 * $::pi * $::frequency * $time)}]
+    set starts [list 0.0 {*}$::switch_edges]
+    set amplitudes [list $off_level]
+    foreach mode [lrange $modes 0 end-1] start [lrange $starts 0 end-1] end [lrange $starts 1 end] {
+        set from [lindex $amplitudes end]
+        set target [expr {$mode eq $on_mode ? 0.4 : $off_level}]
+        set tau [expr {$mode eq $on_mode ? $tau_on : $tau_off}]
+        lappend amplitudes [expr {$target + ($from - $target) * exp(-($end - $start) / $tau)}]
+    }
+    set channel [open $path w]
+    set segment 0
+    for {set index 0} {$index * 10e-12 <= $stop} {incr index} {
+        set time [expr {$index * 10e-12}]
+        while {$segment < [llength $::switch_edges] && $time >= [lindex $::switch_edges $segment]} {
+            incr segment
+        }
+        set mode [lindex $modes $segment]
+        set start [lindex $starts $segment]
+        set from [lindex $amplitudes $segment]
+        set target [expr {$mode eq $on_mode ? 0.4 : $off_level}]
+        set tau [expr {$mode eq $on_mode ? $tau_on : $tau_off}]
+        set amplitude [expr {$target + ($from - $target) * exp(-($time - $start) / $tau)}]
+        lassign [enables $mode] tx_en rx_en
+        set device [expr {[lindex $peaks $segment] * exp(-((($time - $start - 10e-9) / 3e-9) ** 2))}]
+        puts $channel "$time $tx_en $time $rx_en $time [expr {$amplitude * sin(2 * $::pi * $::frequency * $time)}] $time $device"
+    }
+    close $channel
 }
-proc tx_output {tau time} { on_off $tau $time }
-proc rx_output {tau time} { on_off $tau $time }
 
-proc tswitch_case {tau_tx tau_rx} {
+proc tswitch_case {tau_tx tau_rx tau_off off_level {tx_stop {}} {tx_peaks {3.0 1.0 1.0 1.0 1.0}} {rx_peaks {3.0 1.0 1.0 1.0 1.0}}} {
     set folder [file join [::tcltest::temporaryDirectory] tswitch_[pid]]
     file mkdir $folder
-    tswitch_files $folder $tau_tx $tau_rx
-    set figures [run_post tswitch_post.tcl $folder {SIGNOFF_VDD 1.8}]
+    lassign [list {*}$tau_off [lindex $tau_off 0]] tau_off_tx tau_off_rx
+    switching_file [file join $folder tswitch_tx.dat] {isolate transmit receive transmit isolate} transmit \
+        $tau_tx $tau_off_tx $off_level $tx_stop $tx_peaks
+    switching_file [file join $folder tswitch_rx.dat] {isolate receive transmit receive isolate} receive \
+        $tau_rx $tau_off_rx $off_level {} $rx_peaks
+    set failed [catch {run_post tswitch_post.tcl $folder {SIGNOFF_VDD 1.8}} figures]
     file delete -force $folder
+    if {$failed} {
+        error $figures
+    }
     return $figures
 }
 
-# from 0.001 to 0.4 V, within 0.5 dB once exp(-t / tau) < 0.0224 / 0.399, so t = 2.877 tau
-test tswitch-receive-slower {a slower receive path is the worst} -body {
-    set figures [tswitch_case 4e-9 8e-9]
-    set worst [dict get $figures switch_time_ns]
-    list [expr {abs([dict get $figures isolate_to_transmit_ns] - 11.5) < 0.5}] \
-        [expr {abs([dict get $figures isolate_to_receive_ns] - 23.0) < 0.5}] \
-        [expr {$worst == [dict get $figures isolate_to_receive_ns]}]
-} -result {1 1 1}
+proc near {figures name value {tolerance 0.5}} {
+    expr {abs([dict get $figures $name] - $value) < $tolerance}
+}
+
+# From 0.002 to 0.4 V an output is within 0.5 dB after 2.879 tau. Turning off
+# from 0.4 to 0.002 V it is within 0.5 dB of its own level after 8.12 tau and
+# 25 dB under 0.4 V after 2.966 tau, and settles 46.02 dB under.
+test tswitch-receive-slower {a slower receive path is the worst, and every turn-off is timed} -body {
+    set figures [tswitch_case 4e-9 8e-9 6e-9 0.002]
+    list [near $figures isolate_to_transmit_ns 11.5] [near $figures receive_to_transmit_ns 11.5] \
+        [near $figures isolate_to_receive_ns 23.0] [near $figures transmit_to_receive_ns 23.0] \
+        [expr {[dict get $figures switch_time_ns] == max([dict get $figures isolate_to_receive_ns], [dict get $figures transmit_to_receive_ns])}] \
+        [near $figures transmit_to_isolate_ant_off_ns 48.7] [near $figures receive_to_isolate_rx_off_ns 48.7] \
+        [near $figures transmit_to_receive_ant_off_25db_ns 17.8] [near $figures receive_to_transmit_rx_off_25db_ns 17.8] \
+        [near $figures transmit_to_isolate_ant_off_depth_db 46.02 0.01] [expr {[dict get $figures final_window_db] < 0.01}]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test tswitch-transmit-slower {a slower transmit path is the worst} -body {
-    set figures [tswitch_case 8e-9 4e-9]
-    set worst [dict get $figures switch_time_ns]
-    list [expr {abs([dict get $figures receive_to_transmit_ns] - 23.0) < 0.5}] \
-        [expr {$worst == [dict get $figures receive_to_transmit_ns]}]
+    set figures [tswitch_case 8e-9 4e-9 6e-9 0.002]
+    list [near $figures receive_to_transmit_ns 23.0] [near $figures isolate_to_receive_ns 11.5] \
+        [expr {[dict get $figures switch_time_ns] == max([dict get $figures isolate_to_transmit_ns], [dict get $figures receive_to_transmit_ns])}]
+} -result {1 1 1}
+
+test tswitch-slow-turn-off {a turn-off slower than every turn-on leaves the row's figure alone} -body {
+    set figures [tswitch_case 4e-9 4e-9 12e-9 0.002]
+    list [near $figures switch_time_ns 11.5] [near $figures transmit_to_receive_ant_off_ns 97.4]
 } -result {1 1}
 
-# the compression bench's own plan of steps, read from its post script
+# the time constants of turning off are those of the tx and the rx run in turn
+proc turn_off_case {tau_off} {
+    set figures [tswitch_case 4e-9 8e-9 $tau_off 0.002]
+    set legs {transmit_to_receive_ant transmit_to_isolate_ant receive_to_transmit_rx receive_to_isolate_rx}
+    list [expr {[dict get $figures turn_off_ns] == [::tcl::mathfunc::max {*}[lmap leg $legs {dict get $figures ${leg}_off_ns}]]}] \
+        [expr {[dict get $figures turn_off_25db_ns] == [::tcl::mathfunc::max {*}[lmap leg $legs {dict get $figures ${leg}_off_25db_ns}]]}] \
+        [near $figures turn_off_ns 73.1] [near $figures turn_off_25db_ns 26.7]
+}
+
+test tswitch-turn-off-rx-slower {the slower turn-off of rx is the turn-off figure} -body {
+    turn_off_case {6e-9 9e-9}
+} -result {1 1 1 1}
+
+test tswitch-turn-off-tx-slower {the slower turn-off of ant is the turn-off figure} -body {
+    turn_off_case {9e-9 6e-9}
+} -result {1 1 1 1}
+
+test tswitch-shallow {an output that settles 20 dB under its on level gets no 25 dB time} -body {
+    set figures [tswitch_case 4e-9 8e-9 6e-9 0.04]
+    list [near $figures transmit_to_isolate_ant_off_depth_db 20.0 0.01] \
+        [dict exists $figures transmit_to_isolate_ant_off_25db_ns] [dict exists $figures turn_off_25db_ns] \
+        [dict exists $figures turn_off_ns] [dict exists $figures switch_time_ns]
+} -result {1 0 0 1 1}
+
+# run 1 is isolate, transmit, receive, transmit, isolate and run 2 isolate, receive,
+# transmit, receive, isolate; both hold transmit to receive and receive to transmit
+test tswitch-device-peaks {each change keeps the larger peak of the two runs, and the time before the first change is left out} -body {
+    set figures [tswitch_case 4e-9 8e-9 6e-9 0.002 {} {3.0 1.1 1.2 1.3 1.4} {3.0 1.5 1.05 1.7 1.0}]
+    lmap name {isolate_to_transmit transmit_to_receive receive_to_transmit transmit_to_isolate isolate_to_receive receive_to_isolate switching} {
+        dict get $figures device_${name}_v
+    }
+} -result {1.100 1.700 1.300 1.400 1.500 1.000 1.700}
+
+test tswitch-device-missing {data without the device column fail} -body {
+    set folder [file join [::tcltest::temporaryDirectory] tswitch_[pid]]
+    file mkdir $folder
+    switching_file [file join $folder tswitch_tx.dat] {isolate transmit receive transmit isolate} transmit 4e-9 6e-9 0.002
+    switching_file [file join $folder tswitch_rx.dat] {isolate receive transmit receive isolate} receive 4e-9 6e-9 0.002
+    set channel [open [file join $folder tswitch_rx.dat]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $folder tswitch_rx.dat] w]
+    puts $channel [join [lmap line $lines {join [lrange $line 0 5]}] \n]
+    close $channel
+    set failed [catch {run_post tswitch_post.tcl $folder {SIGNOFF_VDD 1.8}} message]
+    file delete -force $folder
+    list $failed [string match {*has 6 columns, not 8*} $message]
+} -result {1 1}
+
+test tswitch-unsettled {an output still moving at the end of its hold gives no figure} -body {
+    tswitch_case 4e-9 8e-9 150e-9 0.002
+} -returnCodes error -match glob -result {*not settled*}
+
+test tswitch-missing-change {data that stop before the change into isolate fail} -body {
+    tswitch_case 4e-9 8e-9 6e-9 0.002 1350e-9
+} -returnCodes error -match glob -result {*no transmit_to_isolate_ant edge*}
+
+# the compression bench's own plan of powers and holds, read from its post script
 proc p1db_plan {} {
     set channel [open [file join $::project_root benches p1db_post.tcl]]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^set step (\S+)$} $text - step] || ![regexp -line {^set powers \{([^\}]*)\}$} $text - powers]} {
-        error "p1db_post.tcl gives no step or powers"
+    if {![regexp -line {^set steps \{([^\}]*)\}$} $text - steps]} {
+        error "p1db_post.tcl gives no steps"
     }
-    return [list $step $powers]
+    return $steps
 }
 
 proc open_circuit {power} {
     expr {2 * sqrt(2 * 50 * 1e-3 * 10 ** ($power / 10.0))}
 }
 
-# source and antenna tones for a gain of -0.5 dB less drop(P), and a device
-# voltage of share times the source's amplitude, every 10 ps
-proc p1db_files {folder drop share {steps {}}} {
-    lassign [p1db_plan] step powers
-    if {$steps ne ""} {
-        set powers [lrange $powers 0 [expr {$steps - 1}]]
+# Source and antenna tones for a gain of -0.5 dB less drop(P), a device voltage of
+# share times the source's amplitude, and tx_i and ant_i at 0.8 V carrying the tone,
+# each moving at its own rate in mV per 90 ns through the hold of one power, every 20 ps.
+proc p1db_files {folder drop share {count {}} {drift {}}} {
+    set steps [p1db_plan]
+    if {$count ne ""} {
+        set steps [lrange $steps 0 [expr {2 * $count - 1}]]
     }
+    lassign [list {*}$drift 0 0 0] drift_power tx_rate ant_rate
+    set starts {}
+    set start 0.0
+    foreach {power hold} $steps {
+        lappend starts $start
+        set start [expr {$start + $hold}]
+    }
+    set stop $start
     set data [open [file join $folder p1db.dat] w]
     set devices [open [file join $folder p1db_devices.dat] w]
-    set count [llength $powers]
-    for {set index 0} {$index <= round($count * $step / 10e-12)} {incr index} {
-        set time [expr {$index * 10e-12}]
-        set power [lindex $powers [expr {min(int($time / $step), $count - 1)}]]
+    set step 0
+    for {set index 0} {$index * 20e-12 <= $stop * (1 + 1e-12)} {incr index} {
+        set time [expr {$index * 20e-12}]
+        while {$step + 1 < [llength $starts] && $time >= [lindex $starts [expr {$step + 1}]]} {
+            incr step
+        }
+        set power [lindex $steps [expr {2 * $step}]]
         set amplitude [open_circuit $power]
         set gain [expr {10 ** ((-0.5 - [{*}$drop $power]) / 20.0)}]
+        set moving [expr {($power == $drift_power) * ($time - [lindex $starts $step]) / 90e-9}]
         set phase [expr {2 * $::pi * $::frequency * $time}]
         set source [expr {$amplitude * sin($phase)}]
         set ant [expr {$gain * $amplitude / 2 * sin($phase - 0.4)}]
-        puts $data "$time $source $time $ant"
+        set tx_i [expr {0.8 + 1e-3 * $tx_rate * $moving + $amplitude / 2 * sin($phase)}]
+        set ant_i [expr {0.8 + 1e-3 * $ant_rate * $moving + $ant}]
+        puts $data "$time $source $time $ant $time $tx_i $time $ant_i"
         puts $devices "$time [expr {0.8 + $share * $amplitude * abs(sin($phase))}]"
     }
     close $data
@@ -186,10 +295,10 @@ proc small_drop {power} {
     expr {$power > 18 ? 0.01 * ($power - 18) : 0.0}
 }
 
-proc p1db_case {drop share {steps {}} {remove {}}} {
+proc p1db_case {drop share {count {}} {remove {}} {drift {}}} {
     set folder [file join [::tcltest::temporaryDirectory] p1db_[pid]]
     file mkdir $folder
-    p1db_files $folder $drop $share $steps
+    p1db_files $folder $drop $share $count $drift
     if {$remove ne ""} {
         file delete [file join $folder $remove]
     }
@@ -201,30 +310,52 @@ proc p1db_case {drop share {steps {}} {remove {}}} {
     return $result
 }
 
-# 0.8 dB at 22 dBm and 1.25 dB at 23 dBm put P1dB at 22.44 dBm; a device at
-# 0.8 V + 0.25 of the source reaches 1.98 V at 4.72 V, so at 20 log(4.72 / 2) + 10 dBm
+# 0.8 dB at 22 dBm and 1.25 dB at 23 dBm put P1dB at 22.44 dBm. A device at 0.8 V
+# and 0.28 of the source reaches 1.98 V at 4.214 V, so at 20 log(4.214 / 2) + 10 dBm,
+# which the steps of 16 and 17 dBm give to within 0.05 dB.
 test p1db-known {compression point and device voltages of a known signal} -body {
-    set figures [p1db_case square_drop 0.25]
-    set safe [expr {10 + 20 * log10(4.72 / 2.0)}]
-    set at_p1db [expr {0.8 + 0.25 * [open_circuit [dict get $figures p1db_dbm]]}]
+    set figures [p1db_case square_drop 0.28]
+    set safe [expr {10 + 20 * log10(1.18 / 0.28 / 2.0)}]
+    set at_p1db [expr {0.8 + 0.28 * [open_circuit [dict get $figures p1db_dbm]]}]
     list [dict get $figures p1db_dbm] [dict get $figures device_10dbm_v] \
-        [expr {abs([dict get $figures safe_input_dbm] - $safe) < 0.02}] \
+        [expr {abs([dict get $figures safe_input_dbm] - $safe) < 0.05}] \
         [expr {abs([dict get $figures device_p1db_v] - $at_p1db) < 0.005}] \
-        [dict get $figures gain_0_dbm_db]
-} -result {22.44 1.300 1 1 -0.5000}
+        [dict get $figures gain_0_dbm_db] [expr {[dict get $figures drift_mv] <= 0.02}]
+} -result {22.44 1.360 1 1 -0.5000 1}
 
 test p1db-uncompressed {a gain that falls under 1 dB by the last step gives no figure} -body {
-    p1db_case small_drop 0.25
-} -returnCodes error -match glob -result {*gain fell 0.080 dB at most up to 26 dBm*}
+    p1db_case small_drop 0.28
+} -returnCodes error -match glob -result {*gain fell 0.060 dB at most up to 24 dBm*}
 
 test p1db-device-safe {a device voltage that never reaches 1.98 V gives no figure} -body {
     p1db_case square_drop 0.02
 } -returnCodes error -match glob -result {*no step up to * dBm reaches 1.98*}
 
 test p1db-short {data that stop before the last step fail} -body {
-    p1db_case square_drop 0.25 10
+    p1db_case square_drop 0.28 6
 } -returnCodes error -match glob -result {*outside the data*}
 
+# The means over the first and last 10 ns take 24 whole periods each, so their centres
+# lie 89.80 ns apart and a ramp of 2.5 mV in 90 ns reads 2.49 mV; the tone left in a
+# mean of samples 20 ps apart adds up to 0.02 mV.
+test p1db-drift-within {a bias that moves 2.5 mV across the window of 22 dBm still gives P1dB} -body {
+    set figures [p1db_case square_drop 0.28 {} {} {22 2.5 -1.0}]
+    set close [lmap value [list [dict get $figures drift_tx_i_22_dbm_mv] [dict get $figures drift_ant_i_22_dbm_mv] \
+        [dict get $figures drift_tx_i_21_dbm_mv] [dict get $figures drift_mv]] expected {2.49 -1.00 0.00 2.49} {
+        expr {abs($value - $expected) <= 0.02}
+    }]
+    list {*}$close [dict get $figures p1db_dbm]
+} -result {1 1 1 1 22.44}
+
+test p1db-drift-ant {ant_i moving 4 mV across a window gives no P1dB, with tx_i still} -body {
+    p1db_case square_drop 0.28 {} {} {21 1.0 4.0}
+} -returnCodes error -match regexp -result {drift_mv = 4.00\n.*moves 4.00 mV}
+
+test p1db-drift-tx {tx_i falling 4 mV across a window gives no P1dB, with ant_i still} -body {
+    set failed [catch {p1db_case square_drop 0.28 {} {} {0 -4.0 1.0}} message]
+    list $failed [regexp {drift_mv = 4.00\n} $message] [regexp {p1db_dbm} $message]
+} -result {1 1 0}
+
 test p1db-missing {a missing device file fails} -body {
-    p1db_case square_drop 0.25 {} p1db_devices.dat
+    p1db_case square_drop 0.28 {} p1db_devices.dat
 } -returnCodes error -match glob -result {*no data file*}

@@ -69,6 +69,46 @@ test switch-time-early-window {a final window under 300 ns past the edge fails} 
     rf_measure::switch_time {1e-9 0.4 2e-9 0.4} 0 100e-9 200e-9
 } -returnCodes error -match glob -result {*under 300 ns}
 
+test time-under-known {an envelope falling from 0.4 V with a 10 ns time constant is under 0.04 V after 23.0 ns} -body {
+    set envelope {}
+    for {set index 1} {$index <= 200} {incr index} {
+        lappend envelope [expr {$index * 1e-9}] [expr {0.4 * exp(-($index - 50) / 10.0)}]
+    }
+    # under 0.04 V from 50 ns + 10 ns * ln(10), so the last nanosecond over it is 73 ns
+    format %.1f [expr {1e9 * [rf_measure::time_under $envelope 50e-9 0.04 200e-9]}]
+} -result 23.0
+
+test time-under-never {an envelope that stays over the level gives no time} -body {
+    rf_measure::time_under {1e-9 0.4 2e-9 0.3 3e-9 0.2} 0 0.1 3e-9
+} -returnCodes error -match glob -result {*still over*}
+
+# enables of isolate, then transmit at 10 ns, receive at 30 ns with rx_en 1 ns late,
+# isolate at 50 ns and receive at 70 ns
+proc enable_levels {} {
+    set times {}
+    set tx_en {}
+    set rx_en {}
+    for {set index 0} {$index <= 900} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        lappend tx_en [expr {$time >= 10e-9 && $time < 30e-9 ? 1.8 : 0.0}]
+        lappend rx_en [expr {($time >= 31e-9 && $time < 50e-9) || $time >= 70e-9 ? 1.8 : 0.0}]
+    }
+    return [list $times $tx_en $rx_en]
+}
+
+test mode-changes-known {each change is found once, with its modes, and a late enable joins its change} -body {
+    lassign [enable_levels] times tx_en rx_en
+    lmap value [rf_measure::mode_changes $times $tx_en $rx_en 1.8] {
+        expr {[string is double -strict $value] ? [format %.2f [expr {$value * 1e9}]] : $value}
+    }
+} -result {9.95 isolate transmit 29.95 transmit receive 49.95 receive isolate 69.95 isolate receive}
+
+test mode-changes-apart {enables that move further apart than the gather time pass through isolate} -body {
+    lassign [enable_levels] times tx_en rx_en
+    lmap {time from to} [rf_measure::mode_changes $times $tx_en $rx_en 1.8 0.5e-9] {list $from $to}
+} -result {{isolate transmit} {transmit isolate} {isolate receive} {receive isolate} {isolate receive}}
+
 test crossing-rise-fall {rise and fall find their own edges} -body {
     set times {0 1 2 3 4 5}
     set values {0 0 1.8 1.8 0 0}
