@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
 
 set frequency 2.45e9
-set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 800e-9 21 550e-9 22 450e-9 23 400e-9 24 400e-9}
+set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 800e-9 21 550e-9 22 450e-9 23 800e-9 24 400e-9}
 set window 100e-9
 set drift_limit_mv 3
 set device_limit 1.98
@@ -22,7 +22,7 @@ foreach {power hold} $steps {
 lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 8] times source - ant - tx_i - ant_i
 rf_measure::check_times $times $source
 set gains {}
-set worst_drift 0.0
+set drifts {}
 foreach power $powers {from to} $windows {
     set input [rf_measure::tone_amplitude $times $source $frequency $from $to 1]
     set output [rf_measure::tone_amplitude $times $ant $frequency $from $to 1]
@@ -34,20 +34,32 @@ foreach power $powers {from to} $windows {
     lappend gains $gain
     puts [format "gain_%s_dbm_db = %.4f" $power $gain]
 
+    set largest 0.0
     foreach node {tx_i ant_i} {
         set values [set $node]
         set first [rf_measure::mean_level $times $values $frequency $from [expr {$from + 10e-9}] 1]
         set last [rf_measure::mean_level $times $values $frequency [expr {$to - 10e-9}] $to 1]
         set drift [expr {1000 * ($last - $first)}]
         puts [format "drift_%s_%s_dbm_mv = %.2f" $node $power $drift]
-        set worst_drift [expr {max($worst_drift, abs($drift))}]
+        set largest [expr {max($largest, abs($drift))}]
+    }
+    lappend drifts $largest
+}
+set p1db [rf_measure::compression_point $powers $gains]
+
+# Only the windows up to the first step past P1dB set a figure. Past it the off TX
+# shunt conducts at the peaks and charges C_SH through R_B over microseconds.
+set worst_drift 0.0
+foreach power $powers drift $drifts {
+    set worst_drift [expr {max($worst_drift, $drift)}]
+    if {$power >= $p1db} {
+        break
     }
 }
 puts [format "drift_mv = %.2f" $worst_drift]
 if {$worst_drift > $drift_limit_mv} {
     error [format "the bias of tx_i or ant_i moves %.2f mV across a reading window, over %s mV, so the readings are not settled" $worst_drift $drift_limit_mv]
 }
-set p1db [rf_measure::compression_point $powers $gains]
 
 # largest device voltage of each reading window
 lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db_devices.dat] 2] times device
