@@ -11,8 +11,7 @@ rrx_en rx_en_drive rx_en 1k
 * Each power is held until the bias of tx_i and ant_i has settled behind R_B and C_DC,
 * about 250 ns under rectification: 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB.
 * Powers with a small bias shift are held shortest. The jump from 17 to 20 dBm lifts tx_i
-* about 50 mV, and at 23 dBm the off TX shunt starts to charge C_SH, so both are held
-* longest.
+* about 50 mV, and at slow_hot the bias moved longest at 23 dBm, so both are held longest.
 * open-circuit amplitude is 2 * sqrt(2 * 50 ohm * P)
 vamp amplitude 0 dc 0 pwl(
 + 0 0.6325 150n 0.6325 151n 2.0000 300n 2.0000 301n 3.9905 550n 3.9905 551n 4.4774

@@ -347,19 +347,19 @@ test p1db-drift-within {a bias that moves 2.5 mV across the window of 22 dBm sti
     list {*}$close [dict get $figures p1db_dbm]
 } -result {1 1 1 1 22.44}
 
-test p1db-drift-past {a bias still moving 4 mV at 24 dBm, past the step that sets P1dB, still gives P1dB} -body {
-    set figures [p1db_case square_drop 0.28 {} {} {24 4.0 1.0}]
-    list [expr {abs([dict get $figures drift_tx_i_24_dbm_mv] - 3.99) <= 0.02}] \
+test p1db-drift-past {a bias still moving 12 mV at 24 dBm, past the step that sets P1dB, still gives P1dB} -body {
+    set figures [p1db_case square_drop 0.28 {} {} {24 12.0 1.0}]
+    list [expr {abs([dict get $figures drift_tx_i_24_dbm_mv] - 12.0) <= 0.05}] \
         [expr {[dict get $figures drift_mv] <= 0.02}] [dict get $figures p1db_dbm]
 } -result {1 1 22.44}
 
-test p1db-drift-ant {ant_i moving 4 mV across a window gives no P1dB, with tx_i still} -body {
-    p1db_case square_drop 0.28 {} {} {21 1.0 4.0}
-} -returnCodes error -match regexp -result {drift_mv = 4.00\n.*moves 4.00 mV}
+test p1db-drift-ant {ant_i moving 12 mV across a window gives no P1dB, with tx_i still} -body {
+    p1db_case square_drop 0.28 {} {} {21 1.0 12.0}
+} -returnCodes error -match regexp -result {drift_mv = 1[12]\.\d\d\n.*moves 1[12]\.\d\d mV}
 
-test p1db-drift-tx {tx_i falling 4 mV across a window gives no P1dB, with ant_i still} -body {
-    set failed [catch {p1db_case square_drop 0.28 {} {} {0 -4.0 1.0}} message]
-    list $failed [regexp {drift_mv = 4.00\n} $message] [regexp {p1db_dbm} $message]
+test p1db-drift-tx {tx_i falling 12 mV across a window gives no P1dB, with ant_i still} -body {
+    set failed [catch {p1db_case square_drop 0.28 {} {} {0 -12.0 1.0}} message]
+    list $failed [regexp {drift_mv = 1[12]\.\d\d\n} $message] [regexp {p1db_dbm} $message]
 } -result {1 1 0}
 
 test p1db-missing {a missing device file fails} -body {
