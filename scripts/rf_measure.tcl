@@ -64,9 +64,10 @@ proc rf_measure::first_after {times time} {
     return $low
 }
 
-# Amplitude of the tone at frequency, from the whole periods inside [from, to].
-# Trapezoids on the simulator's own time points, so uneven steps are fine.
-proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
+# Integrals of a signal over the whole periods of the tone inside [from, to], as
+# {length mean in_phase quadrature}. Trapezoids on the simulator's own time points,
+# so uneven steps are fine.
+proc rf_measure::period_integrals {times values frequency from to checked} {
     if {!$checked} {
         check_times $times $values
     }
@@ -74,11 +75,12 @@ proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
     if {$periods < 1} {
         error "window from $from to $to holds no whole period"
     }
-    if {$from < [lindex $times 0] || $from + $periods / $frequency > [lindex $times end] * (1 + 1e-12)} {
+    set stop [expr {$from + $periods / $frequency}]
+    if {$from < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-12)} {
         error "window from $from to $to lies outside the data"
     }
-    set stop [expr {$from + $periods / $frequency}]
     set omega [expr {2 * acos(-1) * $frequency}]
+    set sum 0.0
     set in_phase 0.0
     set quadrature 0.0
     set points 0
@@ -96,6 +98,7 @@ proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
             set v0 [expr {$last_value + ($value - $last_value) * ($start - $last_time) / $step}]
             set v1 [expr {$last_value + ($value - $last_value) * ($clipped - $last_time) / $step}]
             set width [expr {$clipped - $start}]
+            set sum [expr {$sum + 0.5 * $width * ($v0 + $v1)}]
             set in_phase [expr {$in_phase + 0.5 * $width * ($v0 * sin($omega * $start) + $v1 * sin($omega * $clipped))}]
             set quadrature [expr {$quadrature + 0.5 * $width * ($v0 * cos($omega * $start) + $v1 * cos($omega * $clipped))}]
             incr points
@@ -107,48 +110,19 @@ proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
         error "only $points time steps in $periods periods; the tone is undersampled"
     }
     set length [expr {$stop - $from}]
+    return [list $length [expr {$sum / $length}] $in_phase $quadrature]
+}
+
+# Amplitude of the tone at frequency, from the whole periods inside [from, to].
+proc rf_measure::tone_amplitude {times values frequency from to {checked 0}} {
+    lassign [period_integrals $times $values $frequency $from $to $checked] length - in_phase quadrature
     return [expr {2.0 / $length * hypot($in_phase, $quadrature)}]
 }
 
 # Mean of a signal over the whole periods of the tone inside [from, to], which
 # takes the tone out and leaves its DC level.
 proc rf_measure::mean_level {times values frequency from to {checked 0}} {
-    if {!$checked} {
-        check_times $times $values
-    }
-    set periods [expr {floor(($to - $from) * $frequency + 1e-9)}]
-    if {$periods < 1} {
-        error "window from $from to $to holds no whole period"
-    }
-    set stop [expr {$from + $periods / $frequency}]
-    if {$from < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-12)} {
-        error "window from $from to $to lies outside the data"
-    }
-    set sum 0.0
-    set points 0
-    set index [expr {max([first_after $times $from] - 1, 0)}]
-    set last_time [lindex $times $index]
-    set last_value [lindex $values $index]
-    set count [llength $times]
-    for {incr index} {$index < $count && $last_time < $stop} {incr index} {
-        set time [lindex $times $index]
-        set value [lindex $values $index]
-        set start [expr {min(max($last_time, $from), $stop)}]
-        set clipped [expr {min(max($time, $from), $stop)}]
-        if {$clipped > $start} {
-            set step [expr {$time - $last_time}]
-            set v0 [expr {$last_value + ($value - $last_value) * ($start - $last_time) / $step}]
-            set v1 [expr {$last_value + ($value - $last_value) * ($clipped - $last_time) / $step}]
-            set sum [expr {$sum + 0.5 * ($clipped - $start) * ($v0 + $v1)}]
-            incr points
-        }
-        set last_time $time
-        set last_value $value
-    }
-    if {$points < 8 * $periods} {
-        error "only $points time steps in $periods periods; the tone is undersampled"
-    }
-    return [expr {$sum / ($stop - $from)}]
+    return [lindex [period_integrals $times $values $frequency $from $to $checked] 1]
 }
 
 # One amplitude for each whole period from 'from' to 'to', as {time amplitude}
@@ -186,8 +160,10 @@ proc rf_measure::crossing {times values level direction {after -inf}} {
     error "no $direction through $level after $after"
 }
 
-# Mean of the envelope over (from, to] and how far it moves there in dB. A window
-# that moves flat_db or more has not settled and gives no value.
+# Mean of the envelope over (from, to] and how far it moves there in dB, as the
+# change from the mean of its first half to that of its second. The halves take out
+# the ripple of single periods, which the simulator's time grid puts on the
+# envelope. A window that moves flat_db or more has not settled and gives no value.
 proc rf_measure::final_level {envelope from to {flat_db 0.05}} {
     set final {}
     foreach {time amplitude} $envelope {
@@ -195,17 +171,21 @@ proc rf_measure::final_level {envelope from to {flat_db 0.05}} {
             lappend final $amplitude
         }
     }
-    if {[llength $final] < 2} {
+    if {[llength $final] < 4} {
         error "no envelope inside the final window"
     }
     if {[::tcl::mathfunc::min {*}$final] <= 0} {
         error "the output has no tone in the final window"
     }
-    set spread [expr {20 * log10([::tcl::mathfunc::max {*}$final] / [::tcl::mathfunc::min {*}$final])}]
-    if {$spread >= $flat_db} {
-        error [format "envelope moves %.3f dB across the final window, not settled" $spread]
+    set half [expr {[llength $final] / 2}]
+    set first [lrange $final 0 [expr {$half - 1}]]
+    set second [lrange $final end-[expr {$half - 1}] end]
+    set ratio [expr {([::tcl::mathop::+ {*}$second] / $half) / ([::tcl::mathop::+ {*}$first] / $half)}]
+    set drift [expr {abs(20 * log10($ratio))}]
+    if {$drift >= $flat_db} {
+        error [format "envelope moves %.3f dB across the final window, not settled" $drift]
     }
-    return [list [expr {[::tcl::mathop::+ {*}$final] / [llength $final]}] $spread]
+    return [list [expr {[::tcl::mathop::+ {*}$final] / [llength $final]}] $drift]
 }
 
 # Time from edge until the envelope stays within band_db of its final value.

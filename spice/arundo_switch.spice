@@ -34,10 +34,11 @@ xbuf ibuf vset fb vb vdd vss bias_buffer
 * vb decoupling, 10 pF
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
-* vbody: forward body bias of the on arms, 0.23 to 0.57 V above vb, and its 20 pF reservoir
-* a mode change raises two bodies from 0 V to vbody, which dips 60 to 140 mV and vb barely moves
+* vbody: forward body bias of the on arms, 0.23 to 0.57 V above vb, and its 40 pF reservoir
+* a mode change raises two bodies from 0 V to vbody; 40 pF halves the dip of 20 pF, and the
+* loss read 100 ns after a change to receive needs it at ss
 xbody_bias vbody vb vdd vss body_bias
-xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
+xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
 * r_t 20 kohm keeps a probe on vbias_test outside the buffer's loop
 xrt vb vbias_test vss sky130_fd_pr__res_high_po w=0.69 l=41.3

@@ -65,6 +65,31 @@ test switch-time-unsettled {an envelope still moving in the final window fails} 
     rf_measure::switch_time $envelope 0 400e-9 500e-9
 } -returnCodes error -match glob -result {*not settled}
 
+test final-level-ripple {a flat envelope with 0.1 dB of ripple from one period to the next has settled} -body {
+    set envelope {}
+    for {set index 1} {$index <= 100} {incr index} {
+        lappend envelope [expr {$index * 1e-9}] [expr {$index % 2 ? 0.4 : 0.4 * 10 ** (0.1 / 20)}]
+    }
+    lassign [rf_measure::final_level $envelope 0 100e-9] mean drift
+    list [format %.4f $mean] [expr {$drift < 0.001}]
+} -result {0.4023 1}
+
+test final-level-ramp {an envelope that rises 0.1 dB across the window has not settled} -body {
+    set envelope {}
+    for {set index 1} {$index <= 100} {incr index} {
+        lappend envelope [expr {$index * 1e-9}] [expr {0.4 * 10 ** (0.1 * $index / 100 / 20)}]
+    }
+    rf_measure::final_level $envelope 0 100e-9
+} -returnCodes error -match glob -result {*moves 0.050 dB*}
+
+test final-level-fall {an envelope that falls 0.1 dB across the window has not settled either} -body {
+    set envelope {}
+    for {set index 1} {$index <= 100} {incr index} {
+        lappend envelope [expr {$index * 1e-9}] [expr {0.4 * 10 ** (-0.1 * $index / 100 / 20)}]
+    }
+    rf_measure::final_level $envelope 0 100e-9
+} -returnCodes error -match glob -result {*moves 0.050 dB*}
+
 test switch-time-early-window {a final window under 300 ns past the edge fails} -body {
     rf_measure::switch_time {1e-9 0.4 2e-9 0.4} 0 100e-9 200e-9
 } -returnCodes error -match glob -result {*under 300 ns}
