@@ -35,8 +35,8 @@ xbuf ibuf vset fb vb vdd vss bias_buffer
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
 * vbody: forward body bias of the on arms, 0.23 to 0.57 V above vb, and its 40 pF reservoir
-* a mode change raises two bodies from 0 V to vbody; 40 pF halves the dip of 20 pF, and the
-* loss read 100 ns after a change to receive needs it at ss
+* a mode change raises two bodies from 0 V to vbody; 40 pF halves the dip of 20 pF, which the
+* loss read 100 ns after a change to receive needs at ss
 xbody_bias vbody vb vdd vss body_bias
 xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
