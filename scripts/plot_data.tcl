@@ -93,7 +93,7 @@ proc plot_data::staircase {path} {
 # envelope of one mode change relative to its final value, as {time_after_edge dB ...},
 # with its switching time; the same windows as the switching-time bench
 proc plot_data::edge_envelope {path name supply frequency} {
-    lassign [rf_measure::read_columns $path 6] times tx_en - rx_en - output
+    lassign [rf_measure::read_columns $path 8] times tx_en - rx_en - output
     foreach {edge from to envelope final_from final_to} [rf_measure::change_windows $times $tx_en $rx_en $output $supply $frequency] {
         if {"${from}_to_$to" ne $name} {
             continue

@@ -119,20 +119,26 @@ test run-supply {the supply of a run comes from its parameter line} -body {
 } -result {1.8 1}
 
 test envelope-known {a tone that settles with a 5 ns time constant switches in 5 ns times ln(1 / (1 - 10^(-0.5/20)))} -body {
-    # tx_en rises at 20 ns, from isolate to transmit; the output is a 2.45 GHz tone, 0 before the edge
+    # tx_en rises at 20 ns, from isolate to transmit; the output is a 2.45 GHz tone, 0 before the
+    # edge, and the last column the bench's device voltage
     set lines {}
     set frequency 2.45e9
     for {set index 0} {$index <= 52000} {incr index} {
         set time [expr {$index * 10e-12}]
         set control [expr {$time < 20e-9 ? 0.0 : 1.8}]
         set amplitude [expr {$time < 20e-9 ? 0.0 : 0.1 * (1 - exp(-($time - 20e-9) / 5e-9))}]
-        lappend lines "$time $control $time 0 $time [expr {$amplitude * sin(2 * acos(-1) * $frequency * $time)}]"
+        lappend lines "$time $control $time 0 $time [expr {$amplitude * sin(2 * acos(-1) * $frequency * $time)}] $time 1.2"
     }
     set path [scratch edge.dat [join $lines \n]\n]
     lassign [plot_data::edge_envelope $path isolate_to_transmit 1.8 $frequency] points time
     # the envelope ends each period, so the time is known to within one
     list [expr {abs($time - 14.42e-9) < 1 / $frequency}] [expr {abs([lindex $points end]) < 0.01}]
 } -result {1 1}
+
+test envelope-columns {a switching file without the device voltage column fails} -body {
+    set path [scratch short.dat "0 0 0 0 0 0\n1e-9 0 1e-9 0 1e-9 0\n"]
+    plot_data::edge_envelope $path isolate_to_transmit 1.8 2.45e9
+} -returnCodes error -match glob -result {*has 6 columns, not 8*}
 
 foreach path $scratch_files {
     file delete $path
