@@ -4,7 +4,7 @@ arundo-switch
 
 arundo-switch is a 2.4 GHz single-pole double-throw transmit/receive switch, built as a
 SKY130 hard macro. One antenna serves the transmitter and the low-noise amplifier of a
-Bluetooth or Zigbee radio. Two 1000 µm nfet_01v8 series arms join ant to tx or rx, and two
+Bluetooth or Zigbee radio. Two 700 µm nfet_01v8 series arms join ant to tx or rx, and two
 300 µm shunt arms ground the side that is not in use. Every arm sits in its own deep
 n-well, and its gate and body float on res_high_po resistors so that both follow the RF
 swing. MIM capacitors block DC at the three RF ports, and a trimmed bias generator holds
@@ -105,16 +105,18 @@ Absolute maximum ratings
      - vss to vdd
      - CMOS inputs of kit standard cells
    * - Available input power at tx or ant, 50 ohm, transmit mode
-     - 16.7 dBm
+     - 16.2 dBm
      - the largest voltage across any terminal pair of the off arms and the on arm's gate
-       reaches 1.98 V at 16.68 dBm (fast_hot) to 16.93 dBm (ss_res_low)
+       reaches 1.98 V at 16.20 dBm (slow_cold) to 16.37 dBm (ss_res_low)
    * - Junction temperature
      - -40 to 85 C
      - the simulated range
 
-Above 16.7 dBm the switch still works up to its P1dB of 22 dBm, but the device voltage
-reaches 3.4 to 3.8 V at P1dB. The kit's ageing and breakdown at such voltages were not
-assessed, so no rating is given above 16.7 dBm. The macro contains no ESD protection, and
+Above 16.2 dBm the switch still works up to its P1dB of 22 dBm, but the device voltage
+reaches 3.5 to 3.7 V at P1dB. The kit's ageing and breakdown at such voltages were not
+assessed, so no rating is given above 16.2 dBm. The rating holds while the mode stands
+still. The device voltages during a mode change were simulated only with a -10 dBm tone,
+so no rating is given for switching under power. The macro contains no ESD protection, and
 the pads of the chip must provide it.
 
 Operating conditions
@@ -146,9 +148,9 @@ Operating conditions
 Electrical characteristics
 ==========================
 
-The figures below are the minimum, typical (tt) and maximum over the six corners of the
-sign-off, all from ``signoff run signoff/arundo.toml`` in ``make check`` on commit 1d9f0be.
-The CI runs of commits 21fa0ea and 4fdf6ea gave the same figures. The corners are listed below.
+The figures below are the minimum, typical (tt) and maximum over the seven corners of the
+sign-off, all from ``signoff run signoff/arundo.toml`` in the CI run of commit aa0dc1d
+(``.ci/run`` in a fresh clone, 25 December 2026). The corners are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +180,11 @@ The CI runs of commits 21fa0ea and 4fdf6ea gave the same figures. The corners ar
      - high
      - 1.62
      - 85
+   * - hot_crossing
+     - ss
+     - low
+     - 1.62
+     - 85
    * - ss_res_low
      - ss
      - low
@@ -189,9 +196,9 @@ The CI runs of commits 21fa0ea and 4fdf6ea gave the same figures. The corners ar
      - 1.62
      - 27
 
-In every run the whole macro is simulated, with the switch core as the extraction of its
-drawn layout (capacitance only), the other blocks as their schematics and the decode as
-the kit's transistors. The corner of each extreme is given in parentheses. signoff words such a figure "on the schematic",
+In every run the whole macro is simulated, with the switch core as the reduced netlist of
+its drawn layout's resistance and capacitance extraction, the other blocks as their
+schematics and the decode as the kit's transistors. The corner of each extreme is given in parentheses. signoff words such a figure "on the schematic",
 because not every block is drawn. RF ports are driven and loaded through 50 ohm, and
 every bench first trims VB at 27 C and 1.62 V.
 
@@ -207,122 +214,138 @@ every bench first trims VB at 27 C and 1.62 V.
      - Limit
    * - Insertion loss, tx to ant (dB)
      - transmit, 2.4 to 2.5 GHz, worst in band, DC blocks included
-     - 1.32 (fast_hot)
-     - 1.32
-     - 1.61 (slow_hot)
+     - 1.34 (fast_hot)
+     - 1.35
+     - 1.64 (hot_crossing)
      - at most 1.8
    * - Insertion loss, ant to rx (dB)
      - receive, as above
-     - 1.38 (fast_hot)
-     - 1.39
-     - 1.72 (slow_hot)
+     - 1.44 (fast_hot)
+     - 1.45
+     - 1.77 (hot_crossing)
      - at most 1.8
    * - Tone loss of the whole macro from power-up (dB)
-     - supply ramp of 1 µs, -10 dBm at 2.45 GHz in transmit, then receive
-     - 1.36 (fast_hot)
-     - 1.38
-     - 1.76 (slow_hot)
+     - supply ramp of 1 µs, -10 dBm at 2.45 GHz in transmit, then receive read 100 ns after the change
+     - 1.43 (fast_hot)
+     - 1.44
+     - 1.79 (ss_res_low)
      - at most 1.8
    * - Isolation, tx to rx (dB)
      - transmit, 2.4 to 2.5 GHz, worst in band
-     - 35.4 (slow_hot)
-     - 38.2
-     - 39.1 (ff_res_high)
+     - 32.9 (slow_hot)
+     - 34.4
+     - 35.1 (ff_res_high)
      - at least 25
    * - Input P1dB, tx to ant (dBm)
-     - transmit, 2.45 GHz, vdd 1.62 V
-     - 22.0 (ff_res_high)
+     - transmit, 2.45 GHz, vdd 1.62 V, each power held until the bias has settled
+     - 21.8 (fast_hot)
      - 22.4
-     - 23.0 (ss_res_low)
+     - 22.9 (ss_res_low)
      - at least 10
    * - Largest device voltage at 10 dBm (V)
      - as above
-     - 1.29 (slow_cold)
-     - 1.32
-     - 1.35 (fast_hot)
-     -
-   * - Switching time (ns)
-     - control edge to output within 0.5 dB of final, worst of four mode changes,
-       -10 dBm tone
-     - 7.0 (fast_hot)
-     - 9.5
-     - 17.6 (slow_hot)
+     - 1.29 (hot_crossing)
+     - 1.34
+     - 1.39 (slow_cold)
+     - 
+   * - Switching time, output turning on (ns)
+     - control edge to output within 0.5 dB of final, worst of every change among the three modes, -10 dBm tone
+     - 6.7 (fast_hot)
+     - 8.0
+     - 19.8 (slow_cold)
      - at most 50
+   * - Switching time, output turning off (ns)
+     - as above, to within 0.5 dB of the output's own final level
+     - 12 (fast_hot)
+     - 19
+     - 243 (slow_cold)
+     - 
    * - RF node bias after trim (V)
      - 27 C, 1.62 V, nominal part
-     - 0.794 (slow_cold)
-     - 0.799
-     - 0.803 (fast_hot)
+     - 0.796 (hot_crossing)
+     - 0.800
+     - 0.804 (fast_hot)
      - 0.776 to 0.824
    * - RF node bias after trim (V)
      - 27 C, 1.62 V, 20 mismatch samples at each of tt, slow_cold and fast_hot
-     - 0.791
+     - 0.792
      - 
      - 0.809
      - 0.776 to 0.824
    * - Untrimmed bias, margin inside the trim range (%)
      - as above, margin of 0.80 V to the nearer end of the range
-     - 11.4 (fast_hot)
-     -
+     - 10.3 (slow_cold)
+     - 
      - 
      - at least 0
    * - Drift of the trimmed bias (% of 0.80 V)
      - -40 to 85 C
-     - 4.1 (ss_res_low)
-     - 4.6
-     - 5.1 (ff_res_high)
+     - -13.3 (hot_crossing)
+     - -13.1
+     - -12.8 (ff_res_high)
      - reported
    * - Bias buffer phase margin (degrees)
      - loop broken at the buffer's inverting input, real load
-     - 65.4 (fast_hot)
-     - 70.7
-     - 79.4 (slow_cold)
+     - 58.9 (fast_hot)
+     - 67.8
+     - 81.7 (slow_cold)
      - at least 55
    * - Bias ready after power-up (µs)
-     - supply ramps of 1 µs and 100 µs, from vdd at 90% to VB within 3%
-     - 5.1 (tt)
-     - 5.1
-     - 8.3 (slow_cold)
+     - supply ramps of 1 µs and 100 µs, from vdd at 90% to VB within 3% and vbody within 10 mV
+     - 7.0 (tt)
+     - 7.0
+     - 13.8 (slow_cold)
      - at most 20
    * - Static supply current (µA)
      - tt, transmit and receive
-     - 22.97
-     - 22.97
-     - 22.97
+     - 22.6
+     - 22.6
+     - 22.6
      - at most 60
    * - Series arm on-resistance (ohm)
      - at the arm's DC levels, 2.45 GHz
-     - 1.52 (fast_hot)
-     - 1.66
-     - 4.50 (slow_hot)
-     -
+     - 2.16 (fast_hot)
+     - 2.35
+     - 6.32 (slow_hot)
+     - 
    * - Series arm off capacitance (fF)
      - drain to source, gate and body floating, 2.45 GHz
-     - 257 (ff_res_high)
-     - 277
-     - 296 (slow_hot)
-     -
+     - 180 (ff_res_high)
+     - 195
+     - 208 (hot_crossing)
+     - 
    * - Branch model against transistors (dB)
      - model insertion loss, worst over 2.4 to 2.5 GHz and both modes
-     - 0.0095 (ff_res_high)
-     - 0.011
-     - 0.016 (ss_res_low)
+     - 0.0046 (ff_res_high)
+     - 0.0083
+     - 0.0110 (ss_res_low)
      - at most 0.3
 
-The drift of the trimmed bias rises with temperature by about 0.3 mV/K. The arm figures
-come from the model bench, which reads them from the extracted transistors. The shunt
-arms' figures at the same conditions are 5.1 to 14.4 ohm and 78 to 90 fF for the TX shunt,
-and 2.4 to 3.5 ohm and 99 to 123 fF for the RX shunt.
+The trimmed bias falls with temperature by about 0.84 mV/K, from about 0.855 V at -40 C to
+0.750 V at 85 C at tt, by design: the lower bias at 85 C gives the hot on arms more
+overdrive where their loss is highest. The arm figures come from the model bench, which
+reads them from the reduced core's transistors. The shunt arms' figures at the same
+conditions are 5.0 to 14.2 ohm and 77 to 90 fF for the TX shunt, and 2.4 to 3.5 ohm and 99
+to 123 fF for the RX shunt.
 
-At one crossing outside the six corners the receive loss exceeds its limit. At ss with res
-and cap low, 85 C and 1.62 V, ``make crossings`` on commit 4aeaaae gave 1.813 dB ant to rx
-on the insertion loss bench and 1.851 dB on the whole macro's tone, against 1.8 dB. Every
-other row was met at that crossing, at ff at 1.62 V and 85 C, and at ss and ff at 1.98 V and
--40 C.
+The rx output falls 25 dB under its on level within 4 to 13 ns of a change away from
+receive and settles within 24 ns. The ant output, with the tone at tx, settles only 19 to
+27 dB under its on level in receive and isolate, and after a change from transmit it creeps
+by tenths of a dB at the slow corners, so its time to within 0.5 dB of its own final level
+reaches 243 ns at slow_cold (doc/notes/turn_off_settling.rst). The project holds that time
+to 50 ns as its own row, which is not met (signoff/pending).
 
-The switch core's extraction carries no wire resistance. An extraction with it, run
-outside the sign-off, gave about 0.4 dB more loss at slow_cold, so the loss in silicon
-can be expected above the figures of the table.
+The switch core in these figures is the project's reduced netlist of its drawn layout with
+the wire resistance of every RF path. Against Magic's full resistance extraction the
+reduced netlist loses 0.007 to 0.024 dB more, so the figures err on the safe side. The core
+alone on Magic's extraction, with its gates, bodies and bias driven at the levels of the
+bias blocks, loses at most 1.78 dB (ant to rx at hot_crossing) and isolates at least 33.0
+dB, in the same run.
+
+``make crossings`` on commit 4aeaaae, with the capacitance-only core and the earlier
+temperature slope of the bias, met every row at ff at 1.62 V and 85 C and at ss and ff at
+1.98 V and -40 C. Those crossings were not run again on the present design. The crossing at
+ss, 1.62 V and 85 C with res and cap low is now the hot_crossing corner of the table.
 
 Typical characteristics
 =======================
@@ -330,14 +353,15 @@ Typical characteristics
 .. figure:: sparameters.png
 
    Insertion loss and isolation from 0.1 to 6 GHz at tt, slow_cold and fast_hot, from the
-   branch model's Touchstone files of ``make sparams`` on commit 1d9f0be.
+   branch model's Touchstone files of ``make sparams`` on commit aa0dc1d.
 
 .. figure:: compression.png
 
    Gain tx to ant against available input power at 2.45 GHz and 1.62 V in transmit, with
    P1dB marked, at tt, slow_cold and fast_hot, from ``signoff sim signoff/arundo.toml
-   p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 2`` in ``make plots`` on commit
-   1d9f0be (switch core extracted).
+   p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 3`` in ``make plots`` on commit
+   aa0dc1d (switch core reduced from its wired extraction). Each point is read after the
+   power has been held until the bias settled.
 
 .. figure:: switching.png
 
@@ -417,9 +441,9 @@ Test conditions
 
 The meter must draw no current from vbias_test, because R_T sits in series with it. A
 10 Mohm input would read about 1.6 mV low. With the 100 pF probe, a full-scale code step
-settles to within 0.5 mV of its final value in 10.4 to 16.1 µs (``make trim`` on commit
-1d9f0be), the longest at ff with res high, where R_T is largest. After the supply ramp, VB
-is ready within 8.3 µs at every corner on the startup bench (``make check`` on the same
+settles to within 0.5 mV of its final value in 10.3 to 16.5 µs (``make trim`` on commit
+aa0dc1d), the longest at ff with res high, where R_T is largest. After the supply ramp, VB
+and vbody are ready within 13.8 µs at every corner on the startup bench (CI run of the same
 commit). The wait of 100 µs covers both with a wide margin.
 
 Procedure
@@ -453,13 +477,13 @@ at every corner of the sign-off configuration.
 Results
 -------
 
-``make trim`` on commit 1d9f0be ran ``signoff sim signoff/arundo.toml trim --corner
-slow_hot,ss_res_low,ff_res_high,tt,slow_cold,fast_hot --samples 20 -j 3``, which is the
-nominal part and 20 fixed-seed mismatch samples at each corner, with the switch core
-extracted and the rest schematic. The untrimmed spread lay inside the trim range at every
-corner. slow_cold and slow_hot trim as the same part, because at the trim condition both
-are ss with res and cap high. The mismatch samples are the draws of the sign-off's trim
-rows, whose least margin for a single part was 11.4% (fast_hot, sample 15).
+``make trim`` on commit aa0dc1d ran ``signoff sim signoff/arundo.toml trim --corner
+slow_hot,hot_crossing,ss_res_low,ff_res_high,tt,slow_cold,fast_hot --samples 20 -j 3``,
+which is the nominal part and 20 fixed-seed mismatch samples at each corner, with the
+switch core reduced from its wired extraction and the rest schematic. The untrimmed spread
+lay inside the trim range at every corner. slow_cold and slow_hot trim as the same part,
+because at the trim condition both are ss with res and cap high, and so do hot_crossing
+and ss_res_low.
 
 .. list-table:: Untrimmed spread, readings at 27 C and 1.62 V (sample in parentheses, 0 is nominal)
    :header-rows: 1
@@ -472,58 +496,62 @@ rows, whose least margin for a single part was 11.4% (fast_hot, sample 15).
      - Code 0, lowest (V)
      - Least margin of 0.80 V to the range
    * - tt
-     - 0.767 (10)
-     - 0.839 (15)
-     - 0.707 (15)
-     - 0.906 (10)
-     - 11.6%
+     - 0.753 (17)
+     - 0.818 (16)
+     - 0.689 (16)
+     - 0.889 (17)
+     - 11.1%
    * - slow_cold
-     - 0.760 (10)
-     - 0.836 (15)
-     - 0.705 (15)
-     - 0.898 (10)
-     - 11.9%
+     - 0.748 (17)
+     - 0.815 (16)
+     - 0.687 (16)
+     - 0.883 (17)
+     - 10.4%
    * - fast_hot
-     - 0.774 (10)
-     - 0.841 (15)
-     - 0.709 (15)
-     - 0.914 (10)
-     - 11.4%
-   * - slow_hot
-     - 0.760 (10)
-     - 0.836 (15)
-     - 0.705 (15)
-     - 0.898 (10)
+     - 0.758 (17)
+     - 0.819 (16)
+     - 0.691 (16)
+     - 0.895 (17)
      - 11.9%
+   * - slow_hot
+     - 0.748 (17)
+     - 0.815 (16)
+     - 0.687 (16)
+     - 0.883 (17)
+     - 10.4%
+   * - hot_crossing
+     - 0.751 (17)
+     - 0.812 (16)
+     - 0.684 (16)
+     - 0.887 (17)
+     - 10.9%
    * - ss_res_low
-     - 0.766 (10)
-     - 0.835 (15)
-     - 0.704 (15)
-     - 0.905 (10)
-     - 12.0%
+     - 0.751 (17)
+     - 0.812 (16)
+     - 0.684 (16)
+     - 0.887 (17)
+     - 10.9%
    * - ff_res_high
-     - 0.768 (10)
-     - 0.842 (15)
-     - 0.710 (15)
-     - 0.907 (10)
-     - 11.3%
+     - 0.755 (17)
+     - 0.823 (16)
+     - 0.694 (16)
+     - 0.891 (17)
+     - 11.4%
 
-After trim, the re-measured readings of the 126 parts lay within 0.791 to 0.809 V (-1.1%
-to +1.1% of 0.80 V) on codes 6 to 10, and the simulated bias within 0.7910 to 0.8095 V.
+After trim, the re-measured readings of the 147 parts lay within 0.792 to 0.809 V (-1.0%
+to +1.1% of 0.80 V) on codes 5 to 9, and the simulated bias within 0.7917 to 0.8092 V.
 The expected trimmed accuracy is therefore about ±1.2%, against the ±3% that the
 specification allows.
 
-In 122 of the 126 parts the code kept was the code nearest 0.80 V in a search of all 16
-codes. In the other four (sample 5 at tt, sample 10 at fast_hot, sample 20 at ss_res_low
-and sample 12 at ff_res_high) the two neighbouring codes read 0.791 and 0.809 V, equally
-far from 0.80 V at the meter's resolution. The code kept lies 0.00 to 0.93 mV farther from
-0.80 V than its neighbour.
+In 145 of the 147 parts the code kept was the code nearest 0.80 V in a search of all 16
+codes. In the other two (sample 19 at slow_cold and at slow_hot, the same part) the two
+neighbouring codes read equally far from 0.80 V at the meter's resolution.
 
 .. figure:: trim_staircase.png
 
    vbias_test at every code at 27 C and 1.62 V for the nominal part at tt, slow_cold and
    fast_hot, from ``signoff sim signoff/arundo.toml p1db trim --corner
-   tt,slow_cold,fast_hot --samples 0 -j 2`` in ``make plots`` on commit 1d9f0be.
+   tt,slow_cold,fast_hot --samples 0 -j 3`` in ``make plots`` on commit aa0dc1d.
 
 Branch model and S-parameters
 =============================
@@ -542,15 +570,16 @@ tt_transmit.s3p). Port 1 is ant, port 2 tx and port 3 rx, all 50 ohm, in the Tou
 format ``# Hz S RI R 50``. The files contain the switch core with the arms as their model
 and every passive as its extraction, with its gates, bodies and VB driven at the DC levels of each mode.
 The bench that writes them also compares the model's loss with the extraction's over the
-whole sweep. On commit 1d9f0be the largest difference was 0.095 dB (ff_res_high) to
-0.141 dB (slow_cold), against 0.016 dB within the band.
+whole sweep. On commit aa0dc1d, at the six corners that the bench covers (hot_crossing is
+not among them), the largest difference was 0.069 dB (ff_res_high) to 0.115 dB
+(slow_cold), against 0.011 dB within the band.
 
 Layout
 ======
 
 .. figure:: switch_core.png
 
-   The switch core as drawn by layout/switch_core.tcl, 48 735 µm2, rendered by
+   The switch core as drawn by layout/switch_core.tcl, 49 329 µm2, rendered by
    doc/render_layout.py.
 
 Only the switch core is drawn. It has no DRC error and matches its schematic in LVS in

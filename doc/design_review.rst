@@ -311,3 +311,271 @@ simplified switch-core runs.
        to 0.23 V at fast_hot (CI run of commit dc28df2), so the arms draw well under
        R_UP's current there.
      - trim and idd at fast_hot
+
+Review of the drawn core
+------------------------
+
+The core drawn for a capacitance-only sign-off was simulated with Magic's resistance
+extraction in the core bench and, at the trim code that the search picks, in the whole
+macro. Its findings keep their numbers from the review of the plan's later phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - With its wire resistance the first drawn core lost 1.80 dB at slow_cold in the
+       core bench and gave 19.5 dB of isolation (1.32 dB and 38 dB with capacitance
+       only). The RX shunt's sources reached the vss label through 27.5 ohm of the
+       substrate ring, and the series path carried about 5 ohm of straps.
+     - fatal
+     - The core configuration extracts with resistance (``parasitics = "rc"``). The
+       core was drawn again as an RF layout with the vss pin on a stacked strap at
+       the RX shunt's sources, each DC block under the terminal that it feeds and
+       140 series fingers, and the trimmed VB now falls about 0.84 mV/K
+       (doc/notes/wired_core_loss.rst). The plan's own targets for the core alone
+       (1.10 dB, 35 dB at slow_cold) and for the series wire (1.3 ohm) and the shunt
+       returns (0.5 ohm) are not reached (doc/loss_budget.rst). The layout fault
+       ``vss_pin_on_ring`` puts the label back on the ring.
+     - core and core_isolation at every corner of the core configuration; il, iso and
+       function at every corner with the hot crossing; make loss-budget
+   * - 21
+     - An agreement row could compare Magic's extraction with itself, because the
+       reduced netlist and Magic's both define switch_core and one ngspice run keeps
+       one definition.
+     - serious
+     - benches/agreement.tcl writes a copy of the reduced netlist with its subcircuit
+       renamed and simulates both cores in one run. The fault
+       ``reduced_wires_dropped`` removes the reduced netlist's lumped wire resistors
+       and fails the loss agreement row.
+     - reduced_loss_agreement and reduced_isolation_agreement at every corner of the
+       core configuration, with their fault
+
+Review of the benches
+---------------------
+
+The benches were read for figures that could be wrong, and their failing cases were run
+in a scratch copy. These findings keep their numbers too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - tswitch timed only the four changes that turn a path on. No change into isolate
+       was driven, the outputs that turn off were never timed, and at slow_hot the ant
+       output after a change to receive still moved 0.08 dB over its final window.
+     - serious
+     - Two runs drive every change among transmit, receive and isolate, each mode held
+       1 µs, and every change is judged against the settled last 100 ns before the
+       next one. The row's figure stays the worst output that turns on. Each output
+       that turns off prints its time to within 0.5 dB of its own final level, held by
+       the project's own row switch_off_time (at most 50 ns), and its time to 25 dB
+       under its on level where it gets that deep. The ant output misses that row at
+       four corners (243.5 ns at slow_cold, CI run of commit aa0dc1d), and it stands in
+       signoff/pending (doc/notes/turn_off_settling.rst).
+     - switching_time and switch_off_time at every corner
+   * - 23
+     - p1db read each power 20 to 39 ns into a 40 ns step, while the RF nodes' bias
+       moves with a time constant near 250 ns under rectification. Held 1 µs at 22 dBm
+       the gain drop grew from 0.69 to 0.93 dB.
+     - serious
+     - Each power is held 150 to 800 ns, the longest after the jump from 17 to 20 dBm,
+       and read over the last 100 ns of its hold. The bench prints the drift of tx_i
+       and ant_i over each window and gives no P1dB when either moves more than 3 mV.
+     - p1db at every corner
+   * - 24
+     - function and idd checked the bias only at their operating points, then ran a
+       transient from a 0 V supply ramp, where a reference left in its zero state would
+       have passed idd.
+     - serious
+     - After the transient both benches require VB within 3% of the corner's trimmed
+       value and the reference current above half its nominal over the measurement
+       window, and print no figure otherwise.
+     - function and idd at every corner
+   * - 25
+     - With a 14 dBm tone at tx during a change from receive to transmit, the TX shunt
+       saw 2.10 V drain to source at tt and 1.62 V, against about 1.45 V in steady
+       transmit with the same tone.
+     - serious
+     - tswitch prints the largest device voltage over every change at its own tone
+       (-10 dBm available). The largest input power allowed while the mode changes is
+       not derived yet, and the datasheet states the safe input power for a standing
+       mode only.
+     - tswitch at every corner (device voltages printed, not judged)
+
+Review of the wired core
+------------------------
+
+The changed plan (the redrawn core with its wire resistances, the falling VB, the reduced
+netlist and the repaired benches) was reviewed from the specification and the plan alone,
+with a switch-core deck built from the plan's numbers and single-device runs. The
+reviewer's deck lost more than the product (1.23 dB on the schematic at slow_cold), so
+its findings rest on differences between its runs. Each finding was then checked on the
+product where it could be.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - The plan's budget table gave R_B as about 125 kohm, so the RF nodes would settle
+       with a time constant near 1.4 µs, and holds of 150 to 550 ns would read the
+       gain long before the bias settled (in the reviewer's deck, 1.46 dB of
+       compression at 20 dBm and slow_cold after 6 µs, none after 0.5 µs).
+     - medium
+     - The product's R_B is 20 kohm (res_high_po, 1.41 x 88 µm), and the plan's table
+       was out of date. On the product, 22 dBm held 5 µs at tt read -2.354 dB from
+       2.2 µs on and -2.349 dB 0.3 µs after the step. At fast_hot tx_i still rose from
+       0.90 to 1.00 V over the 5 µs, but the gain moved only from -2.665 to -2.697 dB.
+       The bench holds each power 150 to 800 ns and gives no figure when tx_i or
+       ant_i moves over 10 mV across a window up to the first step past P1dB.
+     - p1db at every corner; the 5 µs holds were run outside CI on the deck that
+       signoff wrote at tt and at fast_hot (commit 829eb2e)
+   * - 27
+     - With ngspice's default tolerances the nodes behind R_B drifted 25 to 45 mV over
+       6 µs at 0 dBm in the reviewer's deck, and gave a false 0.24 dB of compression at
+       18 dBm.
+     - medium
+     - Not seen on the product. The 5 µs hold at 22 dBm and tt with reltol 1e-3 and
+       1e-4 settled to -2.354 and -2.358 dB, with tx_i at 0.7795 and 0.7782 V, both
+       flat from 2.4 µs on. The bench keeps reltol 1e-3.
+     - the same runs outside CI
+   * - 28
+     - Receive loss at the hot crossing is 1.77 dB on the reduced netlist, while the
+       agreement row allows the reduced netlist 0.05 dB from Magic's extraction. A
+       trimmed VB 1.5% high would add 0.02 to 0.05 dB.
+     - medium
+     - The agreement bench runs at the hot crossing too. In the CI run of commit
+       941ab98 the reduced netlist lost 0.007 to 0.024 dB more than Magic's extraction
+       at every corner of the core configuration (1.797 against 1.782 dB ant to rx at
+       the hot crossing), so the macro's figure errs on the safe side. The benches run
+       at the code that the trim search picks for the part under test, so the trim
+       error of the nominal part is in the figure. Loss over mismatch samples is not
+       run.
+     - reduced_loss_agreement at the hot crossing; il at the hot crossing
+   * - 29
+     - The plan puts about 70 ohm of diffusion and contacts in each finger. Counting
+       every contact cut of a 5 µm finger in the kit's Magic technology file gives
+       about 16 ohm, which would leave most of each shunt's 1.6 to 1.8 ohm in straps
+       and vias that layout can shorten. Meeting the 0.5 ohm return would give back
+       about 1.9 dB of isolation.
+     - medium
+     - The 70 ohm figure was taken from the technology file's sheet and contact values,
+       not separated in a solve of the extraction, so it stands unconfirmed. A solve
+       with each finger's contacts shorted would settle it and was not run. The shunt
+       returns stay over their 0.5 ohm share (doc/loss_budget.rst), and isolation is
+       32.9 dB at worst against the 25 dB limit and the 30 dB stretch.
+     - iso and core_isolation at every corner; make loss-budget
+   * - 30
+     - The plan recorded only the core-alone miss of its new budgets. Receive loss is
+       1.67 to 1.77 dB against 1.6 dB, isolation 32.9 to 34.4 dB against 35 dB, the
+       series wire 1.79 ohm against 1.3 ohm and the shunt returns 1.7 to 1.8 ohm
+       against 0.5 ohm.
+     - low
+     - Every missed share is listed with its figure in doc/loss_budget.rst. None is a
+       limit of the specification, and every row is met.
+     - make loss-budget
+   * - 31
+     - The compression and switching benches at seven corners could fill most of a
+       30 minute CI on two cores.
+     - medium
+     - The CI run of commit aa0dc1d took 24 minutes 27 seconds on eight cores. The
+       switching bench took 9 to 11 minutes a corner and the compression bench 7 to 9,
+       so on two cores CI would take over an hour. The CI time is recorded in the
+       README with the run that measured it.
+     - CI wall time
+   * - 32
+     - The off TX shunt sees the whole swing at tx_i, so 1.98 V is reached near 16 dBm,
+       and a P1dB of 20 dBm cannot be used.
+     - low
+     - The datasheet states the safe input power from the compression bench (16.20 to
+       16.37 dBm at 1.62 V in the CI run of commit aa0dc1d) apart from P1dB, which is a
+       compression figure only.
+     - p1db at every corner (safe_input_dbm printed)
+   * - 33
+     - The plan states neither the temperature of the benches' trim nor the DAC's range
+       against the wider untrimmed spread that the falling VB brings.
+     - low
+     - Every bench trims at 27 C and 1.62 V at its own process corner, then moves to
+       its corner's temperature and supply, so the falling VB reaches the hot and cold
+       corners. The trim rows hold the untrimmed spread inside the range at every
+       corner, and the drift row reports the temperature slope.
+     - trim_range and bias_drift at every corner
+
+Review of the vbody reservoir
+-----------------------------
+
+C_BODY was doubled to 40 pF and R_UP lowered, because the whole macro's receive loss read
+100 ns after a mode change failed at ss_res_low (doc/notes/receive_after_mode_change.rst).
+The change with R_UP at 80 kohm was reviewed from the specification and the changed plan
+alone, with single-device and body-bias runs that used ideal sources for VB and the logic.
+The product had already moved to R_UP of 0.35 x 118 µm when the report came in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - The res_high_po of 0.35 x 86 µm is about 96 kohm in the kit, not 80 kohm, so
+       R_UP·C_BODY was 3.9 µs and not 3.2 µs.
+     - medium
+     - The values were labelled from the sheet resistance alone. An operating point
+       of the kit's model at tt gives 115.6 kohm for the product's 0.35 x 118 µm, and
+       168 kohm for the earlier 0.35 x 172 µm, so the time constant is now 4.6 µs
+       against 3.4 µs before. Start-up holds at 13.8 µs at slow_cold.
+     - startup at every corner
+   * - 35
+     - Magic's generator clamps cap_mim_m3_1 to 30 µm a side, so C_BODY drawn as eight
+       units of 50 x 50 µm would be 14.6 pF, and the receive loss after a mode change
+       would fail again.
+     - high once drawn
+     - The top level is not drawn yet. When it is, C_BODY is drawn as units of at most
+       30 µm a side (22 units), as the plan's later phase says for every capacitor.
+       The SPICE top level's m=8 on the kit's capacitor was checked to take effect:
+       the vbody dip fell from 56 to 89 mV to 24 to 53 mV.
+     - tswitch (vbody_dip_mv) at every corner; the drawn top level's own configuration
+   * - 36
+     - The doubled diode current raises the forward-biased junctions' current, which
+       lifts the RF nodes above VB where the trim does not see it: 8 to 10 mV at ss
+       and 13 to 15 mV at a slow pfet corner in the reviewer's deck.
+     - medium
+     - On the product the trim bench's RF node offset is at most 2.5 mV (hot_crossing)
+       over the configuration's corners in the CI run of commit aa0dc1d. The slow pfet
+       corner is not among them and was not run.
+     - trim (rf_node_offset_mv) at every corner
+   * - 37
+     - The bias buffer must sink R_UP's current through the diode, 10 to 12 µA at
+       fast_hot with 80 kohm against 6 µA before, and the plan gives no sink limit.
+     - low
+     - Shown on the product: with 80 kohm the function bench at fast_hot found VB 4.6%
+       over its trimmed value and gave no figure. R_UP is now 115.6 kohm, and VB stays
+       within 0.14% there.
+     - function at fast_hot
+   * - 38
+     - At the hot crossing the change moves the RX arm's on-resistance by 0.03 to
+       0.06 ohm, worth 0.003 to 0.008 dB where the receive loss has 0.03 dB of margin.
+     - low
+     - The CI run of commit aa0dc1d gives 1.77 dB ant to rx at hot_crossing on il and
+       function, within the limit.
+     - il and function at hot_crossing

@@ -204,8 +204,9 @@ them exactly.
      - 1.725
 
 An arm's terminal wire includes its fingers' own diffusion and contact resistance, which
-the layout's straps cannot remove (Loss and isolation of the switch core with its wires,
-section Cause of each share). The TX series arm's two terminal wires make 1.51 ohm of the
+the layout's straps cannot remove. Its size, between about 0.1 and 0.5 ohm at a series
+arm's end, was not separated by a solve (Loss and isolation of the switch core with its
+wires, section Cause of each share). The TX series arm's two terminal wires make 1.51 ohm of the
 TX path's wire, and the RX shunt's source wire makes 1.67 ohm of its path to the vss pin.
 Magic's wire resistors carry no temperature coefficient, so at 85 C, where both budget
 corners lie, the wires of the drawn metal are about a fifth higher than these values and

@@ -20,7 +20,7 @@ N 0 30 0 50 {lab=vbody}
 C {devices/lab_pin.sym} 0 50 0 1 {name=l2 sig_type=std_logic lab=vbody}
 N -20 0 -40 0 {lab=vss}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {110k: with 80k the buffer could not sink the diode current at ff, 1.98 V, 85 C} -70 60 0 0 0.2 0.2 {}
+T {about 115k: at L 86 the buffer could not sink the diode current at ff, 1.98 V, 85 C} -70 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 0 0 0 {name=MPD
 L=1
 W=100

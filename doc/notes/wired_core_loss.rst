@@ -59,9 +59,12 @@ removed with every wire resistor at 1 µΩ.
 
 Magic's resistance extraction also carries each finger's diffusion and contact
 resistance (120 ohm per square of n+ and 185 ohm per contact in the kit's Magic
-technology file), about 70 ohm a finger. The 140 fingers of a series arm put about
-0.5 ohm at each of its ends and the 60 fingers of a shunt about 1.2 ohm, of the 0.77 and
-1.7 ohm that the reduced netlist gives those terminals. The layout cannot remove that share.
+technology file). Taken as one contact a finger these give about 70 ohm a finger, so the
+140 fingers of a series arm would put about 0.5 ohm at each of its ends and the 60 fingers
+of a shunt about 1.2 ohm, of the 0.77 and 1.7 ohm that the reduced netlist gives those
+terminals. Counting every contact cut of a 5 µm finger gives about 16 ohm instead, which
+would leave most of those terminals' resistance in straps and vias. The share was not
+separated by a solve of the extraction.
 
 Fix
 ---

@@ -27,21 +27,22 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from `make check` on commit 1d9f0be, in which `signoff run signoff/arundo_core.toml` and `signoff run signoff/arundo.toml` both ended in SIGNOFF PASS, and every planted fault was caught. The CI runs of commits 21fa0ea and 4fdf6ea (`.ci/run` in a fresh clone with an empty home, 24 December 2026) gave the same figures and verdicts. The switch core is its drawn layout's extraction (capacitance only, fingers merged) and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with that same extraction. slow_hot is ss at 1.62 V and 85 C, where the forward-biased arm has its highest loss. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+The figures below come from the CI run of commit aa0dc1d (`.ci/run` in a fresh clone with an empty home, 25 December 2026). In it `signoff run signoff/arundo_core.toml` ended in SIGNOFF PASS and `signoff run signoff/arundo.toml` in SIGNOFF OPEN, whose only open item is the project's own turn-off row (`signoff/pending`), and every planted fault was caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction (`make extract`, below), and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with the same reduced core. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low, where the loss is highest. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_hot | ss_res_low | ff_res_high | Bench | Netlist |
-|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.38 | 1.49 | 1.36 | 1.76 | 1.73 | 1.49 | function | switch core extracted, the rest schematic |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.32 | 1.38 | 1.32 | 1.61 | 1.58 | 1.40 | il | switch core extracted, the rest schematic |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.39 | 1.45 | 1.38 | 1.72 | 1.67 | 1.47 | il | switch core extracted, the rest schematic |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 38.2 | 38.0 | 37.1 | 35.4 | 36.5 | 39.1 | iso | switch core extracted, the rest schematic |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.7 | 22.3 | 23.0 | 23.0 | 22.0 | p1db | switch core extracted, the rest schematic |
-| switching time, worst of four mode changes (ns) | at most 50 | 9.5 | 16.4 | 7.0 | 17.6 | 14.4 | 14.0 | tswitch | switch core extracted, the rest schematic |
-| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.799 | 0.794 | 0.803 | 0.794 | 0.797 | 0.801 | trim | switch core extracted, the rest schematic |
-| buffer phase margin (degrees) | at least 55 | 70.7 | 79.4 | 65.4 | 73.3 | 74.1 | 70.9 | pm | switch core extracted, the rest schematic |
-| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 5.1 | 8.3 | 6.8 | 6.5 | 5.6 | 6.0 | startup | switch core extracted, the rest schematic |
-| static supply current, worst mode (µA) | at most 60 at tt | 23.0 | | | | | | idd | switch core extracted, the rest schematic |
-| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.011 | 0.016 | 0.010 | 0.015 | 0.016 | 0.010 | model | model against the extracted core |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.44 | 1.78 | 1.43 | 1.67 | 1.77 | 1.79 | 1.60 | function | switch core reduced from its wired extraction, the rest schematic |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.35 | 1.54 | 1.34 | 1.55 | 1.64 | 1.64 | 1.50 | il | switch core reduced from its wired extraction, the rest schematic |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.45 | 1.65 | 1.44 | 1.67 | 1.77 | 1.76 | 1.60 | il | switch core reduced from its wired extraction, the rest schematic |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 34.4 | 34.3 | 34.1 | 32.9 | 33.0 | 33.6 | 35.1 | iso | switch core reduced from its wired extraction, the rest schematic |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.9 | 21.8 | 22.6 | 22.6 | 22.9 | 22.0 | p1db | switch core reduced from its wired extraction, the rest schematic |
+| switching time, worst output that turns on (ns) | at most 50 | 8.0 | 19.8 | 6.7 | 12.4 | 10.4 | 12.0 | 11.6 | tswitch | switch core reduced from its wired extraction, the rest schematic |
+| turn-off time, worst output that turns off, to within 0.5 dB of its own final level (ns) | at most 50 (own row, pending) | 19 | 243 | 12 | 37 | 28 | 62 | 90 | tswitch | switch core reduced from its wired extraction, the rest schematic |
+| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.800 | 0.796 | 0.804 | 0.796 | 0.796 | 0.796 | 0.804 | trim | switch core reduced from its wired extraction, the rest schematic |
+| buffer phase margin (degrees) | at least 55 | 67.8 | 81.7 | 58.9 | 68.4 | 67.6 | 72.9 | 68.8 | pm | switch core reduced from its wired extraction, the rest schematic |
+| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 7.0 | 13.8 | 8.6 | 9.5 | 7.6 | 8.0 | 8.4 | startup | switch core reduced from its wired extraction, the rest schematic |
+| static supply current, worst mode (µA) | at most 60 at tt | 22.6 |  |  |  |  |  |  | idd | switch core reduced from its wired extraction, the rest schematic |
+| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.008 | 0.010 | 0.007 | 0.008 | 0.007 | 0.011 | 0.005 | model | model against the reduced core |
 
 | Logic row | Limit | Result | Bench | Netlist |
 |---|---|---|---|---|
@@ -51,19 +52,17 @@ The figures below come from `make check` on commit 1d9f0be, in which `signoff ru
 | worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics |
 | routing, DRC and antenna violations | at most 0 | 0 | flow | routed block |
 
-The same runs give the device voltages of the compression bench. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.35 V over the 10 dBm step and 3.40 to 3.77 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.68 to 16.93 dBm of available input power.
-
-For comparison, `signoff sim signoff/arundo.toml il --corner X --schematic` on commit dc28df2, with every block as its schematic, gave 0.75, 0.80, 0.75, 1.05, 1.00 and 0.84 dB antenna to RX at the six corners above. The extraction costs 0.63 to 0.68 dB.
+The same runs give the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.39 V at 10 dBm and 3.49 to 3.73 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.20 to 16.37 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.98 V, the gate drive itself.
 
 | Trim row | Limit | Result | Netlist |
 |---|---|---|---|
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core extracted, the rest schematic |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.4% (fast_hot, sample 15); 16.1% and 15.7% at ss_res_low and ff_res_high | switch core extracted, the rest schematic |
-| drift of the trimmed bias from -40 to 85 C | reported | +4.1% to +5.1% of 0.80 V (about 0.3 mV/K) | switch core extracted, the rest schematic |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.792 to 0.809 V | switch core reduced, the rest schematic |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 10.3% (slow_cold, sample 17); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced, the rest schematic |
+| drift of the trimmed bias from -40 to 85 C | reported | -12.8% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst). Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. `make trim` on commit 1d9f0be ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in 3 minutes 21 seconds with three runs in parallel. The untrimmed spread lay inside the trim range with at least 11.3% of margin, and the trimmed parts read 0.791 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst). Every row was met there except at ss, 85 C with res and cap low, where antenna to RX loses 1.813 dB on il and 1.851 dB on function, over the 1.8 dB limit. That crossing stands in `signoff/pending`. Of three attempts recorded in doc/notes/hot_corner_loss.rst, the best (series R_G and C_BODY doubled, on a scratch copy) reached 1.775 dB on il and 1.809 dB on function.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
 
-The design aims at 1.5 dB on the extracted core. The core alone meets it (below), but the whole macro exceeds it at slow_hot and ss_res_low. doc/loss_budget.rst splits the worst loss and the least isolation on the reduced core into the share of each element.
+The plan aims the whole macro at 1.6 dB at its worst corner and the core alone at 1.10 dB and 35 dB of isolation at slow_cold, with wire resistance. The macro gives 1.77 dB antenna to RX at hot_crossing and the core alone 1.44 dB and 33.9 dB at slow_cold, so those aims are missed while every limit of the specification is met. doc/loss_budget.rst splits the worst loss and the least isolation on the reduced core into the share of each element, and doc/notes/wired_core_loss.rst records how the core was drawn again.
 
 ## Plots
 
@@ -142,16 +141,17 @@ doc/notes/wired_core_loss.rst records why the core was drawn again and how the f
 
 ![switch core layout](doc/switch_core.png)
 
-signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp), which drives its gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports. In `make check` on commit 1d9f0be it ended in SIGNOFF PASS with the figures below. The schematic figures are from `signoff sim signoff/arundo_core.toml core --corner X --schematic` on commit dc28df2, and the core's schematic has not changed since.
+signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp) on Magic's resistance and capacitance extraction (`parasitics = "rc"`), which carries every wire. The bench drives the gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports, and gives the loss of both paths and the isolation TX to RX in transmit. In the CI run of commit 941ab98 (`.ci/run` in a fresh clone with an empty home, 25 December 2026) it ended in SIGNOFF PASS with the figures below, and its three planted faults were caught.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| core insertion loss, worst of both paths, extraction (dB) | at most 1.8 | 1.23 | 1.32 | 1.23 |
-| core insertion loss, worst of both paths, schematic (dB) | | 0.68 | 0.76 | 0.66 |
+| Figure | Limit | tt | slow_cold | fast_hot | hot_crossing |
+|---|---|---|---|---|---|
+| core insertion loss TX to antenna, transmit (dB) | | 1.236 | 1.333 | 1.238 | 1.652 |
+| core insertion loss antenna to RX, receive (dB) | at most 1.8 (worst of both) | 1.337 | 1.441 | 1.336 | 1.782 |
+| core isolation TX to RX, transmit (dB) | at least 25 | 34.15 | 33.90 | 33.96 | 32.98 |
 
 | Layout figure | Value |
 |---|---|
-| switch_core.area_um2 | 48 735 (0.049 mm2) |
+| switch_core.area_um2 | 49 329 (0.049 mm2) |
 | switch_core.wiring_fF | 4 004 |
 
 ## Branch model
@@ -174,7 +174,7 @@ After the flow, one OpenROAD session reads the final database with the flow's ow
 | slack_fast_ns (ns) | at least 0 | 0.308 | setup 3.023, hold 0.308 |
 | violations | at most 0 | 0 | DRC 0 after routing and 0 on the final block, antenna 0, unrouted 0 |
 
-The figures come from the flow bench in `make check` on commit 1d9f0be, which took 41 s. The routed block holds four gates and six buffers, 119 µm2 with its tap cells, in a 50 x 50 µm die. OpenSTA reports one combinational loop, the interlock of the two series enables, which it breaks for timing. The flow sizes the gates and adds port buffers, so its netlist is not the one that the macro's SPICE benches simulate. Those benches use the project's own Yosys netlist (`make logic`, build/logic/arundo_ctrl.v) as the kit's transistors. The flow's KLayout DRC (`make drc`) was not run, nor its LVS, which fails as installed. The routed block is not yet placed in the macro. The picture below is the block of the same run without its fill and tap cells, rendered by doc/render_flow.py.
+The figures come from the flow bench in the CI run of commit aa0dc1d, which took 56 s. The routed block holds four gates and six buffers, 119 µm2 with its tap cells, in a 50 x 50 µm die. OpenSTA reports one combinational loop, the interlock of the two series enables, which it breaks for timing. The flow sizes the gates and adds port buffers, so its netlist is not the one that the macro's SPICE benches simulate. Those benches use the project's own Yosys netlist (`make logic`, build/logic/arundo_ctrl.v) as the kit's transistors. The flow's KLayout DRC (`make drc`) was not run, nor its LVS, which fails as installed. The routed block is not yet placed in the macro. The picture below is the block of the same run without its fill and tap cells, rendered by doc/render_flow.py.
 
 ![routed decode without its fill and tap cells](doc/arundo_ctrl.png)
 
@@ -186,7 +186,7 @@ The switch core that the macro simulates is a reduction of Magic's resistance ex
 
 The wiring of the RF nets (ant, ant_i, tx, tx_i, rx, rx_i, sh_b and vss) is kept as a star of lumped resistors on each net. The terminals of a net are its port label, the drain or source fingers of each arm on it, and each MIM group between two RF nets. The bias resistors and the compensation caps, which carry little RF current, sit at the star's centre. An ngspice operating point of Magic's wire resistors alone, with the pieces of each terminal joined by 1 µΩ, gives the resistance between every pair of terminals. The star is fitted to these (exactly for three terminals, by least squares in relative error for more, and split evenly for two). Nets are found by the schematic's instances and the layout's labels, so the script follows a redrawn layout. It leaves the solve and its table of paths in build/extracted/switch_core_reduced_wires.
 
-The paths below come from `make extract` on commit 5174eaf (the layout of commit 0833caa). A star's arm is the resistance from the net's centre to one terminal. The arms' terminals carry each finger's diffusion and contact resistance as Magic's technology file gives it (about 70 ohm a finger), which is about 0.5 ohm at each end of a series arm and 1.2 ohm at each end of a shunt. A series arm's straps are solved from label to label with every finger of the arm shorted.
+The paths below come from `make extract` on commit 5174eaf (the layout of commit 0833caa). A star's arm is the resistance from the net's centre to one terminal. The arms' terminals carry each finger's diffusion and contact resistance as Magic's technology file gives it. Its sheet and contact values, taken as one contact a finger, give about 70 ohm a finger, 0.5 ohm at each end of a series arm and 1.2 ohm at each end of a shunt, while counting every contact cut of a 5 µm finger gives about 16 ohm. A solve with the fingers' contacts shorted would settle the share and was not run. A series arm's straps are solved from label to label with every finger of the arm shorted.
 
 | Net | Terminal | Star arm (ohm) |
 |---|---|---|
@@ -206,39 +206,37 @@ The paths below come from `make extract` on commit 5174eaf (the layout of commit
 | TX shunt, tx_i label to sh_b label | 4.12 |
 | RX shunt, rx label to vss label | 3.89 |
 
-The series path from the ant pin to the tx pin thus holds 1.79 ohm besides the channel, of which about 1.0 ohm is the fingers' diffusion and contacts, so its metal (about 0.8 ohm) is within the 1.3 ohm aimed at. The RX shunt's sources reach the vss pin through 1.7 ohm, of which about 1.2 ohm is its fingers' diffusion and contacts and 0.5 ohm metal, the share aimed at.
+The series path from the ant pin to the tx pin thus holds 1.79 ohm besides the channel, against the 1.3 ohm aimed at, and the RX shunt's sources reach the vss pin through 1.7 ohm, against 0.5 ohm. Only if the fingers carry about 70 ohm each is the metal within those aims (about 0.8 and 0.5 ohm).
 
-On the reduced netlist, `signoff sim signoff/arundo.toml il --corner tt` on commit 1e9b8e6 gave 1.70 dB TX to antenna and 1.79 dB antenna to RX, and `iso` at tt gave 20.1 dB, under the 25 dB limit. The RX shunt's return of 27.5 ohm to the vss label costs most of that isolation.
+The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from the CI run of commit 941ab98. The reduced netlist loses 0.01 to 0.02 dB more than Magic's, so the macro's loss figures err on the safe side.
 
-The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from `signoff sim signoff/arundo_core.toml agreement --corner X` on commit 1e9b8e6.
+| Figure (dB) | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced | fast_hot, full | fast_hot, reduced | hot_crossing, full | hot_crossing, reduced |
+|---|---|---|---|---|---|---|---|---|
+| loss TX to antenna, transmit | 1.236 | 1.256 | 1.333 | 1.357 | 1.238 | 1.251 | 1.652 | 1.672 |
+| loss antenna to RX, receive | 1.337 | 1.355 | 1.441 | 1.463 | 1.336 | 1.343 | 1.782 | 1.797 |
+| isolation TX to RX, transmit | 34.15 | 34.29 | 33.90 | 34.06 | 33.96 | 34.06 | 32.98 | 33.13 |
+| isolation antenna to TX, receive | 27.10 | 27.34 | 25.62 | 25.91 | 27.56 | 27.77 | 23.55 | 23.82 |
+| loss_difference_db | 0.020 | | 0.024 | | 0.013 | | 0.020 | |
+| isolation_difference_db | 0.24 | | 0.29 | | 0.21 | | 0.28 | |
 
-| Figure (dB) | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced |
-|---|---|---|---|---|
-| loss TX to antenna, transmit | 1.615 | 1.606 | 1.700 | 1.700 |
-| loss antenna to RX, receive | 1.712 | 1.700 | 1.804 | 1.801 |
-| isolation TX to RX, transmit | 19.80 | 19.98 | 19.52 | 19.75 |
-| isolation antenna to TX, receive | 21.39 | 21.62 | 20.35 | 20.62 |
-| loss_difference_db | 0.015 | | 0.006 | |
-| isolation_difference_db | 0.23 | | 0.28 | |
-
-The run times below are wall-clock seconds of one bench at one corner, from `make crossings` on commit 4aeaaae with four runs in parallel on the extracted core. The trim bench's time is from `signoff sim signoff/arundo.toml trim --corner tt --samples 0 -j 1` run alone on commit 68309f8. The model and logic times are from `signoff sim signoff/arundo.toml model --corner tt` and `signoff sim signoff/arundo.toml logic`, each run alone on commit 1d9f0be, and the flow's is from `make check` on the same commit. The whole of CI took 14 minutes 1 second on 8 cores in the run of commit 21fa0ea.
+The run times below are wall-clock seconds of one bench at one corner, from the file times of the CI run of commit aa0dc1d, in which up to eight runs shared the machine's eight cores with a design review's own simulations. The whole of CI took 24 minutes 27 seconds there, and 23 minutes 17 seconds in the CI run of commit 135c843.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
-| function | transient from a 1 µs supply ramp; -10 dBm tone at tx from 12.0 µs, once vbody has settled, and a mode change to receive at 12.1 µs with the tone at ant | worst_loss_db | 20 to 24 |
-| il | AC, 2.4 to 2.5 GHz, each mode | tx_loss_db, rx_loss_db | 6 to 7 |
-| iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 5 to 6 |
-| p1db | transient at 2.45 GHz in 40 ns steps of available power (0 dBm, then 10 to 26 dBm by 1 dB), time steps of at most 2 ps, about 360 000 points. Gain is taken over the last 20 ns of each step and P1dB is interpolated between steps, with no figure unless the gain has dropped 1 dB. The largest device voltage is given over the 10 dBm step and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm | 195 to 207 |
-| tswitch | transient with the tone on; isolate to transmit, receive to transmit, isolate to receive, transmit to receive; final value from 395 to 495 ns after each edge, which must move under 0.05 dB | switch_time_ns | 142 to 151 |
-| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 7 |
-| pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 6 |
-| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 9 to 11 |
-| idd | transient, transmit then receive | idd_ua | 6 to 9 |
-| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 6 |
-| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 41 for the whole flow |
+| function | transient from a 1 µs supply ramp; -10 dBm tone at tx from 12.0 µs, once vbody has settled, and a mode change to receive at 12.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run | worst_loss_db | 46 to 52 |
+| il | AC, 2.4 to 2.5 GHz, each mode | tx_loss_db, rx_loss_db | 3 to 4 |
+| iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 3 to 5 |
+| p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 422 to 516 |
+| tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 555 to 640 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 6 to 10 |
+| pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 3 to 5 |
+| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 16 to 22 |
+| idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 7 |
+| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 1 to 2 |
+| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 56 for the whole flow |
 | logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 |
-| core | AC on the switch core alone, both modes (signoff/arundo_core.toml) | loss_db | 5 for all three corners (spec check of the CI run) |
-| agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 24 to 25 (commit 1e9b8e6) |
+| core | AC on the switch core alone on Magic's resistance and capacitance extraction, both modes (signoff/arundo_core.toml) | loss_db, isolation_db | 7 to 14 |
+| agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 9 to 11 |
 
 The logic bench (benches/logic.tcl) simulates the decode in Icarus Verilog 13 with the testbench benches/logic_tb.sv, once on the RTL and once on the synthesised netlist at each of three Liberty corners of sky130_fd_sc_hd (tt at 25 C and 1.80 V, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V). The gate netlist runs on the kit's timing models with an SDF that OpenSTA writes from that Liberty, with each enable loaded by its arm drivers' inputs (0.28 pF, or 0.17 pF on shunt_rx_n, measured in ngspice as charge over swing). The kit's functional models give combinational cells no delay even with UNIT_DELAY, so they would hide a hazard. A gate run in which an output responds with no delay is therefore counted as a failure.
 
@@ -251,8 +249,8 @@ The testbench first holds both requests unknown and then defines them towards ea
 | gate netlist, ss | 720 | 0 | 0 | 0 | 396 |
 | gate netlist, ff | 720 | 0 | 0 | 0 | 53 |
 
-These figures are from the logic bench in `make check` on commit 1d9f0be. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
+These figures are from the logic bench in the CI run of commit aa0dc1d. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. In `make check` on commit 1d9f0be every fault was caught: bias_trim read 0.696 to 0.704 V, LVS reported the resistor's length, model_agreement was 114.9 to 121.1 dB and logic_bench counted 720 failures. reduced_wires_dropped was applied by hand to a copy of commit 1e9b8e6 and run with `signoff sim signoff/arundo_core.toml agreement --corner tt`, which read 0.426 dB for loss_difference_db and 18.4 dB for isolation_difference_db.
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. vss_pin_on_ring (tests/faults/vss_pin_on_ring.patch) puts the vss label back on the far corner of the substrate ring, so the RX shunt's sources reach the pin only through the ring's metal and core_isolation must fail. In the CI run of commit aa0dc1d every fault was caught: bias_trim read 0.682 to 0.689 V, LVS reported the resistor's length, model_agreement was 21.9 to 22.6 dB, logic_bench counted 720 failures, core_isolation fell to 23.4 to 24.1 dB and loss_difference_db rose to 0.19 to 0.20 dB.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
