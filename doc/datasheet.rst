@@ -360,14 +360,15 @@ Typical characteristics
    Gain tx to ant against available input power at 2.45 GHz and 1.62 V in transmit, with
    P1dB marked, at tt, slow_cold and fast_hot, from ``signoff sim signoff/arundo.toml
    p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 3`` in ``make plots`` on commit
-   aa0dc1d (switch core reduced from its wired extraction). Each point is read after the
+   fa5592f (switch core reduced from its wired extraction). Each point is read after the
    power has been held until the bias settled.
 
 .. figure:: switching.png
 
-   Output envelope of the slowest mode change at tt (isolate to transmit, 9.5 ns) against
-   the 0.5 dB window, from ``signoff sim signoff/arundo.toml tswitch --corner tt -j 1`` in
-   ``make plots`` on commit 1d9f0be (switch core extracted).
+   Output envelope of the slowest mode change that turns an output on at tt (receive to
+   transmit, 8.0 ns) against the 0.5 dB window, from ``signoff sim signoff/arundo.toml
+   tswitch --corner tt -j 1`` in ``make plots`` on commit fa5592f (switch core reduced from
+   its wired extraction).
 
 Mode decode
 ===========
@@ -551,7 +552,7 @@ neighbouring codes read equally far from 0.80 V at the meter's resolution.
 
    vbias_test at every code at 27 C and 1.62 V for the nominal part at tt, slow_cold and
    fast_hot, from ``signoff sim signoff/arundo.toml p1db trim --corner
-   tt,slow_cold,fast_hot --samples 0 -j 3`` in ``make plots`` on commit aa0dc1d.
+   tt,slow_cold,fast_hot --samples 0 -j 3`` in ``make plots`` on commit fa5592f.
 
 Branch model and S-parameters
 =============================

@@ -66,12 +66,12 @@ The plan aims the whole macro at 1.6 dB at its worst corner and the core alone a
 
 ## Plots
 
-`make plots` ran on commit 1d9f0be (scripts/plots.tcl runs the benches, doc/plots.py draws), after `make sparams` on the same commit. Its figures come from the switch core extracted and the rest schematic, except the S-parameters, which come from the branch model.
+`make plots` ran on commit fa5592f (scripts/plots.tcl runs the benches, doc/plots.py draws), with the Touchstone files of `make sparams` on commit aa0dc1d, whose model and netlists are the same. Its figures come from the switch core reduced from its wired extraction and the rest schematic, except the S-parameters, which come from the branch model.
 
 | Plot | Contents | Run |
 |---|---|---|
-| doc/compression.png | gain TX to antenna against available input power at 2.45 GHz and 1.62 V in transmit mode, P1dB marked, at tt, slow_cold and fast_hot | `signoff sim signoff/arundo.toml p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/plots/corners` |
-| doc/switching.png | output envelope of the slowest mode change at tt (isolate to transmit, 9.5 ns) against the 0.5 dB window | `signoff sim signoff/arundo.toml tswitch --corner tt -j 1 --out build/plots/tswitch` |
+| doc/compression.png | gain TX to antenna against available input power at 2.45 GHz and 1.62 V in transmit mode, P1dB marked, at tt, slow_cold and fast_hot | `signoff sim signoff/arundo.toml p1db trim --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/plots/corners` |
+| doc/switching.png | output envelope of the slowest mode change that turns an output on at tt (receive to transmit, 8.0 ns) against the 0.5 dB window | `signoff sim signoff/arundo.toml tswitch --corner tt -j 1 --out build/plots/tswitch` |
 | doc/trim_staircase.png | vbias_test at every trim code at 27 C and 1.62 V, with 0.80 V and the 0.776 to 0.824 V band, at tt, slow_cold and fast_hot | the trim runs of the first command above |
 | doc/sparameters.png | insertion loss (TX to antenna in transmit, antenna to RX in receive) and isolation (TX to RX in transmit) from 0.1 to 6 GHz at tt, slow_cold and fast_hot | the Touchstone files of `make sparams` |
 | doc/switch_core.png | the switch core's layout | doc/render_layout.py on the layout of `make layout` |
