@@ -445,8 +445,9 @@ product where it could be.
        0.90 to 1.00 V over the 5 µs, but the gain moved only from -2.665 to -2.697 dB.
        The bench holds each power 150 to 800 ns and gives no figure when tx_i or
        ant_i moves over 10 mV across a window up to the first step past P1dB.
-     - p1db at every corner; the 5 µs holds were run outside CI on the deck that
-       signoff wrote at tt and at fast_hot (commit 829eb2e)
+     - p1db at every corner; the 5 µs holds were run outside CI on the decks that
+       signoff wrote at tt and at fast_hot (commits 7e29459 and 829eb2e), with the
+       drive replaced by 0 dBm for 300 ns and then 22 dBm
    * - 27
      - With ngspice's default tolerances the nodes behind R_B drifted 25 to 45 mV over
        6 µs at 0 dBm in the reviewer's deck, and gave a false 0.24 dB of compression at

@@ -27,7 +27,7 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from the CI run of commit aa0dc1d (`.ci/run` in a fresh clone with an empty home, 25 December 2026). In it `signoff run signoff/arundo_core.toml` ended in SIGNOFF PASS and `signoff run signoff/arundo.toml` in SIGNOFF OPEN, whose only open item is the project's own turn-off row (`signoff/pending`), and every planted fault was caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction (`make extract`, below), and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with the same reduced core. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low, where the loss is highest. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+The figures below come from the CI run of commit aa0dc1d (`.ci/run` in a fresh clone with an empty home, 25 December 2026). In it `signoff run signoff/arundo_core.toml` ended in SIGNOFF PASS and `signoff run signoff/arundo.toml` in SIGNOFF OPEN, whose only open item is the project's own turn-off row (`signoff/pending`), and every planted fault was caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction (`make extract`, below), and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with the same reduced core. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low, where the loss is highest. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). The CI run of commit addbefe, the same design with its documents and plots, gave the same figures and verdicts. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -219,7 +219,7 @@ The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulat
 | loss_difference_db | 0.020 | | 0.024 | | 0.013 | | 0.020 | |
 | isolation_difference_db | 0.24 | | 0.29 | | 0.21 | | 0.28 | |
 
-The run times below are wall-clock seconds of one bench at one corner, from the file times of the CI run of commit aa0dc1d, in which up to eight runs shared the machine's eight cores with a design review's own simulations. The whole of CI took 24 minutes 27 seconds there, and 23 minutes 17 seconds in the CI run of commit 135c843.
+The run times below are wall-clock seconds of one bench at one corner, from the file times of the CI run of commit aa0dc1d, in which up to eight runs shared the machine's eight cores with a design review's own simulations. The whole of CI took 24 minutes 27 seconds there, and 19 minutes 2 seconds in the CI run of commit addbefe, which had the machine to itself.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
