@@ -31,18 +31,18 @@ The figures below come from the CI run of commit aa0dc1d (`.ci/run` in a fresh c
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.44 | 1.78 | 1.43 | 1.67 | 1.77 | 1.79 | 1.60 | function | switch core reduced from its wired extraction, the rest schematic |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.35 | 1.54 | 1.34 | 1.55 | 1.64 | 1.64 | 1.50 | il | switch core reduced from its wired extraction, the rest schematic |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.45 | 1.65 | 1.44 | 1.67 | 1.77 | 1.76 | 1.60 | il | switch core reduced from its wired extraction, the rest schematic |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 34.4 | 34.3 | 34.1 | 32.9 | 33.0 | 33.6 | 35.1 | iso | switch core reduced from its wired extraction, the rest schematic |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.9 | 21.8 | 22.6 | 22.6 | 22.9 | 22.0 | p1db | switch core reduced from its wired extraction, the rest schematic |
-| switching time, worst output that turns on (ns) | at most 50 | 8.0 | 19.8 | 6.7 | 12.4 | 10.4 | 12.0 | 11.6 | tswitch | switch core reduced from its wired extraction, the rest schematic |
-| turn-off time, worst output that turns off, to within 0.5 dB of its own final level (ns) | at most 50 (own row, pending) | 19 | 243 | 12 | 37 | 28 | 62 | 90 | tswitch | switch core reduced from its wired extraction, the rest schematic |
-| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.800 | 0.796 | 0.804 | 0.796 | 0.796 | 0.796 | 0.804 | trim | switch core reduced from its wired extraction, the rest schematic |
-| buffer phase margin (degrees) | at least 55 | 67.8 | 81.7 | 58.9 | 68.4 | 67.6 | 72.9 | 68.8 | pm | switch core reduced from its wired extraction, the rest schematic |
-| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 7.0 | 13.8 | 8.6 | 9.5 | 7.6 | 8.0 | 8.4 | startup | switch core reduced from its wired extraction, the rest schematic |
-| static supply current, worst mode (µA) | at most 60 at tt | 22.6 |  |  |  |  |  |  | idd | switch core reduced from its wired extraction, the rest schematic |
-| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.008 | 0.010 | 0.007 | 0.008 | 0.007 | 0.011 | 0.005 | model | model against the reduced core |
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.44 | 1.78 | 1.43 | 1.67 | 1.77 | 1.79 | 1.60 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.35 | 1.54 | 1.34 | 1.55 | 1.64 | 1.64 | 1.50 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.45 | 1.65 | 1.44 | 1.67 | 1.77 | 1.76 | 1.60 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 34.4 | 34.3 | 34.1 | 32.9 | 33.0 | 33.6 | 35.1 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.9 | 21.8 | 22.6 | 22.6 | 22.9 | 22.0 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
+| switching time, worst output that turns on (ns) | at most 50 | 8.0 | 19.8 | 6.7 | 12.4 | 10.4 | 12.0 | 11.6 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
+| turn-off time, worst output that turns off, to within 0.5 dB of its own final level (ns) | at most 50 (own row, pending) | 19 | 243 | 12 | 37 | 28 | 62 | 90 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
+| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.800 | 0.796 | 0.804 | 0.796 | 0.796 | 0.796 | 0.804 | trim | switch core reduced from its extraction with wire resistance, the rest schematic |
+| buffer phase margin (degrees) | at least 55 | 67.8 | 81.7 | 58.9 | 68.4 | 67.6 | 72.9 | 68.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic |
+| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 7.0 | 13.8 | 8.6 | 9.5 | 7.6 | 8.0 | 8.4 | startup | switch core reduced from its extraction with wire resistance, the rest schematic |
+| static supply current, worst mode (µA) | at most 60 at tt | 22.6 |  |  |  |  |  |  | idd | switch core reduced from its extraction with wire resistance, the rest schematic |
+| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.008 | 0.010 | 0.007 | 0.008 | 0.007 | 0.011 | 0.005 | model | model, against the switch core reduced from its extraction with wire resistance |
 
 | Logic row | Limit | Result | Bench | Netlist |
 |---|---|---|---|---|
@@ -56,9 +56,9 @@ The same runs give the device voltages of the compression bench, each read over 
 
 | Trim row | Limit | Result | Netlist |
 |---|---|---|---|
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.792 to 0.809 V | switch core reduced, the rest schematic |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 10.3% (slow_cold, sample 17); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced, the rest schematic |
-| drift of the trimmed bias from -40 to 85 C | reported | -12.8% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced, the rest schematic |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.792 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 10.3% (slow_cold, sample 17); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic |
+| drift of the trimmed bias from -40 to 85 C | reported | -12.8% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic |
 
 Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
 
@@ -143,7 +143,7 @@ doc/notes/wired_core_loss.rst records why the core was drawn again and how the f
 
 signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp) on Magic's resistance and capacitance extraction (`parasitics = "rc"`), which carries every wire. The bench drives the gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports, and gives the loss of both paths and the isolation TX to RX in transmit. In the CI run of commit 941ab98 (`.ci/run` in a fresh clone with an empty home, 25 December 2026) it ended in SIGNOFF PASS with the figures below, and its three planted faults were caught.
 
-| Figure | Limit | tt | slow_cold | fast_hot | hot_crossing |
+| Figure (switch core alone, Magic's extraction with wire resistance, CI run of commit aa0dc1d) | Limit | tt | slow_cold | fast_hot | hot_crossing |
 |---|---|---|---|---|---|
 | core insertion loss TX to antenna, transmit (dB) | | 1.236 | 1.333 | 1.238 | 1.652 |
 | core insertion loss antenna to RX, receive (dB) | at most 1.8 (worst of both) | 1.337 | 1.441 | 1.336 | 1.782 |
@@ -210,7 +210,7 @@ The series path from the ant pin to the tx pin thus holds 1.79 ohm besides the c
 
 The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from the CI run of commit 941ab98. The reduced netlist loses 0.01 to 0.02 dB more than Magic's, so the macro's loss figures err on the safe side.
 
-| Figure (dB) | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced | fast_hot, full | fast_hot, reduced | hot_crossing, full | hot_crossing, reduced |
+| Figure (dB), CI run of commit aa0dc1d; full is Magic's extraction with wire resistance, reduced the project's reduction of it | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced | fast_hot, full | fast_hot, reduced | hot_crossing, full | hot_crossing, reduced |
 |---|---|---|---|---|---|---|---|---|
 | loss TX to antenna, transmit | 1.236 | 1.256 | 1.333 | 1.357 | 1.238 | 1.251 | 1.652 | 1.672 |
 | loss antenna to RX, receive | 1.337 | 1.355 | 1.441 | 1.463 | 1.336 | 1.343 | 1.782 | 1.797 |
