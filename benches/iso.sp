@@ -1,4 +1,4 @@
-arundo-switch isolation tx to rx, transmit mode, 2.4 to 2.5 GHz
+arundo-switch isolation tx to rx, transmit mode, tones across 2.4 to 2.5 GHz with the pump running
 .include ../spice/arundo_switch.spice
 .include macro_fixture.inc
 
@@ -8,20 +8,28 @@ vrx_en rx_en_drive 0 dc 0
 rtx_en tx_en_drive tx_en 1k
 rrx_en rx_en_drive rx_en 1k
 
-* 50 ohm ports
-vs_tx tx_src 0 dc 0 ac 1
+* five -10 dBm tones 25 MHz apart, 0.2 V open circuit each behind 50 ohm
+vs_tx1 tx_src tx_s1 dc 0 sin(0 0.2 2.400g)
+vs_tx2 tx_s1 tx_s2 dc 0 sin(0 0.2 2.425g)
+vs_tx3 tx_s2 tx_s3 dc 0 sin(0 0.2 2.450g)
+vs_tx4 tx_s3 tx_s4 dc 0 sin(0 0.2 2.475g)
+vs_tx5 tx_s4 0 dc 0 sin(0 0.2 2.500g)
 rs_tx tx_src tx 50
 rl_ant ant 0 50
 rl_rx rx 0 50
 
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
+* the gate rail starts at the low edge of its window, and the pump runs from there
+.ic v(xdut.xopen.vg)=2.15
+
 .control
 .include trim_search.inc
 if $bias_live = 1
-  ac lin 11 2.4g 2.5g
-  let isolation = -db(2 * v(rx))
-  meas ac isolation_db min isolation
+  save tx_src rx xdut.xopen.vg
+  option trtol=1 reltol=1e-4
+  tran 5p 60n 0 10p
+  wrdata iso.dat v(tx_src) v(rx) v(xdut.xopen.vg)
 end
 .endc
 .end

@@ -24,10 +24,13 @@ rl_rx rx 0 50
 
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
+* the gate rail starts at the low edge of its window
+.ic v(xdut.xopen.vg)=2.15
+
 .control
 .include trim_search.inc
 if $bias_live = 1
-  save tx_src ant xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i
+  save tx_src ant xdut.xopen.vg xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i
   + xdut.xopen.xcore.sh_b xdut.xopen.xcore.gate_txs xdut.xopen.xcore.gate_rxs
   + xdut.xopen.xcore.gate_txh xdut.xopen.xcore.body_rxs xdut.xopen.xcore.body_txh
 
@@ -37,7 +40,7 @@ if $bias_live = 1
   tran 5p 3750n 0 20p
   let time_points = length(time)
   print time_points
-  wrdata p1db.dat v(tx_src) v(ant) v(xdut.xopen.xcore.tx_i) v(xdut.xopen.xcore.ant_i)
+  wrdata p1db.dat v(tx_src) v(ant) v(xdut.xopen.xcore.tx_i) v(xdut.xopen.xcore.ant_i) v(xdut.xopen.vg)
 
   * device voltages of the off arms and the on arm's gate
   let rxs_ds = abs(v(xdut.xopen.xcore.ant_i) - v(xdut.xopen.xcore.rx_i))

@@ -1,6 +1,7 @@
 # Input P1dB from the stepped-power bench, and the largest device voltage at
 # 10 dBm, up to P1dB and where it first reaches the 1.98 V limit.
 source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
+source [file join [file dirname [info script]] .. scripts rail_measure.tcl]
 
 set frequency 2.45e9
 set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 800e-9 21 550e-9 22 450e-9 23 800e-9 24 400e-9}
@@ -19,10 +20,11 @@ foreach {power hold} $steps {
 }
 
 # gain over each window, and the bias drift between its first and last 10 ns
-lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 8] times source - ant - tx_i - ant_i
+lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) p1db.dat] 10] times source - ant - tx_i - ant_i - rail_data
 rf_measure::check_times $times $source
 set gains {}
 set drifts {}
+set rails {}
 foreach power $powers {from to} $windows {
     set input [rf_measure::tone_amplitude $times $source $frequency $from $to 1]
     set output [rf_measure::tone_amplitude $times $ant $frequency $from $to 1]
@@ -44,6 +46,10 @@ foreach power $powers {from to} $windows {
         set largest [expr {max($largest, abs($drift))}]
     }
     lappend drifts $largest
+
+    set rail [lindex [rail_measure::extremes $times $rail_data $from $to] 0]
+    puts [format "vg_%s_dbm_v = %.4f" $power $rail]
+    lappend rails $rail
 }
 set p1db [rf_measure::compression_point $powers $gains]
 
@@ -51,13 +57,16 @@ set p1db [rf_measure::compression_point $powers $gains]
 # moves longest. A tail of a few mV is allowed: at tt, 20 dBm read after 350 ns with
 # 10 mV of drift was 0.025 dB off the reading after 650 ns.
 set worst_drift 0.0
-foreach power $powers drift $drifts {
+set rail_low inf
+foreach power $powers drift $drifts rail $rails {
     set worst_drift [expr {max($worst_drift, $drift)}]
+    set rail_low [expr {min($rail_low, $rail)}]
     if {$power >= $p1db} {
         break
     }
 }
 puts [format "drift_mv = %.2f" $worst_drift]
+puts [format "vg_min_v = %.4f" $rail_low]
 if {$worst_drift > $drift_limit_mv} {
     error [format "the bias of tx_i or ant_i moves %.2f mV across a reading window, over %s mV, so the readings are not settled" $worst_drift $drift_limit_mv]
 }

@@ -33,6 +33,9 @@ rl_rx rx 0 50
 
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
+* the gate rail starts at the low edge of its window
+.ic v(xdut.xopen.vg)=2.15
+
 .control
 .include trim_search.inc
 if $bias_live = 1
@@ -41,9 +44,10 @@ if $bias_live = 1
     set rise$index = "$&rise"
   end
   define larger(first, second) (first gt second) * first + (first le second) * second
-  define arm_peak(drain, gate, source, body) larger(larger(abs(drain - source), abs(gate - drain)), larger(abs(gate - source), abs(body - drain)))
+  define arm_peak(drain, gate, source, body) larger(larger(larger(abs(drain - source), abs(gate - drain)), larger(abs(gate - source), abs(body - drain))), larger(abs(gate - body), abs(body - source)))
+  define smaller(first, second) (first lt second) * first + (first ge second) * second
 
-  save tx_en rx_en ant rx xdut.xopen.vbody
+  save tx_en rx_en ant rx xdut.xopen.vbody xdut.xopen.vg
   + xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i xdut.xopen.xcore.sh_b
   + xdut.xopen.xcore.gate_txs xdut.xopen.xcore.gate_rxs xdut.xopen.xcore.gate_txh xdut.xopen.xcore.gate_rxh
   + xdut.xopen.xcore.body_txs xdut.xopen.xcore.body_rxs xdut.xopen.xcore.body_txh xdut.xopen.xcore.body_rxh
@@ -68,10 +72,13 @@ if $bias_live = 1
     let device_v = larger(device_v, arm_peak(v(xdut.xopen.xcore.rx_i), v(xdut.xopen.xcore.gate_rxs), v(xdut.xopen.xcore.ant_i), v(xdut.xopen.xcore.body_rxs)))
     let device_v = larger(device_v, arm_peak(v(xdut.xopen.xcore.tx_i), v(xdut.xopen.xcore.gate_txh), v(xdut.xopen.xcore.sh_b), v(xdut.xopen.xcore.body_txh)))
     let device_v = larger(device_v, arm_peak(v(rx), v(xdut.xopen.xcore.gate_rxh), 0 * v(rx), v(xdut.xopen.xcore.body_rxh)))
+
+    * the lower of the two series gates over ant_i: both arms conduct only where it passes a threshold
+    let overlap_v = smaller(v(xdut.xopen.xcore.gate_txs) - v(xdut.xopen.xcore.ant_i), v(xdut.xopen.xcore.gate_rxs) - v(xdut.xopen.xcore.ant_i))
     if $run = 1
-      wrdata tswitch_tx.dat v(tx_en) v(rx_en) v(ant) device_v
+      wrdata tswitch_tx.dat v(tx_en) v(rx_en) v(ant) device_v v(xdut.xopen.vg) overlap_v
     else
-      wrdata tswitch_rx.dat v(tx_en) v(rx_en) v(rx) device_v
+      wrdata tswitch_rx.dat v(tx_en) v(rx_en) v(rx) device_v v(xdut.xopen.vg) overlap_v
     end
   end
 end

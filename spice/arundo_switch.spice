@@ -13,11 +13,16 @@ xopen ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd vss vb vb aru
 * mode decode
 xctrl tx_en rx_en series_tx_n series_rx_n shunt_tx_n shunt_rx_n vdd vss arundo_ctrl
 
-* gate drivers
-xgate_txs series_tx_n g_txs vdd vss arm_driver
-xgate_rxs series_rx_n g_rxs vdd vss arm_driver
-xgate_txh shunt_tx_n g_txh vdd vss arm_driver
+* gate drivers; the series arms and the tx shunt swing to the pumped rail, the rx shunt's
+* source sits at 0 V and already sees the whole supply
+xgate_txs series_tx_n g_txs vg vdd vss boost_driver
+xgate_rxs series_rx_n g_rxs vg vdd vss boost_driver
+xgate_txh shunt_tx_n g_txh vg vdd vss boost_driver
 xgate_rxh shunt_rx_n g_rxh vdd vss arm_driver
+
+* gate rail, about 2.25 V; a change into receive draws about 4 pC, 0.1 V on 40 pF
+xboost vdd iptat vb vg vdd vss gate_boost
+xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * body drivers, high level from the vbody reservoir
 xbody_txs series_tx_n b_txs vbody vss arm_driver
@@ -27,7 +32,7 @@ xbody_txh shunt_tx_n b_txh vbody vss arm_driver
 xcore ant tx rx g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh vb vdd vss switch_core
 
 * bias path
-xref iref ibuf vdd vss bias_ref
+xref iref ibuf iptat vdd vss bias_ref
 xdac iref trim0 trim1 trim2 trim3 vset vdd vss trim_dac
 xbuf ibuf vset fb vb vdd vss bias_buffer
 

@@ -17,6 +17,10 @@ proc write_data {path from to signals} {
     close $channel
 }
 
+proc flat {level time} {
+    return $level
+}
+
 proc tone {amplitude time} {
     expr {$amplitude * sin(2 * $::pi * $::frequency * $time)}
 }
@@ -60,25 +64,67 @@ proc run_post {script folder {environment {}}} {
     return $figures
 }
 
-proc function_case {transmit_db receive_db} {
+proc function_case {transmit_db receive_db {settle_db 0.0}} {
     set folder [file join [::tcltest::temporaryDirectory] function_[pid]]
     file mkdir $folder
     set transmit [expr {0.1 * 10 ** (-$transmit_db / 20.0)}]
     set receive [expr {0.1 * 10 ** (-$receive_db / 20.0)}]
-    write_data [file join $folder function.dat] 12.0e-6 12.25e-6 \
-        [list {tone 0.2} [list tone $transmit] {tone 0.2} [list tone $receive]]
+    function_data [file join $folder function.dat] $transmit $receive $settle_db
     set figures [run_post function_post.tcl $folder]
     file delete -force $folder
-    return [list [dict get $figures transmit_loss_db] [dict get $figures receive_loss_db] [dict get $figures worst_loss_db]]
+    set result [list [dict get $figures transmit_loss_db] [dict get $figures receive_loss_db] [dict get $figures worst_loss_db]]
+    if {[dict exists $figures loss_settle_us]} {
+        lappend result [dict get $figures loss_settle_us]
+    }
+    return $result
+}
+
+# The function bench's data: the supply ramp to 1.8 V in 1 us, bursts every 2 us from 4 us
+# whose extra loss halves from settle_db at 4 us every 2 us, and the tones from 20 us.
+proc function_data {path transmit receive settle_db} {
+    set channel [open $path w]
+    set times {0 0.45e-6 0.9e-6 1e-6}
+    foreach start {4e-6 6e-6 8e-6 10e-6 12e-6 14e-6 16e-6 18e-6} {
+        for {set time $start} {$time <= $start + 60e-9} {set time [expr {$time + 5e-12}]} {
+            lappend times $time
+        }
+    }
+    for {set time 20.0e-6} {$time <= 20.25e-6} {set time [expr {$time + 5e-12}]} {
+        lappend times $time
+    }
+    foreach time $times {
+        set supply [expr {min($time / 1e-6, 1.0) * 1.8}]
+        set burst [expr {int(($time - 4e-6) / 2e-6)}]
+        set output $transmit
+        if {$time < 20e-6 && $burst >= 0} {
+            set output [expr {$transmit * 10 ** (-$settle_db * 0.5 ** $burst / 20.0)}]
+        }
+        set row {}
+        foreach value [list [tone 0.2 $time] [tone $output $time] [tone 0.2 $time] [tone $receive $time] 2.2 1.3 $supply] {
+            lappend row $time $value
+        }
+        puts $channel [join $row]
+    }
+    close $channel
 }
 
 test function-worst-receive {receive worse than transmit} -body {
     function_case 1.0 1.5
-} -result {1.0000 1.5000 1.5000}
+} -result {1.0000 1.5000 1.5000 3.10}
 
 test function-worst-transmit {transmit worse than receive, so the columns are not swapped} -body {
     function_case 1.5 1.0
-} -result {1.5000 1.0000 1.5000}
+} -result {1.5000 1.0000 1.5000 3.10}
+
+# extra losses of 0.4, 0.2, 0.1 and 0.05 dB, so the fourth burst, 10 us after the supply
+# reached 90% at 0.9 us, is the first within 0.1 dB
+test function-settle {loss settled from the first burst within 0.1 dB of the final reading} -body {
+    lindex [function_case 1.0 1.5 0.4] 3
+} -result 9.10
+
+test function-settle-never {a loss still 0.2 dB off at the last burst gives no settling time} -body {
+    llength [function_case 1.0 1.5 25.6]
+} -result 3
 
 test function-missing {no data file fails} -body {
     set folder [file join [::tcltest::temporaryDirectory] empty_[pid]]
@@ -99,7 +145,9 @@ proc enables {mode} {
     dict get {isolate {0.0 0.0} transmit {1.8 0.0} receive {0.0 1.8}} $mode
 }
 
-proc switching_file {path modes on_mode tau_on tau_off off_level {stop {}} {peaks {3.0 1.0 1.0 1.0 1.0}}} {
+# The gate rail sits at rail and dips by dip for 20 ns after the second change, and the
+# series gates' overlap peaks at overlap 2 ns after every change.
+proc switching_file {path modes on_mode tau_on tau_off off_level {stop {}} {peaks {3.0 1.0 1.0 1.0 1.0}} {rail 2.3} {dip 0.0} {overlap 0.2}} {
     if {$stop eq ""} {
         set stop $::switch_stop
     }
@@ -126,19 +174,21 @@ proc switching_file {path modes on_mode tau_on tau_off off_level {stop {}} {peak
         set amplitude [expr {$target + ($from - $target) * exp(-($time - $start) / $tau)}]
         lassign [enables $mode] tx_en rx_en
         set device [expr {[lindex $peaks $segment] * exp(-((($time - $start - 10e-9) / 3e-9) ** 2))}]
-        puts $channel "$time $tx_en $time $rx_en $time [expr {$amplitude * sin(2 * $::pi * $::frequency * $time)}] $time $device"
+        set vg [expr {$rail - ($segment == 2 && $time - $start < 20e-9 ? $dip : 0.0)}]
+        set gates [expr {$segment > 0 ? $overlap * exp(-((($time - $start - 2e-9) / 1e-9) ** 2)) - 0.8 : -0.8}]
+        puts $channel "$time $tx_en $time $rx_en $time [expr {$amplitude * sin(2 * $::pi * $::frequency * $time)}] $time $device $time $vg $time $gates"
     }
     close $channel
 }
 
-proc tswitch_case {tau_tx tau_rx tau_off off_level {tx_stop {}} {tx_peaks {3.0 1.0 1.0 1.0 1.0}} {rx_peaks {3.0 1.0 1.0 1.0 1.0}}} {
+proc tswitch_case {tau_tx tau_rx tau_off off_level {tx_stop {}} {tx_peaks {3.0 1.0 1.0 1.0 1.0}} {rx_peaks {3.0 1.0 1.0 1.0 1.0}} {tx_rail {2.3 0.0 0.2}} {rx_rail {2.3 0.0 0.2}}} {
     set folder [file join [::tcltest::temporaryDirectory] tswitch_[pid]]
     file mkdir $folder
     lassign [list {*}$tau_off [lindex $tau_off 0]] tau_off_tx tau_off_rx
     switching_file [file join $folder tswitch_tx.dat] {isolate transmit receive transmit isolate} transmit \
-        $tau_tx $tau_off_tx $off_level $tx_stop $tx_peaks
+        $tau_tx $tau_off_tx $off_level $tx_stop $tx_peaks {*}$tx_rail
     switching_file [file join $folder tswitch_rx.dat] {isolate receive transmit receive isolate} receive \
-        $tau_rx $tau_off_rx $off_level {} $rx_peaks
+        $tau_rx $tau_off_rx $off_level {} $rx_peaks {*}$rx_rail
     set failed [catch {run_post tswitch_post.tcl $folder {SIGNOFF_VDD 1.8}} figures]
     file delete -force $folder
     if {$failed} {
@@ -199,6 +249,22 @@ test tswitch-shallow {an output that settles 20 dB under its on level gets no 25
         [dict exists $figures turn_off_ns] [dict exists $figures switch_time_ns]
 } -result {1 0 0 1 1}
 
+# 20 dB under 0.4 V is 0.04 V, which an output falling to 0.002 V with 6 ns reaches
+# after 6 ln(0.398 / 0.038) = 14.1 ns
+test tswitch-customary {turn-off to 20 dB under the on level, and none where an output stops there} -body {
+    set deep [tswitch_case 4e-9 8e-9 6e-9 0.002]
+    set shallow [tswitch_case 4e-9 8e-9 6e-9 0.0402]
+    list [near $deep turn_off_20db_ns 14.1] [near $deep transmit_to_isolate_ant_off_20db_ns 14.1] \
+        [dict exists $shallow turn_off_20db_ns]
+} -result {1 1 0}
+
+test tswitch-rail-low {the lowest gate rail over the changes, from either run} -body {
+    set tx_lower [tswitch_case 4e-9 8e-9 6e-9 0.002 {} {3.0 1.0 1.0 1.0 1.0} {3.0 1.0 1.0 1.0 1.0} {2.30 0.15 0.2} {2.25 0.0 0.35}]
+    set rx_lower [tswitch_case 4e-9 8e-9 6e-9 0.002 {} {3.0 1.0 1.0 1.0 1.0} {3.0 1.0 1.0 1.0 1.0} {2.30 0.0 0.45} {2.25 0.10 0.2}]
+    list [dict get $tx_lower vg_switching_min_v] [dict get $tx_lower series_overlap_v] \
+        [dict get $rx_lower vg_switching_min_v] [dict get $rx_lower series_overlap_v]
+} -result {2.1500 -0.450 2.1500 -0.350}
+
 # run 1 is isolate, transmit, receive, transmit, isolate and run 2 isolate, receive,
 # transmit, receive, isolate; both hold transmit to receive and receive to transmit
 test tswitch-device-peaks {each change keeps the larger peak of the two runs, and the time before the first change is left out} -body {
@@ -208,7 +274,7 @@ test tswitch-device-peaks {each change keeps the larger peak of the two runs, an
     }
 } -result {1.100 1.700 1.300 1.400 1.500 1.000 1.700}
 
-test tswitch-device-missing {data without the device column fail} -body {
+test tswitch-device-missing {data without the overlap column fail} -body {
     set folder [file join [::tcltest::temporaryDirectory] tswitch_[pid]]
     file mkdir $folder
     switching_file [file join $folder tswitch_tx.dat] {isolate transmit receive transmit isolate} transmit 4e-9 6e-9 0.002
@@ -217,11 +283,11 @@ test tswitch-device-missing {data without the device column fail} -body {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set channel [open [file join $folder tswitch_rx.dat] w]
-    puts $channel [join [lmap line $lines {join [lrange $line 0 5]}] \n]
+    puts $channel [join [lmap line $lines {join [lrange $line 0 9]}] \n]
     close $channel
     set failed [catch {run_post tswitch_post.tcl $folder {SIGNOFF_VDD 1.8}} message]
     file delete -force $folder
-    list $failed [string match {*has 6 columns, not 8*} $message]
+    list $failed [string match {*has 10 columns, not 12*} $message]
 } -result {1 1}
 
 test tswitch-unsettled {an output still moving at the end of its hold gives no figure} -body {
@@ -280,7 +346,7 @@ proc p1db_files {folder drop share {count {}} {drift {}}} {
         set ant [expr {$gain * $amplitude / 2 * sin($phase - 0.4)}]
         set tx_i [expr {0.8 + 1e-3 * $tx_rate * $moving + $amplitude / 2 * sin($phase)}]
         set ant_i [expr {0.8 + 1e-3 * $ant_rate * $moving + $ant}]
-        puts $data "$time $source $time $ant $time $tx_i $time $ant_i"
+        puts $data "$time $source $time $ant $time $tx_i $time $ant_i $time [expr {2.3 - 0.01 * $step}]"
         puts $devices "$time [expr {0.8 + $share * $amplitude * abs(sin($phase))}]"
     }
     close $data
@@ -320,8 +386,9 @@ test p1db-known {compression point and device voltages of a known signal} -body 
     list [dict get $figures p1db_dbm] [dict get $figures device_10dbm_v] \
         [expr {abs([dict get $figures safe_input_dbm] - $safe) < 0.05}] \
         [expr {abs([dict get $figures device_p1db_v] - $at_p1db) < 0.005}] \
-        [dict get $figures gain_0_dbm_db] [expr {[dict get $figures drift_mv] <= 0.02}]
-} -result {22.44 1.360 1 1 -0.5000 1}
+        [dict get $figures gain_0_dbm_db] [expr {[dict get $figures drift_mv] <= 0.02}] \
+        [dict get $figures vg_min_v]
+} -result {22.44 1.360 1 1 -0.5000 1 2.2300}
 
 test p1db-uncompressed {a gain that falls under 1 dB by the last step gives no figure} -body {
     p1db_case small_drop 0.28
@@ -365,3 +432,80 @@ test p1db-drift-tx {tx_i falling 12 mV across a window gives no P1dB, with ant_i
 test p1db-missing {a missing device file fails} -body {
     p1db_case square_drop 0.28 {} p1db_devices.dat
 } -returnCodes error -match glob -result {*no data file*}
+
+# The loss and isolation benches' five tones, each with its own loss, 60 ns every 5 ps.
+set band {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9}
+
+proc band_file {path losses rail} {
+    set channel [open $path w]
+    for {set index 0} {$index * 5e-12 <= 60e-9 * (1 + 1e-12)} {incr index} {
+        set time [expr {$index * 5e-12}]
+        set source 0.0
+        set output 0.0
+        foreach tone $::band loss $losses {
+            set phase [expr {2 * $::pi * $tone * $time}]
+            set source [expr {$source + 0.2 * sin($phase)}]
+            set output [expr {$output + 0.1 * 10 ** (-$loss / 20.0) * sin($phase - 0.7)}]
+        }
+        puts $channel "$time $source $time $output $time $rail"
+    }
+    close $channel
+}
+
+proc il_case {transmit receive} {
+    set folder [file join [::tcltest::temporaryDirectory] il_[pid]]
+    file mkdir $folder
+    band_file [file join $folder il_transmit.dat] $transmit 2.2
+    band_file [file join $folder il_receive.dat] $receive 2.2
+    set failed [catch {run_post il_post.tcl $folder} figures]
+    file delete -force $folder
+    if {$failed} {
+        error $figures
+    }
+    list [dict get $figures tx_loss_db] [dict get $figures rx_loss_db]
+}
+
+test il-worst-tone {the worst tone of each mode, wherever it lies in the band} -body {
+    il_case {1.2 1.3 1.5 1.1 1.0} {1.0 1.1 1.2 1.3 1.6}
+} -result {1.5000 1.6000}
+
+test il-modes-apart {the modes are not swapped} -body {
+    il_case {1.0 1.0 1.0 1.0 2.0} {0.5 0.5 0.5 0.5 0.5}
+} -result {2.0000 0.5000}
+
+test il-missing {no receive data fails} -body {
+    set folder [file join [::tcltest::temporaryDirectory] il_[pid]]
+    file mkdir $folder
+    band_file [file join $folder il_transmit.dat] {1 1 1 1 1} 2.2
+    set failed [catch {run_post il_post.tcl $folder} message]
+    file delete -force $folder
+    list $failed [string match {*no data file*} $message]
+} -result {1 1}
+
+proc iso_case {isolations} {
+    set folder [file join [::tcltest::temporaryDirectory] iso_[pid]]
+    file mkdir $folder
+    band_file [file join $folder iso.dat] $isolations 2.2
+    set failed [catch {run_post iso_post.tcl $folder} figures]
+    file delete -force $folder
+    if {$failed} {
+        error $figures
+    }
+    dict get $figures isolation_db
+}
+
+test iso-least {the least isolation of the five tones, from either end of the band} -body {
+    list [iso_case {30 32 34 36 38}] [iso_case {38 36 34 32 31}]
+} -result {30.000 31.000}
+
+test iso-garbled {a line with a word for a number fails} -body {
+    set folder [file join [::tcltest::temporaryDirectory] iso_[pid]]
+    file mkdir $folder
+    band_file [file join $folder iso.dat] {30 30 30 30 30} 2.2
+    set channel [open [file join $folder iso.dat] a]
+    puts $channel "6.1e-8 0.1 6.1e-8 0.0l2 6.1e-8 2.2"
+    close $channel
+    set failed [catch {run_post iso_post.tcl $folder} message]
+    file delete -force $folder
+    list $failed [string match {*is no number*} $message]
+} -result {1 1}

@@ -18,3 +18,9 @@ stale values. Each test now sets and unsets only its own names.
 
 In the bias blocks' testbench, currents read through sense sources drifted under
 trapezoidal integration while the node voltages had settled; that testbench uses gear.
+
+The first transient loss bench silenced its tx tones for the receive run with alter
+@vs_tx$tone[sin] inside a foreach loop. ngspice did not expand the variable inside the
+device parameter, left all five tx tones on, and their leak through the off TX arm into
+rx read as 0.2 dB less receive loss than the AC analysis (1.246 against 1.447 dB at tt).
+With one alter line a source the two agree within 0.003 dB.

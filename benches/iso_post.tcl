@@ -1,0 +1,17 @@
+# Isolation of each tone from the iso bench's data, and the least over the band.
+source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
+source [file join [file dirname [info script]] .. scripts rail_measure.tcl]
+
+lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) iso.dat] 6] times source - rx - rail
+rf_measure::check_times $times $source
+lassign [rail_measure::extremes $times $rail 20e-9 60e-9] low high
+puts [format "vg %.4f to %.4f V" $low $high]
+set least inf
+foreach tone {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9} {
+    set input [rf_measure::tone_amplitude $times $source $tone 20e-9 60e-9 1]
+    set leak [rf_measure::tone_amplitude $times $rx $tone 20e-9 60e-9 1]
+    set isolation [expr {-20 * log10(2 * $leak / $input)}]
+    puts [format "%.3f GHz isolation %.3f dB" [expr {$tone / 1e9}] $isolation]
+    set least [expr {min($least, $isolation)}]
+}
+puts [format "isolation_db = %.3f" $least]

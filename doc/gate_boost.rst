@@ -1,0 +1,64 @@
+Gate rail
+=========
+
+The series arms and the TX shunt are driven from VG, a rail of about 2.25 V that gate_boost pumps up from VDD. At 1.62 V supply an on arm's gate sat only 0.82 V above the RF node bias VB, and the channel of the on series arm held 0.40 dB of the loss at hot_crossing. With VG the on arms keep about 1.4 V of gate-source voltage at every supply. The RX shunt keeps its arm_driver on VDD, because its source sits at 0 V and already sees the full supply.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - gate_boost
+     - oscillator at VDD levels with an enable, cross-coupled doubler of 5 V devices, regulation that runs the oscillator only while VG is under its threshold
+   * - boost_driver
+     - level shifter from the decode's VDD levels to VG, 5 V output stage; one for each series arm and one for the TX shunt
+   * - bias_ref
+     - a sink output iptat, a mirror of the PTAT unit, for the regulation
+   * - top level
+     - C_VG, 22 MIM units of 30 x 30 µm (about 40 pF)
+
+The regulation compares a tap of a res_high_po divider from VG with VB. A PTAT current from bias_ref is sunk from the tap, so the threshold is VB (1 + R1/R2) + I_PTAT R1. VB falls about 0.84 mV/K after trim and the PTAT term rises, so the threshold stays near 2.25 V from -40 to 85 C. VB alone as the reference would spread VG by 14% over temperature, more than the window allows.
+
+The pin en of gate_boost stops the oscillator. The top level ties it to vdd until the macro has a power-down mode.
+
+Budget
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Reason
+   * - VG in regulation
+     - 2.15 to 2.40 V at every corner
+     - loss at hot_crossing falls as 1.403 + 0.0665 / (VG - 1.437) dB, so 2.15 V gives 1.50 dB with today's sizes
+   * - VG 100 ns after a mode change
+     - at least 2.05 V
+     - a change into receive draws about 4 pC from VG, 0.1 V on 40 pF
+   * - ripple in regulation, tt
+     - at most 20 mV peak to peak
+     - the ripple reaches the on arm's gate through R_G and modulates its resistance
+   * - VG in its window after power-up
+     - at most 10 µs from the supply at 90%
+     - the function bench reads its tones after the bias has settled
+   * - gate_boost supply current in regulation, tt
+     - at most 5 µA
+     - the macro's static current budget is 30 µA, of which 23 µA were spent
+   * - series drivers
+     - rising edge at least 1 ns after the falling edge at fast_hot
+     - both series gates crossing VG/2 together join tx to rx through about 1 kohm
+   * - driver output resistance
+     - at most 150 ohm pull-down, 300 ohm pull-up
+     - small beside R_G (3 kohm series, 10 kohm shunt)
+   * - 1.8 V devices
+     - at most 1.98 V across every terminal pair, power-up and mode changes included
+     - 5 V devices (g5v0d10v5) wherever a node above VDD reaches a terminal pair
+
+Measurement
+-----------
+
+An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, from an .ic that starts VG at 2.15 V, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over one 40 ns window. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. The compression and switching benches start from the same .ic and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
