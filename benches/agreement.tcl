@@ -35,17 +35,24 @@ set channel [open $copy w]
 puts -nonewline $channel $text
 close $channel
 
-# the core bench's fixture: an on gate at the supply through 1.1 kohm and an off gate at 0 V
-# through 90 ohm, bodies the same from vbody, 50 ohm ports
+# the core bench's fixture: a boosted arm's gate at the low edge of the vg window through
+# 150 ohm, the rx shunt's at the supply through 1.1 kohm, off gates at 0 V, bodies from vbody,
+# and 1 Gohm to the other rail, which keeps an off rx shunt off the model's singular point at 0 V
 proc fixture {x mode core} {
     set on [expr {$mode eq "transmit" ? {txs rxh} : {rxs txh}}]
-    set text "* $x\n"
+    set text "* $x\nvrail_$x vg_$x 0 dc 2.15\n"
     foreach arm {txs rxs txh rxh} {
-        if {$arm in $on} {
-            append text "vg_${arm}_$x g_${arm}_drive_$x 0 dc {vdd}\nrg_${arm}_$x g_${arm}_drive_$x g_${arm}_$x 1.1k\n"
+        if {$arm eq "rxh"} {
+            lassign {vdd 1.1k 90} rail up down
         } else {
-            append text "vg_${arm}_$x g_${arm}_drive_$x 0 dc 0\nrg_${arm}_$x g_${arm}_drive_$x g_${arm}_$x 90\n"
+            lassign [list vg_$x 150 150] rail up down
         }
+        if {$arm in $on} {
+            set down 1g
+        } else {
+            set up 1g
+        }
+        append text "rg_${arm}_up_$x $rail g_${arm}_$x $up\nrg_${arm}_down_$x g_${arm}_$x 0 $down\n"
     }
     foreach arm {txs rxs txh} {
         lassign [expr {$arm in $on ? {1.1k 1g} : {1g 90}}] up down

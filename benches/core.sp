@@ -3,15 +3,19 @@ arundo-switch core alone, insertion loss in transmit and receive and isolation t
 
 vsup vdd 0 dc {vdd}
 
-* gates: on at the supply through the slow lvt pull-up, off at 0 V through the pull-down
-vg_txs g_txs_drive 0 dc {vdd}
-rg_txs g_txs_drive g_txs 1.1k
-vg_rxs g_rxs_drive 0 dc 0
-rg_rxs g_rxs_drive g_rxs 90
-vg_txh g_txh_drive 0 dc 0
-rg_txh g_txh_drive g_txh 90
-vg_rxh g_rxh_drive 0 dc {vdd}
-rg_rxh g_rxh_drive g_rxh 1.1k
+* gates: the boosted arms on at the low edge of the vg window through the level shifter,
+* the rx shunt on at the supply through the slow lvt pull-up, off gates at 0 V
+* The 1g halves stay: an off rx shunt with every terminal at exactly 0 V sits on a singular
+* point of the device model, which reads 0.005 dB less loss in receive.
+vrail vg 0 dc 2.15
+rg_txs_up vg g_txs 150
+rg_txs_down g_txs 0 1g
+rg_rxs_up vg g_rxs 1g
+rg_rxs_down g_rxs 0 150
+rg_txh_up vg g_txh 1g
+rg_txh_down g_txh 0 150
+rg_rxh_up vdd g_rxh 1.1k
+rg_rxh_down g_rxh 0 1g
 
 * bodies: an on arm's at vbody through the pull-up, an off arm's at 0 V through the pull-down
 rb_txs_up vbody b_txs 1.1k
@@ -40,8 +44,6 @@ xdut ant tx rx g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh vb vdd 0 switch_core
 .control
 set num_threads=1
 op
-let supply = v(vdd)
-set supply = "$&supply"
 
 * transmit
 ac lin 11 2.4g 2.5g
@@ -53,14 +55,14 @@ meas ac isolation_min min leak
 set isolation = "$&isolation_min"
 
 * receive: the mirror of every drive
-alter vg_txs dc = 0
-alter rg_txs = 90
-alter vg_rxs dc = $supply
-alter rg_rxs = 1.1k
-alter vg_txh dc = $supply
-alter rg_txh = 1.1k
-alter vg_rxh dc = 0
-alter rg_rxh = 90
+alter rg_txs_up = 1g
+alter rg_txs_down = 150
+alter rg_rxs_up = 150
+alter rg_rxs_down = 1g
+alter rg_txh_up = 150
+alter rg_txh_down = 1g
+alter rg_rxh_up = 1g
+alter rg_rxh_down = 90
 alter rb_txs_up = 1g
 alter rb_txs_down = 90
 alter rb_rxs_up = 1.1k

@@ -1,4 +1,4 @@
-set series_nf [expr {[info exists env(SERIES_NF)] ? $env(SERIES_NF) : 140}]
+set series_nf [expr {[info exists env(SERIES_NF)] ? $env(SERIES_NF) : 100}]
 set shunt_nf [expr {[info exists env(SHUNT_NF)] ? $env(SHUNT_NF) : 60}]
 set series_rows 2
 set shunt_rows [expr {[info exists env(SHUNT_ROWS)] ? $env(SHUNT_ROWS) : 1}]
@@ -169,11 +169,12 @@ proc unit {name x y} {
 # each dc block sits right under the arm terminal it feeds, bottom plate on the inner node,
 # so the port's own node carries only the top plate
 set groups {
-    Cdc_ant {{-1 0} {-1 1} {-1 2} {1 0} {1 1} {1 2}}
-    Cdc_tx {{-2 0} {-2 1} {-2 2} {-3 0} {-3 1} {-3 2}}
-    Cdc_rx {{2 0} {2 1} {2 2} {3 0} {3 1} {3 2}}
+    Cdc_ant {{-1 0} {-1 1} {-1 2} {-1 3} {1 0} {1 1} {1 2} {1 3}}
+    Cdc_tx {{-2 0} {-2 1} {-2 2} {-2 3} {-3 0} {-3 1} {-3 2} {-3 3}}
+    Cdc_rx {{2 0} {2 1} {2 2} {2 3} {3 0} {3 1} {3 2} {3 3}}
     Csh {{-4 0} {-4 1} {-4 2} {-5 0} {-5 1}}
 }
+set dc_rows 4
 foreach {name slots} $groups {
     set i 0
     foreach slot $slots {
@@ -221,12 +222,13 @@ proc port_bar {cols row} {
     }
     return [list $xl $ybot $xr $ytop]
 }
-set ant_bar [port_bar {-1 1} 2]
-set tx_bar [port_bar {-3 -2} 2]
-set rx_bar [port_bar {2 3} 2]
+set bar_row [expr {$dc_rows - 1}]
+set ant_bar [port_bar {-1 1} $bar_row]
+set tx_bar [port_bar {-3 -2} $bar_row]
+set rx_bar [port_bar {2 3} $bar_row]
 
 # the ant_i bottom plates also join across the axis
-foreach row {0 1 2} {
+for {set row 0} {$row < $dc_rows} {incr row} {
     set y [lindex [unit_xy 1 $row] 1]
     rect m3 -4.0 [expr {$y - 15.2}] 4.0 [expr {$y + 15.2}]
 }
@@ -377,7 +379,7 @@ set yupper [expr {$yres + 20.0}]
 # gate, body and deep n-well resistors straight above each arm
 set arms [list txs $txs rxs $rxs txh $txh rxh $rxh]
 set sides {txs -1 rxs 1 txh 1 rxh -1}
-set rg {txs {1.41 12 1} rxs {1.41 12 1} txh {1.41 14.335 3} rxh {1.41 14.335 3}}
+set rg {txs {1.41 12 3} rxs {1.41 12 3} txh {1.41 14.335 3} rxh {1.41 14.335 3}}
 set rtop {}
 foreach {tag d} $arms {
     set side [dict get $sides $tag]
@@ -398,14 +400,15 @@ foreach {tag d} $arms {
 }
 
 # charge compensation caps and the remaining resistors
-proc comp_cap {name x y} {
-    set bb [place $name sky130_fd_pr__cap_mim_m3_1 $x $y w 14 l 14 nx 1 ny 1]
-    return [list [expr {[lindex $bb 0] + 7.93}] [expr {[lindex $bb 1] + 7.2}]]
+# a cap is returned as its centre and side
+proc comp_cap {name x y side} {
+    set bb [place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side nx 1 ny 1]
+    return [list [expr {[lindex $bb 0] + $side / 2.0 + 0.93}] [expr {[lindex $bb 1] + $side / 2.0 + 0.2}] $side]
 }
-set ccomp_tx [comp_cap Ccomp_tx [expr {-55.5 - $dxs}] $yres]
-set ccomp_rx [comp_cap Ccomp_rx [expr {39.64 + $dxs}] $yres]
-set ccomp_txa [comp_cap Ccomp_txa -21.5 $yres]
-set ccomp_rxa [comp_cap Ccomp_rxa 5.64 $yres]
+set ccomp_tx [comp_cap Ccomp_tx [expr {-55.5 - $dxs}] $yres 6]
+set ccomp_rx [comp_cap Ccomp_rx [expr {39.64 + $dxs}] $yres 15]
+set ccomp_txa [comp_cap Ccomp_txa -21.5 $yres 6]
+set ccomp_rxa [comp_cap Ccomp_rxa 5.64 $yres 6]
 
 set r_more [dict create \
     Rb_ant    [resistor Rb_ant 1.41 17.6 5 -3.78 1 $yres] \
@@ -426,14 +429,14 @@ proc tap {r y} {
 }
 proc cap_top_down {c y} {
     # top plate m4 down to a track, through via3 and via2
-    lassign $c cx cy
-    rect m4 [expr {$cx - 6}] $y [expr {$cx - 2}] [expr {$cy - 6.8}]
+    lassign $c cx cy side
+    rect m4 [expr {$cx - 6}] $y [expr {$cx - 2}] [expr {$cy - $side / 2.0 + 0.2}]
     via3 [expr {$cx - 4}] $y 1.6 0.16
     via2 [expr {$cx - 4}] $y 1.6 0.15
 }
 proc cap_bottom_down {c y} {
-    lassign $c cx cy
-    rect m3 [expr {$cx + 1}] $y [expr {$cx + 5}] [expr {$cy - 7.2}]
+    lassign $c cx cy side
+    rect m3 [expr {$cx + 1}] $y [expr {$cx + 5}] [expr {$cy - $side / 2.0 - 0.2}]
     via2 [expr {$cx + 3}] $y 1.6 0.15
 }
 
@@ -473,8 +476,8 @@ set r [dict get $rtop Rb_ant]
 riser $r 16.4
 via1 [dict get $r x] 16.4
 foreach c [list $ccomp_txa $ccomp_rxa] {
-    lassign $c cx cy
-    rect m4 [expr {$cx - 6}] 18.0 [expr {$cx - 2}] [expr {$cy - 6.8}]
+    lassign $c cx cy side
+    rect m4 [expr {$cx - 6}] 18.0 [expr {$cx - 2}] [expr {$cy - $side / 2.0 + 0.2}]
 }
 rect m4 [expr {[lindex $ccomp_txa 0] - 6}] 18.0 [expr {[lindex $ccomp_rxa 0] - 2}] 19.0
 rect m4 -0.9 15.9 0.9 19.0

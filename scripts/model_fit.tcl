@@ -5,6 +5,7 @@ namespace eval model_fit {
     variable terminals {d g s b}
     variable pi [expr {acos(-1)}]
     variable wide_sweep "lin 119 0.1g 6g"
+    variable gate_rail 2.15
 }
 
 # switch_core's lines, continuations joined
@@ -73,22 +74,32 @@ proc model_fit::node {net x ports} {
     return xcore_$x.$net
 }
 
-# the core bench's drives: an on gate at vdd through the driver's lvt pull-up,
-# an off gate at 0 V through its pull-down, bodies the same from vbody
+# the core bench's drives: a boosted arm's gate at the low edge of the vg window through
+# the level shifter's 150 ohm, the rx shunt's at vdd through the driver's lvt pull-up,
+# an off gate at 0 V through its pull-down, bodies from vbody
+# Each gate keeps 1 Gohm to its other rail, as in the core bench. An off rx shunt with every
+# terminal at exactly 0 V sits on a singular point of the device model and loses 0.005 dB less.
 proc model_fit::fixture {mode x core} {
+    variable gate_rail
     switch -- $mode {
         transmit { set on {txs rxh} }
         receive { set on {rxs txh} }
         isolate { set on {txh rxh} }
         default { error "unknown mode $mode" }
     }
-    set text "* $mode\n"
+    set text "* $mode\nvrail_$x vg_$x 0 dc $gate_rail\n"
     foreach arm {txs rxs txh rxh} {
-        if {$arm in $on} {
-            append text "rg_${arm}_$x vdd g_${arm}_$x 1.1k\n"
+        if {$arm eq "rxh"} {
+            lassign {vdd 1.1k 90} rail up down
         } else {
-            append text "rg_${arm}_$x g_${arm}_$x 0 90\n"
+            lassign [list vg_$x 150 150] rail up down
         }
+        if {$arm in $on} {
+            set down 1g
+        } else {
+            set up 1g
+        }
+        append text "rg_${arm}_up_$x $rail g_${arm}_$x $up\nrg_${arm}_down_$x g_${arm}_$x 0 $down\n"
     }
     foreach arm {txs rxs txh} {
         if {$arm in $on} {

@@ -146,6 +146,16 @@ test model-core {the swapped core keeps every other line and takes the new name}
         [regexp -line {^Nrxs rx_i gate_rxs ant_i body_rxs b$} $core] [lindex [split [string trim $core] \n] end]
 } -result {{.subckt switch_model_t ant tx rx g_txs g_rxs g_txh g_rxh b_txs b_rxs b_txh vb vdd vss} 4 2 1 {.ends switch_model_t}}
 
+test fixture-gates {in receive the boosted arms hang on the rail at its low edge, the rx shunt's gate is pulled down, and every gate keeps 1 Gohm to its other rail} -body {
+    set text [model_fit::fixture receive r switch_core]
+    regexp -all -inline -line {^(?:vrail|rg)_\S+ .*$} $text
+} -result {{vrail_r vg_r 0 dc 2.15} {rg_txs_up_r vg_r g_txs_r 1g} {rg_txs_down_r g_txs_r 0 150} {rg_rxs_up_r vg_r g_rxs_r 150} {rg_rxs_down_r g_rxs_r 0 1g} {rg_txh_up_r vg_r g_txh_r 150} {rg_txh_down_r g_txh_r 0 1g} {rg_rxh_up_r vdd g_rxh_r 1g} {rg_rxh_down_r g_rxh_r 0 90}}
+
+test fixture-isolate {in isolate both shunts are on, the rx shunt from vdd through the driver's pull-up} -body {
+    set text [model_fit::fixture isolate i switch_core]
+    concat [regexp -line -inline {^rg_txh_up_i .*$} $text] [regexp -line -inline {^rg_rxh_up_i .*$} $text]
+} -result {{rg_txh_up_i vg_i g_txh_i 150} {rg_rxh_up_i vdd g_rxh_i 1.1k}}
+
 proc write_loss {path rows} {
     set channel [open $path w]
     puts $channel " frequency tx_loss rx_loss isolation"

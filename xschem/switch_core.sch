@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -440 280 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {series tx arm} 0 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 60 400 0 0 {name=Rg_txs
 W=1.41
-L=12
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -56,16 +56,16 @@ N 60 430 60 450 {lab=gate_txs}
 C {devices/lab_pin.sym} 60 450 3 0 {name=l15 sig_type=std_logic lab=gate_txs}
 N 40 400 20 400 {lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {3k, gate within 10 mV in 16 ns} 75 460 0 0 0.2 0.2 {}
+T {9k, R_G C_gg 7 ns at res high} 75 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=Mtxs
 L=0.15
-W=700
-nf=140
+W=500
+nf=100
 mult=1
-ad=101.5
-as=102.95
-pd=740.6
-ps=751.18
+ad=72.5
+as=73.95
+pd=529
+ps=539.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -79,7 +79,7 @@ N 240 400 220 400 {lab=gate_txs}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l19 sig_type=std_logic lab=gate_txs}
 N 280 400 360 400 {lab=body_txs}
 C {devices/lab_pin.sym} 360 400 0 1 {name=l20 sig_type=std_logic lab=body_txs}
-T {140 x 5 um, least loss on the extraction with wires} 330 450 0 0 0.2 0.2 {}
+T {100 x 5 um, least loss with the gate at 2.15 V} 330 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 640 0 0 {name=Rbody_txs
 W=1.41
 L=43
@@ -109,7 +109,7 @@ T {100k, well floats at RF} 575 700 0 0 0.2 0.2 {}
 T {series rx arm} 1400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 400 0 0 {name=Rg_rxs
 W=1.41
-L=12
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -119,16 +119,16 @@ N 1460 430 1460 450 {lab=gate_rxs}
 C {devices/lab_pin.sym} 1460 450 3 0 {name=l28 sig_type=std_logic lab=gate_rxs}
 N 1440 400 1420 400 {lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {3k, gate within 10 mV in 16 ns} 1475 460 0 0 0.2 0.2 {}
+T {9k, R_G C_gg 7 ns at res high} 1475 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 400 0 0 {name=Mrxs
 L=0.15
-W=700
-nf=140
+W=500
+nf=100
 mult=1
-ad=101.5
-as=102.95
-pd=740.6
-ps=751.18
+ad=72.5
+as=73.95
+pd=529
+ps=539.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -142,7 +142,7 @@ N 1640 400 1620 400 {lab=gate_rxs}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l32 sig_type=std_logic lab=gate_rxs}
 N 1680 400 1760 400 {lab=body_rxs}
 C {devices/lab_pin.sym} 1760 400 0 1 {name=l33 sig_type=std_logic lab=body_rxs}
-T {140 x 5 um, least loss on the extraction with wires} 1730 450 0 0 0.2 0.2 {}
+T {100 x 5 um, least loss with the gate at 2.15 V} 1730 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1660 640 0 0 {name=Rbody_rxs
 W=1.41
 L=43
@@ -182,7 +182,7 @@ N 2860 430 2860 450 {lab=gate_txh}
 C {devices/lab_pin.sym} 2860 450 3 0 {name=l41 sig_type=std_logic lab=gate_txh}
 N 2840 400 2820 400 {lab=vss}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {10k, 20x gate reactance} 2875 460 0 0 0.2 0.2 {}
+T {10k, 20x gate reactance, gate swings vg} 2875 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 400 0 0 {name=Mtxh
 L=0.15
 W=300
@@ -296,24 +296,24 @@ N 4740 640 4720 640 {lab=vss}
 C {devices/lab_pin.sym} 4720 640 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {100k, well floats at RF} 4775 700 0 0 0.2 0.2 {}
 T {dc blocks and bias feed} 0 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1200 0 0 {name=Cdc_ant model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 N 60 1170 60 1150 {lab=ant}
 C {devices/lab_pin.sym} 60 1150 1 0 {name=l66 sig_type=std_logic lab=ant}
 N 60 1230 60 1250 {lab=ant_i}
 C {devices/lab_pin.sym} 60 1250 3 0 {name=l67 sig_type=std_logic lab=ant_i}
-T {6 x 1.82 pF, bottom plate on the inner node} 75 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {8 x 1.82 pF, bottom plate on the inner node} 75 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=Cdc_tx model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 N 360 1170 360 1150 {lab=tx}
 C {devices/lab_pin.sym} 360 1150 1 0 {name=l68 sig_type=std_logic lab=tx}
 N 360 1230 360 1250 {lab=tx_i}
 C {devices/lab_pin.sym} 360 1250 3 0 {name=l69 sig_type=std_logic lab=tx_i}
-T {6 x 1.82 pF, bottom plate inside} 375 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {8 x 1.82 pF, bottom plate inside} 375 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1200 0 0 {name=Cdc_rx model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 N 660 1170 660 1150 {lab=rx}
 C {devices/lab_pin.sym} 660 1150 1 0 {name=l70 sig_type=std_logic lab=rx}
 N 660 1230 660 1250 {lab=rx_i}
 C {devices/lab_pin.sym} 660 1250 3 0 {name=l71 sig_type=std_logic lab=rx_i}
-T {6 x 1.82 pF, bottom plate inside} 675 1260 0 0 0.2 0.2 {}
+T {8 x 1.82 pF, bottom plate inside} 675 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=Csh model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 N 960 1170 960 1150 {lab=sh_b}
 C {devices/lab_pin.sym} 960 1150 1 0 {name=l72 sig_type=std_logic lab=sh_b}
@@ -373,7 +373,7 @@ N 2280 1200 2260 1200 {lab=vss}
 C {devices/lab_pin.sym} 2260 1200 0 0 {name=l85 sig_type=std_logic lab=vss}
 T {20k} 2315 1260 0 0 0.2 0.2 {}
 T {charge compensation} 0 1540 0 0 0.2 0.2 {}
-T {Each shunt gate falls as its series gate rises, so these branches take back the charge that an arm injects into its dc-blocked nodes at turn-on. Without them that charge leaves only through R_B and the bias buffer.} 0 1570 0 0 0.2 0.2 {}
+T {Each shunt gate falls as its series gate rises, so these branches take back the charge that an arm injects into its dc-blocked nodes at turn-on. The tx shunt and both series arms swing vg in antiphase, so their charges nearly cancel on tx_i and ant_i, and only rx_i needs a full branch, from the rx shunt gate at vdd. The small branches stay equal, because their charges on ant_i cancel each other.} 0 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 60 1700 0 0 {name=Rcomp_tx
 W=1.41
 L=87
@@ -386,13 +386,13 @@ N 60 1730 60 1750 {lab=comp_tx}
 C {devices/lab_pin.sym} 60 1750 3 0 {name=l87 sig_type=std_logic lab=comp_tx}
 N 40 1700 20 1700 {lab=vss}
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {20k, 8 ns like the arm} 75 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=Ccomp_tx model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {20k} 75 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1700 0 0 {name=Ccomp_tx model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 300 1670 300 1650 {lab=tx_i}
 C {devices/lab_pin.sym} 300 1650 1 0 {name=l89 sig_type=std_logic lab=tx_i}
 N 300 1730 300 1750 {lab=comp_tx}
 C {devices/lab_pin.sym} 300 1750 3 0 {name=l90 sig_type=std_logic lab=comp_tx}
-T {0.4 pF, half the arm charge} 315 1760 0 0 0.2 0.2 {}
+T {0.08 pF} 315 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 1700 0 0 {name=Rcomp_txa
 W=1.41
 L=87
@@ -406,12 +406,12 @@ C {devices/lab_pin.sym} 620 1750 3 0 {name=l92 sig_type=std_logic lab=comp_txa}
 N 600 1700 580 1700 {lab=vss}
 C {devices/lab_pin.sym} 580 1700 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {20k} 635 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 1700 0 0 {name=Ccomp_txa model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 1700 0 0 {name=Ccomp_txa model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 860 1670 860 1650 {lab=ant_i}
 C {devices/lab_pin.sym} 860 1650 1 0 {name=l94 sig_type=std_logic lab=ant_i}
 N 860 1730 860 1750 {lab=comp_txa}
 C {devices/lab_pin.sym} 860 1750 3 0 {name=l95 sig_type=std_logic lab=comp_txa}
-T {0.4 pF} 875 1760 0 0 0.2 0.2 {}
+T {0.08 pF} 875 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1180 1700 0 0 {name=Rcomp_rx
 W=1.41
 L=87
@@ -425,12 +425,12 @@ C {devices/lab_pin.sym} 1180 1750 3 0 {name=l97 sig_type=std_logic lab=comp_rx}
 N 1160 1700 1140 1700 {lab=vss}
 C {devices/lab_pin.sym} 1140 1700 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {20k} 1195 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1700 0 0 {name=Ccomp_rx model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 1700 0 0 {name=Ccomp_rx model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 N 1420 1670 1420 1650 {lab=rx_i}
 C {devices/lab_pin.sym} 1420 1650 1 0 {name=l99 sig_type=std_logic lab=rx_i}
 N 1420 1730 1420 1750 {lab=comp_rx}
 C {devices/lab_pin.sym} 1420 1750 3 0 {name=l100 sig_type=std_logic lab=comp_rx}
-T {0.4 pF} 1435 1760 0 0 0.2 0.2 {}
+T {0.46 pF, half the rx series arm charge at 2.15 V} 1435 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1740 1700 0 0 {name=Rcomp_rxa
 W=1.41
 L=87
@@ -444,9 +444,9 @@ C {devices/lab_pin.sym} 1740 1750 3 0 {name=l102 sig_type=std_logic lab=comp_rxa
 N 1720 1700 1700 1700 {lab=vss}
 C {devices/lab_pin.sym} 1700 1700 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {20k} 1755 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1700 0 0 {name=Ccomp_rxa model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 1700 0 0 {name=Ccomp_rxa model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 1980 1670 1980 1650 {lab=ant_i}
 C {devices/lab_pin.sym} 1980 1650 1 0 {name=l104 sig_type=std_logic lab=ant_i}
 N 1980 1730 1980 1750 {lab=comp_rxa}
 C {devices/lab_pin.sym} 1980 1750 3 0 {name=l105 sig_type=std_logic lab=comp_rxa}
-T {0.4 pF} 1995 1760 0 0 0.2 0.2 {}
+T {0.08 pF} 1995 1760 0 0 0.2 0.2 {}
