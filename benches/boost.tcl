@@ -37,14 +37,16 @@ set instance {xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 
 if {[catch {
     set cells [device_probe::subcircuits "[read_file $top]\n[read_file $env(SIGNOFF_NETLIST)]"]
     set devices [device_probe::devices $cells $instance {gate_boost boost_driver arm_driver}]
+    set core_devices [device_probe::devices $cells $instance {switch_core}]
 } message]} {
     puts stderr "boost: $message"
     exit 1
 }
-if {[llength $devices] == 0} {
-    puts stderr "boost: no 1.8 V device found in gate_boost or the drivers"
+if {[llength $devices] == 0 || [llength $core_devices] == 0} {
+    puts stderr "boost: no 1.8 V device found in gate_boost and the drivers, or in the switch core"
     exit 1
 }
+set all_devices [concat $devices $core_devices]
 
 # transmit, then receive, isolate, transmit, isolate, receive, transmit
 set tx_pwl "0 0 1u {vdd}"
@@ -62,7 +64,7 @@ foreach change $changes mode $modes {
     set rx $rx_next
 }
 
-set saves [concat vdd tx_en rx_en xdut.xopen.vg [device_probe::nodes $devices]]
+set saves [concat vdd tx_en rx_en xdut.xopen.vg [device_probe::nodes $all_devices]]
 set deck [file join $work boost.sp]
 set channel [open $deck w]
 puts $channel "arundo-switch gate rail from power-up and over every mode change
@@ -91,7 +93,7 @@ if \$bias_live = 1
   let time_points = length(time)
   print time_points
   wrdata boost.dat v(vdd) v(xdut.xopen.vg) v(tx_en) v(rx_en)
-[join [device_probe::peak_lines $devices] \n]
+[join [device_probe::peak_lines $all_devices] \n]
 end
 .endc
 .end"
@@ -137,6 +139,7 @@ if {[catch {
     }
     lassign [rail_measure::extremes $times $vg [lindex $changes 0] $stop] change_min change_max
     lassign [device_probe::worst $devices $text] worst_device worst_v
+    lassign [device_probe::worst $core_devices $text [llength $devices]] core_device core_v
 } message]} {
     puts stderr "boost: $message"
     exit 1
@@ -150,3 +153,5 @@ puts [format "vg_after_change_v = %.4f" $after_min]
 puts [format "vg over the changes: %.4f to %.4f V" $change_min $change_max]
 puts "largest 1.8 V device voltage at $worst_device"
 puts [format "device_v = %.4f" $worst_v]
+puts "largest switch core device voltage at $core_device"
+puts [format "core_device_v = %.4f" $core_v]

@@ -6,11 +6,18 @@ set tones {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9}
 set from 20e-9
 set to 60e-9
 
+# the .ic starts the rail at 2.15 V; a few mV of droop before the pump answers is allowed
+set rail_low 2.145
+set rail_high 2.40
+
 proc worst_loss {path tones from to} {
     lassign [rf_measure::read_columns $path 6] times source - output - rail
     rf_measure::check_times $times $source
     lassign [rail_measure::extremes $times $rail $from $to] low high
     puts [format "%s vg %.4f to %.4f V" [file rootname [file tail $path]] $low $high]
+    if {$low < $::rail_low || $high > $::rail_high} {
+        error "the gate rail leaves $::rail_low to $::rail_high V while the tones are read"
+    }
     set worst -inf
     foreach tone $tones {
         set input [rf_measure::tone_amplitude $times $source $tone $from $to 1]

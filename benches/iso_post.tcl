@@ -6,6 +6,11 @@ lassign [rf_measure::read_columns [file join $env(SIGNOFF_DIR) iso.dat] 6] times
 rf_measure::check_times $times $source
 lassign [rail_measure::extremes $times $rail 20e-9 60e-9] low high
 puts [format "vg %.4f to %.4f V" $low $high]
+
+# the .ic starts the rail at 2.15 V; a few mV of droop before the pump answers is allowed
+if {$low < 2.145 || $high > 2.40} {
+    error "the gate rail leaves 2.145 to 2.40 V while the tones are read"
+}
 set least inf
 foreach tone {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9} {
     set input [rf_measure::tone_amplitude $times $source $tone 20e-9 60e-9 1]

@@ -187,10 +187,11 @@ proc device_probe::nodes {devices} {
     return $nodes
 }
 
-# the worst device from a log of the peak lines, as {path volts}
-proc device_probe::worst {devices log} {
+# the worst device from a log of the peak lines, as {path volts}; the devices' peaks are
+# numbered from first
+proc device_probe::worst {devices log {first 0}} {
     set worst {}
-    set index 0
+    set index $first
     foreach device $devices {
         if {![regexp -line "^peak_$index = (\\S+)\\s*\$" $log - value] || ![string is double -strict $value]} {
             error "no peak_$index for [lindex $device 0] in the log"

@@ -47,6 +47,10 @@ test probe-worst {the larger peak in both orders} -body {
     list [device_probe::worst $devices "peak_0 = 1.2\npeak_1 = 2.1\n"] [device_probe::worst $devices "peak_0 = 2.1\npeak_1 = 1.2\n"]
 } -result {{xa.m2 2.1} {xa.m1 2.1}}
 
+test probe-worst-offset {peaks of a second list numbered on from the first} -body {
+    device_probe::worst {{xb.m1 n1 0 0 0}} "peak_0 = 2.5\npeak_1 = 1.1\n" 1
+} -result {xb.m1 1.1}
+
 test probe-worst-missing {a log without every peak fails} -body {
     device_probe::worst {{xa.m1 n1 0 0 0} {xa.m2 n1 n2 n3 n3}} "peak_0 = 1.2\n"
 } -returnCodes error -match glob -result {*no peak_1*}

@@ -452,11 +452,11 @@ proc band_file {path losses rail} {
     close $channel
 }
 
-proc il_case {transmit receive} {
+proc il_case {transmit receive {rail 2.2}} {
     set folder [file join [::tcltest::temporaryDirectory] il_[pid]]
     file mkdir $folder
     band_file [file join $folder il_transmit.dat] $transmit 2.2
-    band_file [file join $folder il_receive.dat] $receive 2.2
+    band_file [file join $folder il_receive.dat] $receive $rail
     set failed [catch {run_post il_post.tcl $folder} figures]
     file delete -force $folder
     if {$failed} {
@@ -473,6 +473,10 @@ test il-modes-apart {the modes are not swapped} -body {
     il_case {1.0 1.0 1.0 1.0 2.0} {0.5 0.5 0.5 0.5 0.5}
 } -result {2.0000 0.5000}
 
+test il-rail-low {a gate rail under its window while the tones run gives no figure} -body {
+    il_case {1 1 1 1 1} {1 1 1 1 1} 2.10
+} -returnCodes error -match glob -result {*gate rail leaves*}
+
 test il-missing {no receive data fails} -body {
     set folder [file join [::tcltest::temporaryDirectory] il_[pid]]
     file mkdir $folder
@@ -482,10 +486,10 @@ test il-missing {no receive data fails} -body {
     list $failed [string match {*no data file*} $message]
 } -result {1 1}
 
-proc iso_case {isolations} {
+proc iso_case {isolations {rail 2.2}} {
     set folder [file join [::tcltest::temporaryDirectory] iso_[pid]]
     file mkdir $folder
-    band_file [file join $folder iso.dat] $isolations 2.2
+    band_file [file join $folder iso.dat] $isolations $rail
     set failed [catch {run_post iso_post.tcl $folder} figures]
     file delete -force $folder
     if {$failed} {
@@ -509,3 +513,7 @@ test iso-garbled {a line with a word for a number fails} -body {
     file delete -force $folder
     list $failed [string match {*is no number*} $message]
 } -result {1 1}
+
+test iso-rail-high {a gate rail over its window while the tones run gives no figure} -body {
+    iso_case {30 30 30 30 30} 2.45
+} -returnCodes error -match glob -result {*gate rail leaves*}
