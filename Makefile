@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS := switch_core arm_driver bias_ref trim_dac bias_buffer body_bias
+CELLS := switch_core arm_driver boost_driver bias_ref trim_dac bias_buffer body_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 2
 SAMPLES ?= 200

@@ -13,10 +13,10 @@ xopen ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd vss vb vb aru
 * mode decode
 xctrl tx_en rx_en series_tx_n series_rx_n shunt_tx_n shunt_rx_n vdd vss arundo_ctrl
 
-* gate drivers
-xgate_txs series_tx_n g_txs vdd vss arm_driver
-xgate_rxs series_rx_n g_rxs vdd vss arm_driver
-xgate_txh shunt_tx_n g_txh vdd vss arm_driver
+* gate drivers, the series arms and the tx shunt swing from 0 V to vg
+xgate_txs series_tx_n g_txs vg vdd vss boost_driver
+xgate_rxs series_rx_n g_rxs vg vdd vss boost_driver
+xgate_txh shunt_tx_n g_txh vg vdd vss boost_driver
 xgate_rxh shunt_rx_n g_rxh vdd vss arm_driver
 
 * body drivers, high level from the vbody reservoir
