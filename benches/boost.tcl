@@ -56,8 +56,8 @@ set rx 0
 set modes {{0 1} {0 0} {1 0} {0 0} {0 1} {1 0}}
 foreach change $changes mode $modes {
     lassign $mode tx_next rx_next
-    set edge [format %.4gu [expr {$change * 1e6}]]
-    set end [format %.4gu [expr {$change * 1e6 + 0.001}]]
+    set edge [format %.6gu [expr {$change * 1e6}]]
+    set end [format %.6gu [expr {$change * 1e6 + 0.001}]]
     append tx_pwl " $edge [expr {$tx ? "{vdd}" : 0}] $end [expr {$tx_next ? "{vdd}" : 0}]"
     append rx_pwl " $edge [expr {$rx ? "{vdd}" : 0}] $end [expr {$rx_next ? "{vdd}" : 0}]"
     set tx $tx_next
@@ -89,10 +89,10 @@ set num_threads=1
 .include $root/benches/trim_search.inc
 if \$bias_live = 1
   save [join $saves]
-  tran 100p [format %.4gu [expr {$stop * 1e6}]] 0 2n
+  tran 100p [format %.6gu [expr {$stop * 1e6}]] 0 2n
   let time_points = length(time)
   print time_points
-  wrdata boost.dat v(vdd) v(xdut.xopen.vg) v(tx_en) v(rx_en)
+  wrdata [file join $work boost.dat] v(vdd) v(xdut.xopen.vg) v(tx_en) v(rx_en)
 [join [device_probe::peak_lines $all_devices] \n]
 end
 .endc

@@ -10,7 +10,7 @@ if {$output eq ""} {
     exit 2
 }
 if {$corners eq ""} {
-    set corners {tt slow_cold fast_hot slow_hot ss_res_low ff_res_high}
+    set corners {tt slow_cold fast_hot slow_hot hot_crossing ss_res_low ff_res_high}
 }
 file mkdir $output
 set env(SPARAMS_DIR) $output
