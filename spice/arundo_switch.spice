@@ -50,5 +50,5 @@ xrt vb vbias_test vss sky130_fd_pr__res_high_po w=0.69 l=41.3
 
 xwires ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test
 + series_tx_n series_rx_n shunt_tx_n shunt_rx_n
-+ vb vbody iref ibuf vset vss wire_loads
++ vb vbody iref ibuf vset vg iptat vss wire_loads
 .ends arundo_switch_open

@@ -4,7 +4,7 @@
 
 .subckt wire_loads ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test
 + series_tx_n series_rx_n shunt_tx_n shunt_rx_n
-+ vb vbody iref ibuf vset vss
++ vb vbody iref ibuf vset vg iptat vss
 
 * rf pins, wide metal 3 from the core to the pads' edge
 cant ant vss 30f
@@ -32,4 +32,8 @@ cvbody vbody vss 30f
 ciref iref vss 10f
 cibuf ibuf vss 15f
 cvset vset vss 10f
+
+* gate rail from the pump to its three drivers and C_VG
+cvg vg vss 40f
+ciptat iptat vss 10f
 .ends wire_loads
