@@ -20,7 +20,7 @@ C {devices/iopin.sym} -1000 -240 0 0 {name=p5 lab=vss}
 N -1000 -240 -1040 -240 {lab=vss}
 C {devices/lab_pin.sym} -1040 -240 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {input side on vdd} -40 -640 0 0 0.3 0.3 {}
-T {set rises about 2 ns after in falls but falls with in at once, so the series arm that turns off always leads the one that turns on.} -40 -600 0 0 0.3 0.3 {}
+T {set rises one rd cd delay after in falls but falls with in at once, so the series arm that turns off always leads the one that turns on.} -40 -600 0 0 0.3 0.3 {}
 T {These are 5 V devices too: 1.8 V gates driven by the decode's fast edges overshoot vdd by 10 to 50 mV, past 1.98 V at fast_hot.} -40 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=Mi1p
 L=0.5
@@ -80,7 +80,7 @@ N 0 430 0 450 {lab=delay}
 C {devices/lab_pin.sym} 0 450 3 0 {name=l15 sig_type=std_logic lab=delay}
 N -20 400 -40 400 {lab=vss}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {32k, with cd 2.1 ns of lag at fast_hot} 15 460 0 0 0.2 0.2 {}
+T {32k, with cd about 2 ns of lag at fast_hot} 15 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=Md
 L=0.5
 W=1
