@@ -51,9 +51,9 @@ run [file join $work gate_compile.log] iverilog -g2012 -gspecify -ginterconnect 
     -o [file join $work gate.vvp] $testbench $netlist {*}$models
 
 # gate delays from the kit's Liberty
-# The enables are loaded with the arm drivers' inputs, measured in ngspice as
-# charge over swing at tt: 0.28 pF for a gate and a body driver, 0.17 pF for a
-# gate driver alone. Icarus reads only the typical value of an SDF triple, and
+# The enables are loaded with the drivers' inputs, measured in ngspice as charge
+# over swing at tt: 0.144 pF for a boost driver and a body driver, 0.17 pF for the
+# rx shunt's gate driver alone. Icarus reads only the typical value of an SDF triple, and
 # OpenSTA writes none for the voltage and temperature lines, so those are dropped.
 foreach corner $corners {
     set sdf [file join $work $corner.sdf]
@@ -62,7 +62,7 @@ foreach corner $corners {
     puts $channel "read_liberty [file join $cells lib sky130_fd_sc_hd__$corner.lib]
 read_verilog $netlist
 link_design arundo_ctrl
-set_load 0.28 \[get_ports {series_tx_n series_rx_n shunt_tx_n}\]
+set_load 0.144 \[get_ports {series_tx_n series_rx_n shunt_tx_n}\]
 set_load 0.17 \[get_ports shunt_rx_n\]
 set_input_transition 1.0 \[all_inputs\]
 write_sdf -include_typ -no_timestamp -no_version $sdf"

@@ -580,3 +580,156 @@ The product had already moved to R_UP of 0.35 x 118 µm when the report came in.
      - The CI run of commit aa0dc1d gives 1.77 dB ant to rx at hot_crossing on il and
        function, within the limit.
      - il and function at hot_crossing
+
+Review of the landed wired core and of the gate rail plan
+---------------------------------------------------------
+
+The landed wired core was run again from a clean clone and read as netlists and
+waveforms, with an independent S-parameter deck on Magic's full extraction and
+independent large-signal decks. The plan's phases 7 and 8 were then read for faults
+between the parts, with single-device runs of the kit's models. Findings 39 to 49 are
+that review's. Findings 50 to 58 come from a reviewer who had only the specification,
+the plan and the gate rail's design page (doc/gate_boost.rst), and who worked the cases
+with short decks of single devices and small circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 39
+     - The worst loss was 1.767 dB at hot_crossing and the tone loss 1.788 dB at
+       ss_res_low, against 1.8 dB, with 0.40 dB in the on series arm's channel.
+     - serious
+     - The series arms and the TX shunt are driven from the pumped rail VG. The series
+       arms are 100 fingers of 5 µm with R_G of about 9.1 kohm, and the DC blocks have
+       eight units.
+     - il and function at every corner; core at the core configuration's corners
+   * - 40
+     - The ant output crept for 243 ns at slow_cold after a change from transmit, while
+       VBODY refilled.
+     - minor
+     - The boosted TX shunt holds tx_i firmly, so the off level no longer follows VBODY.
+       The switching bench also gives the time to 20 dB under the on level.
+     - tswitch (turn_off_ns, turn_off_20db_ns) at every corner
+   * - 41
+     - A tone at tx reached ant only 19.3 dB down in isolate at slow_cold.
+     - serious
+     - The boosted TX shunt gives about 30 dB from ant to tx in receive on the core
+       alone. Power-down's own isolation rows come with the power-down mode.
+     - core (isolation antenna to TX in agreement); the power-down rows when built
+   * - 42
+     - A change from receive to transmit with 14 dBm at tx put 2.01 to 2.07 V across the
+       TX shunt.
+     - serious
+     - Not changed here. The rating for switching under power comes with the power-down
+       work, whose bench times every change.
+     - pending in signoff/pending
+   * - 43
+     - The crossing, mismatch, loss-budget and S-parameter records described an earlier
+       design.
+     - minor
+     - make sparams now includes hot_crossing. The records are rerun on the boosted design
+       where their pages say so.
+     - make crossings, make mismatch, make loss-budget, make sparams
+   * - 44
+     - AC analyses cannot see VG, because no node rises above VDD at the operating point.
+     - fatal
+     - il and iso run five tones across the band in transient from an .ic of 2.15 V on
+       VG with the pump running, and give no figure when VG leaves 2.145 to 2.40 V while
+       the tones are read. p1db and tswitch start from the same .ic and print VG. The
+       function bench starts from 0 V, because its row is the whole circuit from
+       power-up, and prints VG and VBODY in its windows. The core bench and the model
+       keep AC with their gate sources at 2.15 V.
+     - il, iso, p1db, tswitch, function, core, model
+   * - 45
+     - A 2.0 V window edge missed the 1.5 dB aim, and 4 pC on 20 pF dipped VG 0.2 V.
+     - serious
+     - C_VG is 40 pF. The resized core's compensation draws about 0.36 pC, so a change
+       draws about 2.6 pC besides the drivers' 0.2 pC.
+     - boost (vg_steady_low, vg_after_change)
+   * - 46
+     - In power-down the TX shunt loses its drive.
+     - serious
+     - Belongs to the power-down mode, which is not built yet.
+     - pending in signoff/pending
+   * - 47
+     - Both series gates crossing VG/2 together at fast_hot join tx to rx.
+     - minor
+     - boost_driver delays every turn-on by an RC of about 2 ns and lets every turn-off
+       through at once. The lag is 1.9 ns at fast_hot with VG at 2.40 V in the driver's
+       own runs. tswitch prints the lower of the two series gates over ant_i at every
+       change.
+     - tswitch (series_overlap_v)
+   * - 48
+     - A two-bit SP3T mode passes through a third throw.
+     - minor
+     - Belongs to the SP3T variant.
+     - the SP3T's logic bench, when built
+   * - 49
+     - The function bench read its tones at 12 µs, before VBODY had settled at
+       slow_cold.
+     - serious
+     - The tones run from 20 µs, and transmit bursts every 2 µs from 4 µs give the time
+       from power-up to the loss within 0.1 dB of its settled value.
+     - function (loss_settle_us) at every corner
+   * - 50
+     - Before the reference has started, the comparator has no bias, and a pump that
+       runs then climbs towards twice VDD (3.3 V at ff, 85 C, 1.98 V in the reviewer's
+       deck), which overstresses the on arms.
+     - serious
+     - The boost bench judges VG over the whole power-up (vg_steady_high) and every
+       device of gate_boost, the drivers and the core.
+     - boost at every corner
+   * - 51
+     - In power-down, a TX shunt held on VG with its body at 0 V would see 2.15 to 2.40 V
+       from gate to body, and the threshold would fall with the reference off.
+     - serious
+     - Belongs to the power-down mode. Its boosted bodies should go to the held VB
+       instead of 0 V there.
+     - the power-down rows, when built
+   * - 52
+     - The stress row judged only gate_boost and the drivers, while an arm's gate can
+       reach VG before VBODY rises at power-up.
+     - serious
+     - The boost bench also judges every device of the switch core over power-up, steady
+       transmit and every change (core_device_voltage).
+     - boost at every corner
+   * - 53
+     - 4 pC on 35.4 pF of C_VG at the low capacitor corner dips VG to 2.037 V.
+     - serious
+     - The resized core draws about 2.6 pC a change, and the drivers 0.2 pC.
+     - boost (vg_after_change) at every corner
+   * - 54
+     - The pump's strength spreads about five times over the corners, so its overshoot
+       depends on a loop delay that the plan did not budget.
+     - serious
+     - gate_boost has a fast start-up mode and a weak regulating mode. Its maximum in
+       regulation is judged at every corner.
+     - boost (vg_steady_high, vg_ripple)
+   * - 55
+     - The PTAT term comes from the untrimmed reference.
+     - serious
+     - Not changed. The term is a ratio of resistors of one kind times a PTAT voltage, so
+       process moves it little; mismatch of it was not run.
+     - not covered; stated in doc/gate_boost.rst
+   * - 56
+     - At the DC operating point a ring oscillator draws tens of µA.
+     - serious
+     - idd already averages the supply current over 5 µs windows of a transient.
+     - idd at tt
+   * - 57
+     - An .ic start hides a rail that regulates below its window.
+     - minor
+     - The .ic benches give no figure when VG leaves its window, and the boost bench
+       judges the rail from power-up at every corner.
+     - il, iso, boost
+   * - 58
+     - The longest runs have no CPU estimate.
+     - minor
+     - The run times of the CI run are given in the README.
+     - CI wall time

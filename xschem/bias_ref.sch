@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/opin.sym} -200 -400 0 0 {name=p100 lab=iref}
 C {devices/opin.sym} -200 -360 0 0 {name=p101 lab=ibuf}
+C {devices/opin.sym} -200 -440 0 0 {name=p104 lab=iptat}
 C {devices/iopin.sym} -200 -320 0 0 {name=p102 lab=vdd}
 C {devices/iopin.sym} -200 -280 0 0 {name=p103 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1
@@ -481,3 +482,60 @@ T {beta multiplier} -40 -170 0 0 0.3 0.3 {}
 T {vbe over r} 640 -170 0 0 0.3 0.3 {}
 T {sum and outputs} 1320 -170 0 0 0.3 0.3 {}
 T {start-up} 2340 -170 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 520 0 0 {name=MN9C
+L=0.5
+W=8
+nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1380 490 1380 470 {lab=iptat}
+C {devices/lab_pin.sym} 1380 470 0 1 {name=l102 sig_type=std_logic lab=iptat}
+N 1340 520 1320 520 {lab=nc}
+C {devices/lab_pin.sym} 1320 520 0 0 {name=l103 sig_type=std_logic lab=nc}
+N 1380 550 1380 570 {lab=nptat}
+C {devices/lab_pin.sym} 1380 570 0 1 {name=l104 sig_type=std_logic lab=nptat}
+N 1380 520 1460 520 {lab=vss}
+C {devices/lab_pin.sym} 1460 520 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {cascode: the sink reads 1% more at 1.98 V than at 1.62 V, not 5%} 1290 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 780 0 0 {name=MN9
+L=4
+W=4
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1380 750 1380 730 {lab=nptat}
+C {devices/lab_pin.sym} 1380 730 0 1 {name=l106 sig_type=std_logic lab=nptat}
+N 1340 780 1320 780 {lab=ng_filt}
+C {devices/lab_pin.sym} 1320 780 0 0 {name=l107 sig_type=std_logic lab=ng_filt}
+N 1380 810 1380 830 {lab=vss}
+C {devices/lab_pin.sym} 1380 830 0 1 {name=l108 sig_type=std_logic lab=vss}
+N 1380 780 1460 780 {lab=vss}
+C {devices/lab_pin.sym} 1460 780 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {one finger of MN1: one ptat unit, 0.19 uA} 1290 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 520 0 0 {name=RF9
+W=0.35
+L=200
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1700 490 1700 470 {lab=ng}
+C {devices/lab_pin.sym} 1700 470 0 1 {name=l110 sig_type=std_logic lab=ng}
+N 1700 550 1700 570 {lab=ng_filt}
+C {devices/lab_pin.sym} 1700 570 0 1 {name=l111 sig_type=std_logic lab=ng_filt}
+N 1680 520 1660 520 {lab=vss}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {0.1 us filter: without it the start-up kick (9 uA) reached the tap and lifted vg to 2.7 V} 1630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 780 0 0 {name=CF9 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 1700 750 1700 730 {lab=ng_filt}
+C {devices/lab_pin.sym} 1700 730 0 1 {name=l113 sig_type=std_logic lab=ng_filt}
+N 1700 810 1700 830 {lab=vss}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {ptat output} 1320 420 0 0 0.3 0.3 {}

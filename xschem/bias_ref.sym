@@ -8,20 +8,23 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
+L 4 80 -50 80 70 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=iref dir=out}
 L 7 -100 -30 -80 -30 {}
 T {iref} -75 -36 0 0 0.2 0.2 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=ibuf dir=out}
 L 7 -100 -10 -80 -10 {}
 T {ibuf} -75 -16 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
+B 5 -102.5 7.5 -97.5 12.5 {name=iptat dir=out}
 L 7 -100 10 -80 10 {}
-T {vdd} -75 4 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vss dir=inout}
+T {iptat} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=vdd dir=inout}
 L 7 -100 30 -80 30 {}
-T {vss} -75 24 0 0 0.2 0.2 {}
+T {vdd} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vss dir=inout}
+L 7 -100 50 -80 50 {}
+T {vss} -75 44 0 0 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.25 0.25 {}
-T {@name} -60 55 0 0 0.2 0.2 {}
+T {@name} -60 75 0 0 0.2 0.2 {}
