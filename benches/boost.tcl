@@ -118,7 +118,11 @@ if {[catch {
     lassign [rf_measure::read_columns [file join $work boost.dat] 8] times supply - vg - tx_en - rx_en
     set supply_final [lindex $supply end]
     set powered [rail_measure::rising_through $times $supply [expr {0.9 * $supply_final}]]
-    set entry [rail_measure::entry_time $times $vg $vg_low $vg_high $steady_to]
+    # a rail that has not entered its window gives no time, and the other figures still print
+    if {[catch {rail_measure::entry_time $times $vg $vg_low $vg_high $steady_to} entry]} {
+        puts "no vg_ready_us: $entry"
+        set entry ""
+    }
     lassign [rail_measure::extremes $times $vg $steady_from $steady_to] steady_min steady_max
 
     # each change as the decode's inputs see it, read 100 ns after its edge; the enables
@@ -145,7 +149,9 @@ if {[catch {
     exit 1
 }
 
-puts [format "vg_ready_us = %.3f" [expr {($entry - $powered) * 1e6}]]
+if {$entry ne ""} {
+    puts [format "vg_ready_us = %.3f" [expr {($entry - $powered) * 1e6}]]
+}
 puts [format "vg_steady_min_v = %.4f" $steady_min]
 puts [format "vg_steady_max_v = %.4f" $steady_max]
 puts [format "vg_ripple_mv = %.2f" [expr {1000 * ($steady_max - $steady_min)}]]
