@@ -14,17 +14,34 @@ rrx_en rx_en_drive rx_en 1k
 vs_tx1 tx_src tx_mid dc 0 sin(0 0.2 2.45g 20u)
 vs_tx2 tx_mid tx_low dc 0 sin(0 -0.2 2.45g 20.1u)
 
-* 60 ns bursts of the same tone every 2 us from 4 us, for the loss's settling after power-up
-vburst burst 0 dc 0 pwl(0 0 4u 0 4.001u 1 4.06u 1 4.061u 0 6u 0 6.001u 1 6.06u 1 6.061u 0
-+ 8u 0 8.001u 1 8.06u 1 8.061u 0 10u 0 10.001u 1 10.06u 1 10.061u 0 12u 0 12.001u 1 12.06u 1 12.061u 0
-+ 14u 0 14.001u 1 14.06u 1 14.061u 0 16u 0 16.001u 1 16.06u 1 16.061u 0 18u 0 18.001u 1 18.06u 1 18.061u 0)
-bburst tx_low 0 v = 0.2 * v(burst) * sin(2 * pi * 2.45e9 * time)
+* 60 ns bursts of the same tone every 2 us from 4 us, for the loss's settling after power-up;
+* each burst is cancelled by a second source 147 whole periods later
+vburst4a tx_low tx_b4a dc 0 sin(0 0.2 2.45g 4u)
+vburst4b tx_b4a tx_b4 dc 0 sin(0 -0.2 2.45g 4.06u)
+vburst6a tx_b4 tx_b6a dc 0 sin(0 0.2 2.45g 6u)
+vburst6b tx_b6a tx_b6 dc 0 sin(0 -0.2 2.45g 6.06u)
+vburst8a tx_b6 tx_b8a dc 0 sin(0 0.2 2.45g 8u)
+vburst8b tx_b8a tx_b8 dc 0 sin(0 -0.2 2.45g 8.06u)
+vburst10a tx_b8 tx_b10a dc 0 sin(0 0.2 2.45g 10u)
+vburst10b tx_b10a tx_b10 dc 0 sin(0 -0.2 2.45g 10.06u)
+vburst12a tx_b10 tx_b12a dc 0 sin(0 0.2 2.45g 12u)
+vburst12b tx_b12a tx_b12 dc 0 sin(0 -0.2 2.45g 12.06u)
+vburst14a tx_b12 tx_b14a dc 0 sin(0 0.2 2.45g 14u)
+vburst14b tx_b14a tx_b14 dc 0 sin(0 -0.2 2.45g 14.06u)
+vburst16a tx_b14 tx_b16a dc 0 sin(0 0.2 2.45g 16u)
+vburst16b tx_b16a tx_b16 dc 0 sin(0 -0.2 2.45g 16.06u)
+vburst18a tx_b16 tx_b18a dc 0 sin(0 0.2 2.45g 18u)
+vburst18b tx_b18a 0 dc 0 sin(0 -0.2 2.45g 18.06u)
 vs_ant ant_src 0 dc 0 sin(0 0.2 2.45g 20.1u)
 rs_tx tx_src tx 50
 rs_ant ant_src ant 50
 rl_rx rx 0 50
 
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
+
+* With the default gmin of 1e-12 S across every junction, the corner's operating point at
+* ss, 1.62 V, -40 C landed the reference in its zero state in this deck.
+.option gmin=1e-15
 
 .control
 .include trim_search.inc

@@ -12,11 +12,13 @@ rrx_en rx_en_drive rx_en 1k
 * about 250 ns under rectification: 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB.
 * Powers with a small bias shift are held shortest. The jump from 17 to 20 dBm lifts tx_i
 * about 50 mV, and at slow_hot the bias moved longest at 23 dBm, so both are held longest.
+* With the boosted gates P1dB lies near 23 dBm at ff, so 24 dBm sets a figure there too
+* and is held as long.
 * open-circuit amplitude is 2 * sqrt(2 * 50 ohm * P)
 vamp amplitude 0 dc 0 pwl(
 + 0 0.6325 150n 0.6325 151n 2.0000 300n 2.0000 301n 3.9905 550n 3.9905 551n 4.4774
 + 750n 4.4774 751n 6.3246 1550n 6.3246 1551n 7.0963 2100n 7.0963 2101n 7.9621
-+ 2550n 7.9621 2551n 8.9337 3350n 8.9337 3351n 10.0237 3750n 10.0237)
++ 2550n 7.9621 2551n 8.9337 3350n 8.9337 3351n 10.0237 4150n 10.0237)
 btx tx_src 0 v = v(amplitude) * sin(2 * pi * 2.45e9 * time)
 rs_tx tx_src tx 50
 rl_ant ant 0 50
@@ -37,7 +39,7 @@ if $bias_live = 1
   * Steps of at most 20 ps, about 20 points a period, so the long holds fit the run time.
   * Against steps of 2 ps they read the gain about 0.005 dB low.
   option reltol=1e-3 abstol=1e-13 vntol=1e-7
-  tran 5p 3750n 0 20p
+  tran 5p 4150n 0 20p
   let time_points = length(time)
   print time_points
   wrdata p1db.dat v(tx_src) v(ant) v(xdut.xopen.xcore.tx_i) v(xdut.xopen.xcore.ant_i) v(xdut.xopen.vg)

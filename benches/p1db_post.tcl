@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
 source [file join [file dirname [info script]] .. scripts rail_measure.tcl]
 
 set frequency 2.45e9
-set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 800e-9 21 550e-9 22 450e-9 23 800e-9 24 400e-9}
+set steps {0 150e-9 10 150e-9 16 250e-9 17 200e-9 20 800e-9 21 550e-9 22 450e-9 23 800e-9 24 800e-9}
 set window 100e-9
 set drift_limit_mv 10
 set device_limit 1.98

@@ -4,16 +4,18 @@ arundo-switch
 
 arundo-switch is a 2.4 GHz single-pole double-throw transmit/receive switch, built as a
 SKY130 hard macro. One antenna serves the transmitter and the low-noise amplifier of a
-Bluetooth or Zigbee radio. Two 700 µm nfet_01v8 series arms join ant to tx or rx, and two
+Bluetooth or Zigbee radio. Two 500 µm nfet_01v8 series arms join ant to tx or rx, and two
 300 µm shunt arms ground the side that is not in use. Every arm sits in its own deep
 n-well, and its gate and body float on res_high_po resistors so that both follow the RF
 swing. MIM capacitors block DC at the three RF ports, and a trimmed bias generator holds
 the RF nodes behind them at 0.80 V.
 
-The body of an off arm is held at 0 V, so its junctions are reverse biased by the RF node
-bias. The body of an on arm is driven one diode drop above that bias, and the arm runs with
-forward body bias and a lower on-resistance. A mode decode of kit standard cells drives the
-gates and bodies through complementary CMOS drivers.
+The series arms and the TX shunt are driven from an on-chip rail of about 2.25 V, pumped
+from the supply, so an on arm keeps about 1.4 V of gate-source voltage at the lowest
+supply. The body of an off arm is held at 0 V, so its junctions are reverse biased by the
+RF node bias. The body of an on arm is driven one diode drop above that bias, and the arm
+runs with forward body bias and a lower on-resistance. A mode decode of kit standard cells
+drives the gates through level-shifting drivers and the bodies through CMOS drivers.
 
 Modes
 =====

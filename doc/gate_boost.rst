@@ -22,7 +22,13 @@ Blocks
 
 The regulation compares a tap of a res_high_po divider from VG with VB. A PTAT current from bias_ref is sunk from the tap, so the threshold is VB (1 + R1/R2) + I_PTAT R1. VB falls about 0.84 mV/K after trim and the PTAT term rises, so the threshold stays near 2.25 V from -40 to 85 C. VB alone as the reference would spread VG by 14% over temperature, more than the window allows.
 
-The pin en of gate_boost stops the oscillator. The top level ties it to vdd until the macro has a power-down mode.
+The divider is res_high_po (3110 and 2853 µm of 0.35 µm), with MIM capacitors across both resistors so that each pump pulse reaches the tap at once, and one PTAT unit (0.19 µA) is sunk from the tap, which gives VG of about 2.09 VB + 0.6 V. The comparator has a PMOS input pair, so it works with VB at 0 V during start-up, about 2.4 mV of hysteresis at the tap from a few nA injected into its mirror while pumping, and a current-limited third stage. VB reaches it through a 1 µs RC filter. The oscillator is a NAND and four NMOS-starved stages, 6.5 to 17 MHz over the corners. A timer adds eight units of ring current after about 0.6 µs of uninterrupted pumping (17.8 to 52 MHz), for start-up and large load steps. The doubler has 0.15 pF flying capacitors and 5 V devices on every node above VDD. Its output switches' gates are driven from 0 V, an unloaded auxiliary pair drives the refill gates, and a 5 V PMOS diode from VDD precharges VG during the supply ramp.
+
+bias_ref's output iptat is one finger of MN1 with an lvt cascode, its gate filtered from ng by a 0.1 µs RC. No other device of bias_ref changed, and the trim bench still reads 0.80006 V at code 7 at tt.
+
+boost_driver is made of 5 V devices only. Its turn-on waits for an RC of 32 kohm and 62 fF (about 2 ns at fast_hot), while its turn-off passes at once through a NOR of the enable and its delayed copy, so the series arm that turns off always leads. A cross-coupled level shifter on VG drives two pre-drivers that keep the output pair (Mup 40 µm, Mdn 22 µm at L 0.5 µm) from conducting together.
+
+The pin en of gate_boost stops the oscillator and its bias. The top level ties it to vdd until the macro has a power-down mode.
 
 Budget
 ------
@@ -62,3 +68,32 @@ Measurement
 -----------
 
 An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, from an .ic that starts VG at 2.15 V, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over one 40 ns window. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. The compression and switching benches start from the same .ic and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
+
+Block results
+-------------
+
+These figures come from block testbenches of gate_boost with bias_ref, a VB source and C_VG, and of boost_driver with the decode, the extracted core and ideal VB and VBODY. The testbenches are not part of the project. The macro's own figures are in the README and come from the boost, tswitch and idd benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - VG in regulation
+     - 2.255 to 2.311 V over the seven corners
+   * - ripple, tt
+     - 10.4 mV peak to peak (11 to 15 mV at the other corners)
+   * - 4.9 pC drawn at once, hot_crossing and slow_cold
+     - dip to 2.140 and 2.141 V, back above 2.15 V after 179 and 298 ns
+   * - supply current in regulation, tt
+     - 4.15 µA
+   * - largest 1.8 V device voltage of gate_boost, fast_hot
+     - 2.34 V across an NMOS of the ring as en falls
+   * - boost_driver lag of the turn-on, fast_hot
+     - 1.91 ns with VG at 2.40 V (2.18 ns at 2.15 V)
+   * - boost_driver output resistance, slow_cold
+     - 253 ohm pull-up and 121 ohm pull-down with VG at 2.15 V
+   * - boost_driver charge from VG besides the gate's
+     - at most 0.222 pC (fast_hot, 2.40 V)
+   * - boost_driver input capacitance
+     - 19.3 to 22.1 fF

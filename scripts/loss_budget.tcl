@@ -693,7 +693,7 @@ proc write_variant {name benches elements path corner_blocks} {
         set lines [patch_core $lines $schematic $element $path]
     }
     write_file [file join $folder switch_core.spice] "[join [drop_floating $lines] \n]\n"
-    foreach cell {arm_driver bias_ref trim_dac bias_buffer body_bias} {
+    foreach cell {arm_driver boost_driver gate_boost bias_ref trim_dac bias_buffer body_bias} {
         file copy [file join $root build xschem $cell.spice] [file join $folder $cell.spice]
     }
 
@@ -731,7 +731,7 @@ no_liberty = \"a copy of the [join $benches { and }] benches for the loss budget
 
 # switch_core.spice is the patched reduced netlist of the switch core
 \[library\]
-cells = \[\"switch_core\", \"arm_driver\", \"bias_ref\", \"trim_dac\", \"bias_buffer\", \"body_bias\"\]
+cells = \[\"switch_core\", \"arm_driver\", \"boost_driver\", \"gate_boost\", \"bias_ref\", \"trim_dac\", \"bias_buffer\", \"body_bias\"\]
 schematic = \"$relative/{cell}.spice\"
 
 $bench_blocks[join [lsort -unique $corner_blocks] \n\n]

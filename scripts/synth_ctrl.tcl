@@ -9,7 +9,7 @@ yosys setattr -mod -unset keep_hierarchy arundo_ctrl_interlock
 yosys flatten
 yosys opt_clean -purge
 
-# every decode cell drives arm_driver inputs of about 0.28 pF, which x1 cells
+# every decode cell drives driver inputs of about 0.14 to 0.17 pF, which x1 cells
 # charge in several ns at ss, 1.62 V, 85 C
 yosys chtype -map sky130_fd_sc_hd__nor2b_1 sky130_fd_sc_hd__nor2b_4
 yosys chtype -map sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_4

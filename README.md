@@ -1,8 +1,10 @@
 # arundo-switch
 
-arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 700 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
+arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 500 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
 
-The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold. The forward bias is about 0.57 V at slow_cold and falls to about 0.34 V at slow_hot and 0.23 V at fast_hot, where hot junctions would conduct. It pays for the drawn core's parasitics, which cost about 0.6 dB at slow_cold without it.
+The series arms and the TX shunt are driven from VG, a rail of about 2.25 V that the charge pump gate_boost makes from the supply, through level-shifting drivers of 5 V devices (boost_driver). An on arm therefore keeps about 1.4 V of gate-source voltage at 1.62 V supply, where it had 0.82 V with its gate at VDD. The RX shunt's source sits at 0 V, so it keeps its driver on VDD. The regulation compares a divider of VG with VB, and a PTAT current from the reference cancels VB's fall with temperature (doc/gate_boost.rst).
+
+The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold.
 
 ```
      tx_en rx_en                         trim[3:0]
@@ -10,10 +12,15 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
   +----v-----v---+    +-----------+   +------v-----+   +-------------+
   | arundo_ctrl  |    | bias_ref  |-->| trim_dac   |-->| bias_buffer |--+-- VB --/\/\ R_T -- vbias_test
   | (kit cells)  |    | start-up  |-->|------------|-->| (ibias)     |  |
-  +------+-------+    +-----------+   +------------+   +-------------+  +--[body_bias]--+-- VBODY (C_BODY)
-         | arm enables (active low)                                                     |
-  +------v--------------------------------------------------------------+               |
-  | arm_driver x4 gate (0 or VDD)   arm_driver x3 body (0 or VBODY) <----+---------------+
+  +------+-------+    +-----+-----+   +------------+   +-------------+  +--[body_bias]--+-- VBODY (C_BODY)
+         |                  | iptat                                     |               |
+         |            +-----v------+                                    |               |
+         |            | gate_boost |<-----------------------------------+               |
+         |            +-----+------+-- VG (C_VG)                                        |
+         | arm enables      |                                                           |
+  +------v------------------v-------------------------------------------+               |
+  | boost_driver x3 gate (0 or VG)   arm_driver rx shunt gate (0 or VDD) |               |
+  | arm_driver x3 body (0 or VBODY) <------------------------------------+---------------+
   +------+--------------------------------------------------------------+
          | through R_G and R_BODY inside switch_core
   tx o--||--tx_i--[series TX]--ant_i--[series RX]--rx_i--||--+--o rx
@@ -223,15 +230,16 @@ The run times below are wall-clock seconds of one bench at one corner, from the 
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
-| function | transient from a 1 µs supply ramp; -10 dBm tone at tx from 12.0 µs, once vbody has settled, and a mode change to receive at 12.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run | worst_loss_db | 46 to 52 |
-| il | AC, 2.4 to 2.5 GHz, each mode | tx_loss_db, rx_loss_db | 3 to 4 |
-| iso | AC, 2.4 to 2.5 GHz, transmit | isolation_db | 3 to 5 |
+| function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | see below |
+| il | transient in each mode from an .ic of 2.15 V on VG with the pump running, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 20 to 60 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | see below |
+| iso | transient in transmit, the same tones and window as il | isolation_db | see below |
 | p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 422 to 516 |
 | tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 555 to 640 |
 | trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 6 to 10 |
 | pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 3 to 5 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 16 to 22 |
 | idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 7 |
+| boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | see below |
 | model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 1 to 2 |
 | flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 56 for the whole flow |
 | logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 |
