@@ -24,3 +24,14 @@ The first transient loss bench silenced its tx tones for the receive run with al
 device parameter, left all five tx tones on, and their leak through the off TX arm into
 rx read as 0.2 dB less receive loss than the AC analysis (1.246 against 1.447 dB at tt).
 With one alter line a source the two agree within 0.003 dB.
+
+With gate_boost in the macro, the function bench's operating point at ss, 1.62 V, -40 C
+landed the reference in its zero state (VB 0.19 V), so the bench gave no figure, while il
+and iso at the same corner found the live state. Stepping the temperature in 25 C steps,
+stepping the supply and a .nodeset of the reference's nodes all left it there. With gmin at
+1e-15 S in place of 1e-12 S across every junction the live state is found (VB 0.8497 V),
+and the function bench uses that gmin.
+
+With the boosted gates the compression point moved up to about 23 dBm at fast_hot, so the
+24 dBm hold, then 400 ns, set the figure, and its bias still drifted 11 mV across its
+reading window: p1db gave no figure. 24 dBm is now held 800 ns like 23 dBm.
