@@ -151,8 +151,12 @@ Electrical characteristics
 ==========================
 
 The figures below are the minimum, typical (tt) and maximum over the seven corners of the
-sign-off, all from ``signoff run signoff/arundo.toml`` in the CI run of commit aa0dc1d
-(``.ci/run`` in a fresh clone, 25 December 2026). The corners are listed below.
+sign-off. The rows of insertion loss, tone loss, power-up settling, isolation and the gate
+rail come from ``signoff sim`` runs of the design with the gate rail (commit 2f33cab, the
+gate rail's rows on commits 35587aa and 345a12d, named in the README). The other rows are
+from ``signoff run signoff/arundo.toml`` in the CI run of commit aa0dc1d, before the gate
+rail, and were not run again at every corner on the present design. The corners are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -216,27 +220,39 @@ every bench first trims VB at 27 C and 1.62 V.
      - Limit
    * - Insertion loss, tx to ant (dB)
      - transmit, 2.4 to 2.5 GHz, worst in band, DC blocks included
-     - 1.34 (fast_hot)
-     - 1.35
-     - 1.64 (hot_crossing)
+     - 1.05 (ff_res_high)
+     - 1.12
+     - 1.23 (hot_crossing)
      - at most 1.8
    * - Insertion loss, ant to rx (dB)
      - receive, as above
-     - 1.44 (fast_hot)
-     - 1.45
-     - 1.77 (hot_crossing)
+     - 1.13 (ff_res_high)
+     - 1.21
+     - 1.32 (hot_crossing)
      - at most 1.8
    * - Tone loss of the whole macro from power-up (dB)
-     - supply ramp of 1 µs, -10 dBm at 2.45 GHz in transmit, then receive read 100 ns after the change
-     - 1.43 (fast_hot)
-     - 1.44
-     - 1.79 (ss_res_low)
+     - supply ramp of 1 µs, -10 dBm at 2.45 GHz in transmit from 20 µs, then receive read 100 ns after the change
+     - 1.11 (ff_res_high)
+     - 1.19
+     - 1.32 (hot_crossing)
      - at most 1.8
+   * - Power-up to the transmit loss within 0.1 dB of its settled value (µs)
+     - supply at 90% to the first of 60 ns bursts every 2 µs that stays within 0.1 dB of the reading at 20 µs
+     - 3.1 (fast_hot)
+     - 5.1
+     - 11.1 (slow_cold)
+     - 
+   * - Gate rail VG in steady transmit (V)
+     - 11 to 13 µs after the supply reached 90%
+     - 2.08 (slow_cold)
+     - 2.28 to 2.30
+     - 2.69 (fast_hot)
+     - 2.15 to 2.40 (own row, missed at slow_cold and fast_hot)
    * - Isolation, tx to rx (dB)
-     - transmit, 2.4 to 2.5 GHz, worst in band
-     - 32.9 (slow_hot)
-     - 34.4
-     - 35.1 (ff_res_high)
+     - transmit, 2.4 to 2.5 GHz, worst in band; ff_res_high not run
+     - 35.0 (slow_hot)
+     - 36.6
+     - 36.6 (tt)
      - at least 25
    * - Input P1dB, tx to ant (dBm)
      - transmit, 2.45 GHz, vdd 1.62 V, each power held until the bias has settled
@@ -322,6 +338,15 @@ every bench first trims VB at 27 C and 1.62 V.
      - 0.0083
      - 0.0110 (ss_res_low)
      - at most 0.3
+
+The gate rail's ripple reaches the on arms' gates through R_G and modulates their
+resistance. The core bench at hot_crossing (``signoff sim signoff/arundo_core.toml core``
+with the gate source at 2.15 and 2.25 V, on a copy of commit 1483e08) gives a receive loss
+of 1.2494 and 1.2309 dB, a sensitivity of -0.185 dB/V. The ripple in regulation is 13.1 mV
+peak to peak at tt and at most 33 mV at slow_hot and fast_hot (boost bench), so the loss
+moves by at most ±3 mdB at the pump's rate of 6.5 to 17 MHz, an amplitude modulation whose
+sidebands lie about 75 dBc under the carrier at worst and 83 dBc at tt. This is an
+estimate from the loss's sensitivity alone; the phase modulation was not computed.
 
 The trimmed bias falls with temperature by about 0.84 mV/K, from about 0.855 V at -40 C to
 0.750 V at 85 C at tt, by design: the lower bias at 85 C gives the hot on arms more

@@ -34,22 +34,23 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from the CI run of commit aa0dc1d (`.ci/run` in a fresh clone with an empty home, 25 December 2026). In it `signoff run signoff/arundo_core.toml` ended in SIGNOFF PASS and `signoff run signoff/arundo.toml` in SIGNOFF OPEN, whose only open item is the project's own turn-off row (`signoff/pending`), and every planted fault was caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction (`make extract`, below), and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. signoff words such a figure "on the schematic", because not every block of the bench is drawn. model_agreement compares the branch model with the same reduced core. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low, where the loss is highest. ss_res_low and ff_res_high cross passives against transistors (ss with res and cap low, ff with res and cap high, 1.62 V, 27 C). The CI run of commit addbefe, the same design with its documents and plots, gave the same figures and verdicts. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+The figures below come from runs of `signoff sim` and `signoff run` in the work tree on 25 December 2026, on the design of commit 2f33cab (the gate rail, the boost drivers and the resized core), which the later commits change only in benches, time-outs and documents as noted. The function figure at slow_cold is from the bench with gmin at 1e-15 S (commit 345a12d), because with the default gmin its operating point at that corner found the reference's zero state (doc/notes/bench_faults.rst). The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). A clean-clone `.ci/run` of the final commit was started but had not finished when this was written, and the compression and switching benches were not run at every corner on the final decks; the CI run's own log gives the figures that sign the design off.
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
-|---|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 | 1.44 | 1.78 | 1.43 | 1.67 | 1.77 | 1.79 | 1.60 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.35 | 1.54 | 1.34 | 1.55 | 1.64 | 1.64 | 1.50 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 | 1.45 | 1.65 | 1.44 | 1.67 | 1.77 | 1.76 | 1.60 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 34.4 | 34.3 | 34.1 | 32.9 | 33.0 | 33.6 | 35.1 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.4 | 22.9 | 21.8 | 22.6 | 22.6 | 22.9 | 22.0 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
-| switching time, worst output that turns on (ns) | at most 50 | 8.0 | 19.8 | 6.7 | 12.4 | 10.4 | 12.0 | 11.6 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
-| turn-off time, worst output that turns off, to within 0.5 dB of its own final level (ns) | at most 50 (own row, pending) | 19 | 243 | 12 | 37 | 28 | 62 | 90 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
-| bias after trim, 27 C, 1.62 V (V) | 0.776 to 0.824 | 0.800 | 0.796 | 0.804 | 0.796 | 0.796 | 0.796 | 0.804 | trim | switch core reduced from its extraction with wire resistance, the rest schematic |
-| buffer phase margin (degrees) | at least 55 | 67.8 | 81.7 | 58.9 | 68.4 | 67.6 | 72.9 | 68.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic |
-| start-up, worst of a 1 µs and a 100 µs ramp (µs) | at most 20 | 7.0 | 13.8 | 8.6 | 9.5 | 7.6 | 8.0 | 8.4 | startup | switch core reduced from its extraction with wire resistance, the rest schematic |
-| static supply current, worst mode (µA) | at most 60 at tt | 22.6 |  |  |  |  |  |  | idd | switch core reduced from its extraction with wire resistance, the rest schematic |
-| branch model against transistors, worst loss difference over the band and both modes (dB) | at most 0.3 | 0.008 | 0.010 | 0.007 | 0.008 | 0.007 | 0.011 | 0.005 | model | model, against the switch core reduced from its extraction with wire resistance |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.21 | 1.25 | 1.32 | 1.28 | 1.11 | function |
+| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 5.1 | 11.1 | 3.1 | 7.1 | 5.1 | 5.1 | 5.1 | function |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.12 | 1.09 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.21 | 1.18 | 1.25 | 1.26 | 1.32 | 1.29 | 1.13 | il |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.3 | 36.4 | 35.0 | 35.1 | 35.7 | see CI | iso |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | see CI | see CI | see CI | see CI | see CI | 22.4 | p1db |
+| VG, steady transmit 11 to 13 µs after power-up (V) | 2.15 to 2.40 (own rows) | 2.28 to 2.30 | 2.08 to 2.21 | 2.65 to 2.69 | 2.20 to 2.23 | 2.24 to 2.25 | 2.25 to 2.26 | 2.26 to 2.28 | boost |
+| VG ripple peak to peak (mV) | at most 20 at tt (own row) | 13.1 | | | | | | | boost |
+| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.22 | 2.15 | 2.32 | 2.17 | 2.17 | 2.18 | 2.21 | boost |
+| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 6.7 | 11.6 | never by 14 | 9.6 | 7.4 | 7.5 | 8.2 | boost |
+| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 | 1.62 | 1.62 | boost |
+
+The boost figures at tt, slow_cold and hot_crossing are from `signoff sim signoff/arundo.toml boost` on commit 35587aa with the gate_boost of commit 8b60639 (the same netlists), and those at the other corners from the same bench on commit 345a12d. The rows vg_steady_high, vg_steady_low, vg_ready, boost_device_voltage and core_device_voltage are missed at the corners named in signoff/pending. At fast_hot the bias buffer's own power-up overshoot (VB 1.50 V 1.5 µs after the ramp, as before the gate rail) lifts the regulation threshold with it, and VG reaches 2.84 V and decays only through its divider. At slow_cold the reference and VB start slowly and the rail follows them. The largest 1.8 V device voltage of gate_boost reads tens of volts at a stack node of the pump's gate drive that has no DC path, so that row has no meaningful figure yet. The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.32 dB at hot_crossing, against 1.77 dB before the gate rail.
 
 | Logic row | Limit | Result | Bench | Netlist |
 |---|---|---|---|---|
@@ -259,6 +260,6 @@ The testbench first holds both requests unknown and then defines them towards ea
 
 These figures are from the logic bench in the CI run of commit aa0dc1d. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
 
-The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 21 µm long in place of 12 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. vss_pin_on_ring (tests/faults/vss_pin_on_ring.patch) puts the vss label back on the far corner of the substrate ring, so the RX shunt's sources reach the pin only through the ring's metal and core_isolation must fail. In the CI run of commit aa0dc1d every fault was caught: bias_trim read 0.682 to 0.689 V, LVS reported the resistor's length, model_agreement was 21.9 to 22.6 dB, logic_bench counted 720 failures, core_isolation fell to 23.4 to 24.1 dB and loss_difference_db rose to 0.19 to 0.20 dB.
+The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 63 µm long in place of 36 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. vss_pin_on_ring (tests/faults/vss_pin_on_ring.patch) puts the vss label back on the far corner of the substrate ring, so the RX shunt's sources reach the pin only through the ring's metal and core_isolation must fail. flying_cap_unit (tests/faults/flying_cap_unit.patch) draws gate_boost's two flying capacitors 27 µm a side, the size of a decoupling unit, in place of 8.7 µm, so each pump pulse puts about ten times the charge on C_VG and vg_ripple must fail at tt; `signoff sim signoff/arundo.toml boost --corner tt` on a copy with the patch applied read 40.46 mV against 20 mV. In `signoff run signoff/arundo_core.toml` on the resized core (commit a2d8659) rg_rxs_length was reported by LVS, core_isolation fell to 24.45 to 25.32 dB under vss_pin_on_ring (under 25 dB at three of the four corners) and loss_difference_db rose to 0.221 to 0.231 dB under reduced_wires_dropped. Before the gate rail, in the CI run of commit aa0dc1d, every fault was caught: bias_trim read 0.682 to 0.689 V, LVS reported the resistor's length, model_agreement was 21.9 to 22.6 dB, logic_bench counted 720 failures, core_isolation fell to 23.4 to 24.1 dB and loss_difference_db rose to 0.19 to 0.20 dB.
 
 The design review and its results are in doc/design_review.rst, and each design failure met on the way has a note in doc/notes.
