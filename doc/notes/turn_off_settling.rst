@@ -63,3 +63,10 @@ confirmed by a run with vbody held.
 No fix has been tried. A deeper off level, from a stronger TX shunt or a second shunt at
 ant_i in receive, would shrink the creep in absolute terms, and a faster vbody recovery
 would shorten it. The row stands in signoff/pending with its figures.
+
+With the TX shunt driven to the gate rail, tx_i is held firmly and the ant output no longer
+follows VBODY's refill. In the driver's own switching runs, with a stand-in rail at 2.15 and
+2.40 V in a copy of the switching bench, every output that turns off settled within 0.5 dB
+of its final level within 12.5 to 23.1 ns (slow_cold 23.1 ns, against 243 ns before), so
+the own turn-off row left the pending list. The product's switching bench gives the figure
+with the real rail in the CI run.
