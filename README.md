@@ -36,19 +36,19 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 The figures below come from runs of `signoff sim` and `signoff run` in the work tree on 25 December 2026, on the design of commit 2f33cab (the gate rail, the boost drivers and the resized core), which the later commits change only in benches, time-outs and documents as noted. The function figure at slow_cold is from the bench with gmin at 1e-15 S (commit 345a12d), because with the default gmin its operating point at that corner found the reference's zero state (doc/notes/bench_faults.rst). The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). A clean-clone `.ci/run` of commit 1483e08 (empty home) gave SIGNOFF PASS on arundo_core.toml and the same il, iso and function figures at all seven corners (isolation at ff_res_high from it), but had not finished the macro's sign-off when this was written, and the compression and switching benches were not run at every corner on the final decks; the CI run's own log gives the figures that sign the design off.
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench |
-|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.21 | 1.25 | 1.32 | 1.28 | 1.11 | function |
-| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 5.1 | 11.1 | 3.1 | 7.1 | 5.1 | 5.1 | 5.1 | function |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.12 | 1.09 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.21 | 1.18 | 1.25 | 1.26 | 1.32 | 1.29 | 1.13 | il |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.3 | 36.4 | 35.0 | 35.1 | 35.7 | 37.1 | iso |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | see CI | 23.1 | see CI | see CI | see CI | 22.4 | p1db |
-| VG, steady transmit 11 to 13 µs after power-up (V) | 2.15 to 2.40 (own rows) | 2.28 to 2.30 | 2.08 to 2.21 | 2.65 to 2.69 | 2.20 to 2.23 | 2.24 to 2.25 | 2.25 to 2.26 | 2.26 to 2.28 | boost |
-| VG ripple peak to peak (mV) | at most 20 at tt (own row) | 13.1 | | | | | | | boost |
-| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.22 | 2.15 | 2.32 | 2.17 | 2.17 | 2.18 | 2.21 | boost |
-| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 6.7 | 11.6 | never by 14 | 9.6 | 7.4 | 7.5 | 8.2 | boost |
-| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 | 1.62 | 1.62 | boost |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.21 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
+| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 5.1 | 11.1 | 3.1 | 7.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.12 | 1.09 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.21 | 1.18 | 1.25 | 1.26 | 1.32 | 1.29 | 1.13 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.3 | 36.4 | 35.0 | 35.1 | 35.7 | 37.1 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | see CI | 23.1 | see CI | see CI | see CI | 22.4 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG, steady transmit 11 to 13 µs after power-up (V) | 2.15 to 2.40 (own rows) | 2.28 to 2.30 | 2.08 to 2.21 | 2.65 to 2.69 | 2.20 to 2.23 | 2.24 to 2.25 | 2.25 to 2.26 | 2.26 to 2.28 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG ripple peak to peak (mV) | at most 20 at tt (own row) | 13.1 | | | | | | | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.22 | 2.15 | 2.32 | 2.17 | 2.17 | 2.18 | 2.21 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 6.7 | 11.6 | never by 14 | 9.6 | 7.4 | 7.5 | 8.2 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 | 1.62 | 1.62 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
 
 P1dB at fast_hot is from `signoff sim signoff/arundo.toml p1db --corner fast_hot` on commit 345a12d, whose 24 dBm hold of 800 ns keeps that window's bias drift at 7.0 mV (with the earlier 400 ns hold it drifted 11 mV and gave no figure). The boost figures at tt, slow_cold and hot_crossing are from `signoff sim signoff/arundo.toml boost` on commit 35587aa with the gate_boost of commit 8b60639 (the same netlists), and those at the other corners from the same bench on commit 345a12d. The rows vg_steady_high, vg_steady_low, vg_ready, boost_device_voltage and core_device_voltage are missed at the corners named in signoff/pending. At fast_hot the bias buffer's own power-up overshoot (VB 1.50 V 1.5 µs after the ramp, as before the gate rail) lifts the regulation threshold with it, and VG reaches 2.84 V and decays only through its divider. At slow_cold the reference and VB start slowly and the rail follows them. The largest 1.8 V device voltage of gate_boost reads tens of volts at a stack node of the pump's gate drive that has no DC path, so that row has no meaningful figure yet. The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.32 dB at hot_crossing, against 1.77 dB before the gate rail.
 
