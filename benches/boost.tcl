@@ -89,6 +89,10 @@ set num_threads=1
 .include $root/benches/trim_search.inc
 if \$bias_live = 1
   save [join $saves]
+  * Gear integration: under the trapezoidal rule the gates' nodes rang from step to step after
+  * each edge (gate_a read 1.49, 1.95, 1.68 and 1.87 V in four steps at tt), which the device
+  * voltages took for kicks past the rails
+  option method=gear
   tran 100p [format %.6gu [expr {$stop * 1e6}]] 0 2n
   let time_points = length(time)
   print time_points

@@ -39,10 +39,6 @@ rl_rx rx 0 50
 
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
-* With the default gmin of 1e-12 S across every junction, the corner's operating point at
-* ss, 1.62 V, -40 C landed the reference in its zero state in this deck.
-.option gmin=1e-15
-
 .control
 .include trim_search.inc
 if $bias_live = 1

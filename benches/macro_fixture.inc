@@ -13,3 +13,8 @@ cprobe vbias_test 0 100p
 
 * temperature sensor for the trim search, tied to nothing of the macro
 btemp temp_sense 0 v=temper
+
+* With the default gmin of 1e-12 S across every junction, the operating point at ss, 1.62 V,
+* -40 C landed the reference in its zero state in the function deck and, after a change of
+* the gate rail's filter, in the boost deck; every macro bench uses 1e-15 S
+.option gmin=1e-15

@@ -20,8 +20,9 @@ xgate_rxs series_rx_n g_rxs vg vdd vss boost_driver
 xgate_txh shunt_tx_n g_txh vg vdd vss boost_driver
 xgate_rxh shunt_rx_n g_rxh vdd vss arm_driver
 
-* gate rail, about 2.25 V; a change into receive draws about 4 pC, 0.1 V on 40 pF
-xboost vdd iptat vb vg vdd vss gate_boost
+* gate rail, about 2.25 V; a change into receive draws about 4 pC, 0.1 V on 40 pF; its
+* threshold follows vset, which leads VB at power-up by the buffer's slew
+xboost vdd iptat vset vg vdd vss gate_boost
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * body drivers, high level from the vbody reservoir

@@ -304,3 +304,222 @@ N 1200 -220 1200 -190 {lab=out}
 C {devices/lab_pin.sym} 1200 -190 0 1 {name=l_C1_c1 sig_type=std_logic lab=out}
 T {about 4 pF, unity gain
 near 0.55 MHz at tt} 1310 -260 0 0 0.2 0.2 {}
+T {start-up hold: while the buffer has no bias, x is pulled to vdd and out to vss, so VB cannot follow the supply ramp} 1800 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -600 0 0 {name=M10
+W=2
+L=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 -630 1920 -660 {lab=nbar}
+C {devices/lab_pin.sym} 1920 -660 0 1 {name=l_M10_D sig_type=std_logic lab=nbar}
+N 1880 -600 1840 -600 {lab=nb}
+C {devices/lab_pin.sym} 1840 -600 0 0 {name=l_M10_G sig_type=std_logic lab=nb}
+N 1920 -570 1920 -540 {lab=vss}
+C {devices/lab_pin.sym} 1920 -540 0 1 {name=l_M10_S sig_type=std_logic lab=vss}
+N 1920 -600 1960 -600 {lab=vss}
+C {devices/lab_pin.sym} 1960 -600 0 1 {name=l_M10_B sig_type=std_logic lab=vss}
+T {copy of M2 twice, sinks 1 uA once the bias runs} 1840 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -600 0 0 {name=M11A
+W=0.42
+L=20
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 2220 -630 2220 -660 {lab=vdd}
+C {devices/lab_pin.sym} 2220 -660 0 1 {name=l_M11A_S sig_type=std_logic lab=vdd}
+N 2180 -600 2140 -600 {lab=vss}
+C {devices/lab_pin.sym} 2140 -600 0 0 {name=l_M11A_G sig_type=std_logic lab=vss}
+N 2220 -570 2220 -540 {lab=nbar1}
+C {devices/lab_pin.sym} 2220 -540 0 1 {name=l_M11A_D sig_type=std_logic lab=nbar1}
+N 2220 -600 2260 -600 {lab=vdd}
+C {devices/lab_pin.sym} 2260 -600 0 1 {name=l_M11A_B sig_type=std_logic lab=vdd}
+T {weak pull-up,} 2140 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -400 0 0 {name=M11B
+W=0.42
+L=20
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 2220 -430 2220 -460 {lab=nbar1}
+C {devices/lab_pin.sym} 2220 -460 0 1 {name=l_M11B_S sig_type=std_logic lab=nbar1}
+N 2180 -400 2140 -400 {lab=vss}
+C {devices/lab_pin.sym} 2140 -400 0 0 {name=l_M11B_G sig_type=std_logic lab=vss}
+N 2220 -370 2220 -340 {lab=nbar2}
+C {devices/lab_pin.sym} 2220 -340 0 1 {name=l_M11B_D sig_type=std_logic lab=nbar2}
+N 2220 -400 2260 -400 {lab=vdd}
+C {devices/lab_pin.sym} 2260 -400 0 1 {name=l_M11B_B sig_type=std_logic lab=vdd}
+T {0.06 to 0.24 uA over the corners} 2140 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -200 0 0 {name=M11C
+W=0.42
+L=20
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 2220 -230 2220 -260 {lab=nbar2}
+C {devices/lab_pin.sym} 2220 -260 0 1 {name=l_M11C_S sig_type=std_logic lab=nbar2}
+N 2180 -200 2140 -200 {lab=vss}
+C {devices/lab_pin.sym} 2140 -200 0 0 {name=l_M11C_G sig_type=std_logic lab=vss}
+N 2220 -170 2220 -140 {lab=nbar}
+C {devices/lab_pin.sym} 2220 -140 0 1 {name=l_M11C_D sig_type=std_logic lab=nbar}
+N 2220 -200 2260 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2260 -200 0 1 {name=l_M11C_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -600 0 0 {name=CK
+W=4
+L=4
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 2500 -630 2500 -660 {lab=nbar}
+C {devices/lab_pin.sym} 2500 -660 0 1 {name=l_CK_c0 sig_type=std_logic lab=nbar}
+N 2500 -570 2500 -540 {lab=vdd}
+C {devices/lab_pin.sym} 2500 -540 0 1 {name=l_CK_c1 sig_type=std_logic lab=vdd}
+T {about 35 fF, holds nbar up during a fast ramp} 2440 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=M12
+W=0.42
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2520 -330 2520 -360 {lab=gpu}
+C {devices/lab_pin.sym} 2520 -360 0 1 {name=l_M12_D sig_type=std_logic lab=gpu}
+N 2480 -300 2440 -300 {lab=nbar}
+C {devices/lab_pin.sym} 2440 -300 0 0 {name=l_M12_G sig_type=std_logic lab=nbar}
+N 2520 -270 2520 -240 {lab=vss}
+C {devices/lab_pin.sym} 2520 -240 0 1 {name=l_M12_S sig_type=std_logic lab=vss}
+N 2520 -300 2560 -300 {lab=vss}
+C {devices/lab_pin.sym} 2560 -300 0 1 {name=l_M12_B sig_type=std_logic lab=vss}
+T {inverter} 2440 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -100 0 0 {name=M13
+W=0.42
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N 2520 -130 2520 -160 {lab=vdd}
+C {devices/lab_pin.sym} 2520 -160 0 1 {name=l_M13_S sig_type=std_logic lab=vdd}
+N 2480 -100 2440 -100 {lab=nbar}
+C {devices/lab_pin.sym} 2440 -100 0 0 {name=l_M13_G sig_type=std_logic lab=nbar}
+N 2520 -70 2520 -40 {lab=gpu}
+C {devices/lab_pin.sym} 2520 -40 0 1 {name=l_M13_D sig_type=std_logic lab=gpu}
+N 2520 -100 2560 -100 {lab=vdd}
+C {devices/lab_pin.sym} 2560 -100 0 1 {name=l_M13_B sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -600 0 0 {name=M14
+W=2
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 2820 -630 2820 -660 {lab=vdd}
+C {devices/lab_pin.sym} 2820 -660 0 1 {name=l_M14_S sig_type=std_logic lab=vdd}
+N 2780 -600 2740 -600 {lab=gpu}
+C {devices/lab_pin.sym} 2740 -600 0 0 {name=l_M14_G sig_type=std_logic lab=gpu}
+N 2820 -570 2820 -540 {lab=x}
+C {devices/lab_pin.sym} 2820 -540 0 1 {name=l_M14_D sig_type=std_logic lab=x}
+N 2820 -600 2860 -600 {lab=vdd}
+C {devices/lab_pin.sym} 2860 -600 0 1 {name=l_M14_B sig_type=std_logic lab=vdd}
+T {turns M7 off while unbiased} 2740 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=M15
+W=2
+L=0.5
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2820 -330 2820 -360 {lab=out}
+C {devices/lab_pin.sym} 2820 -360 0 1 {name=l_M15_D sig_type=std_logic lab=out}
+N 2780 -300 2740 -300 {lab=nbar}
+C {devices/lab_pin.sym} 2740 -300 0 0 {name=l_M15_G sig_type=std_logic lab=nbar}
+N 2820 -270 2820 -240 {lab=vss}
+C {devices/lab_pin.sym} 2820 -240 0 1 {name=l_M15_S sig_type=std_logic lab=vss}
+N 2820 -300 2860 -300 {lab=vss}
+C {devices/lab_pin.sym} 2860 -300 0 1 {name=l_M15_B sig_type=std_logic lab=vss}
+T {holds VB at 0 V while unbiased} 2740 -225 0 0 0.2 0.2 {}

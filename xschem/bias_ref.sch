@@ -539,3 +539,15 @@ C {devices/lab_pin.sym} 1700 730 0 1 {name=l113 sig_type=std_logic lab=ng_filt}
 N 1700 810 1700 830 {lab=vss}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {ptat output} 1320 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CK
+W=6
+L=6
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 3000 -30 3000 -60 {lab=su}
+C {devices/lab_pin.sym} 3000 -60 0 1 {name=l_CK_c0 sig_type=std_logic lab=su}
+N 3000 30 3000 60 {lab=vdd}
+C {devices/lab_pin.sym} 3000 60 0 1 {name=l_CK_c1 sig_type=std_logic lab=vdd}
+T {about 80 fF: the supply ramp kicks su, so the reference starts during a 1 us ramp; MS3 discharges it once ng rises} 2940 75 0 0 0.2 0.2 {}

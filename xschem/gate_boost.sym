@@ -17,9 +17,9 @@ T {en} -75 -56 0 0 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=ibias dir=inout}
 L 7 -100 -30 -80 -30 {}
 T {ibias} -75 -36 0 0 0.2 0.2 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vb dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=vset dir=in}
 L 7 -100 -10 -80 -10 {}
-T {vb} -75 -16 0 0 0.2 0.2 {}
+T {vset} -75 -16 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vg dir=inout}
 L 7 -100 10 -80 10 {}
 T {vg} -75 4 0 0 0.2 0.2 {}

@@ -30,7 +30,10 @@ landed the reference in its zero state (VB 0.19 V), so the bench gave no figure,
 and iso at the same corner found the live state. Stepping the temperature in 25 C steps,
 stepping the supply and a .nodeset of the reference's nodes all left it there. With gmin at
 1e-15 S in place of 1e-12 S across every junction the live state is found (VB 0.8497 V),
-and the function bench uses that gmin.
+and the function bench used that gmin. After the gate rail's filter was shortened, the boost
+deck's operating point at the same corner found the zero state too (trim search at 27 C live,
+iref 0 at -40 C), so the gmin of 1e-15 S moved into the fixture that every macro bench
+includes.
 
 With the boosted gates the compression point moved up to about 23 dBm at fast_hot, so the
 24 dBm hold, then 400 ns, set the figure, and its bias still drifted 11 mV across its

@@ -26,8 +26,28 @@ A kit pd2nw diode used to precharge VG gave a reverse current quantised in steps
 8 µA in ngspice, so the block's average supply current came out negative. A 5 V PMOS diode
 from VDD precharges VG instead.
 
-Still open: in the block testbench at fast_hot, charge injection lifts weak internal nodes
-0.1 to 0.36 V past the rails, 2.34 V across a 1.8 V NMOS as en falls. In the macro, the
-bias buffer's own power-up overshoot (VB at 1.50 V 1.5 µs after the ramp at fast_hot,
-0.79 V only at 8 µs, as before the gate rail) raises the regulation threshold with it, and
-VG reaches 2.84 V. The block testbench's VB had no such overshoot.
+In the macro, the bias buffer's own power-up overshoot (VB at 1.50 V 1.5 µs after the ramp
+at fast_hot, 0.79 V only at 8 µs, as before the gate rail) raised the regulation threshold
+with it, and VG reached 2.84 V and stayed at 2.57 to 2.64 V in the steady window. The
+reference started only 0.7 µs after the ramp, and until the buffer had its bias, its second
+stage's gate followed VB through the compensation capacitor and kept the output PMOS on. A
+capacitor from VDD to bias_ref's start-up node now starts the reference during the ramp, and
+the buffer holds its second stage off and VB at 0 V until its bias runs. VB then rose without
+overshoot, but at slow_cold only at 6 to 8 µs, and VG entered its window at 14 µs. The
+comparator now takes vset, which leads VB by about 3 µs there, through a 0.3 µs filter in
+place of 1 µs, and a native NMOS follower precharges VG to 1.2 V in place of a PMOS diode's
+0.9 V, so VG enters its window at 9.6 µs at slow_cold and 3.9 µs at fast_hot, where it now
+holds 2.33 to 2.34 V (boost bench at every corner, on the netlists of this change).
+
+With the default gmin the boost deck's operating point at slow_cold then found the
+reference's zero state, as the function deck had; every macro bench now uses gmin 1e-15 S
+(doc/notes/bench_faults.rst).
+
+Still open: internal stack nodes of gate_boost's 1.8 V logic float while their stack is off,
+and the gates' edges kick them. In the macro the boost bench read 35 V at fast_hot at the gate
+drive's NAND. Most of that was the trapezoidal rule ringing from step to step after each edge
+(gate_a read 1.49, 1.95, 1.68 and 1.87 V in four steps at tt); the bench now integrates with
+Gear. Capacitors of 10 to 50 fF on eight such nodes leave 2.159 V at fast_hot (1.955 V at tt):
+gate_a overshoots the supply by 29 mV at its rising edge while its stack node dips to -0.18 V
+as phase_a falls, and the timer inverter's output overshoots to 1.993 V. 5 V devices for that
+logic are the fix left.
