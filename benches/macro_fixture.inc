@@ -18,3 +18,15 @@ btemp temp_sense 0 v=temper
 * -40 C landed the reference in its zero state in the function deck and, after a change of
 * the gate rail's filter, in the boost deck; every macro bench uses 1e-15 S
 .option gmin=1e-15
+
+* The gate rail's pump is held off in every operating point, and so at the start of every
+* transient, by its enable's inverter output tied to VDD through a 1 ohm switch that opens at
+* 1 ns. With the pump's enable on, the operating point puts its ring at the unstable balance of
+* its five stages: at ss, 1.62 V, -40 C no operating point converged, and ngspice's transient
+* fallback left VB at 0.771 V in place of 0.850 V, or the reference in its zero state. With the
+* pump held off every corner converges directly. VB and the reference current
+* are the same with the pump held off (0.84973 V and 0.9229 uA at that corner on the loss
+* bench, both ways).
+vpump_hold pump_hold 0 dc 1 pwl(0 1 1n 1 1.001n 0)
+spump_hold xdut.xopen.xboost.en_n vdd pump_hold 0 pump_hold_switch
+.model pump_hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15

@@ -340,13 +340,18 @@ every bench first trims VB at 27 C and 1.62 V.
      - at most 0.3
 
 The gate rail's ripple reaches the on arms' gates through R_G and modulates their
-resistance. The core bench at hot_crossing (``signoff sim signoff/arundo_core.toml core``
-with the gate source at 2.15 and 2.25 V, on a copy of commit 1483e08) gives a receive loss
-of 1.2494 and 1.2309 dB, a sensitivity of -0.185 dB/V. The ripple in regulation is 13.1 mV
-peak to peak at tt and at most 33 mV at slow_hot and fast_hot (boost bench), so the loss
-moves by at most ±3 mdB at the pump's rate of 6.5 to 17 MHz, an amplitude modulation whose
-sidebands lie about 75 dBc under the carrier at worst and 83 dBc at tt. This is an
-estimate from the loss's sensitivity alone; the phase modulation was not computed.
+resistance. The core bench at tt (``signoff sim signoff/arundo_core.toml core --corner tt``
+on commit 8e373e3, with its gate source at 2.15 and 2.25 V in a copy of the deck) gives a
+receive loss of 1.1200 and 1.1058 dB at 2.44 GHz, a sensitivity of -0.14 dB/V, and a phase
+of -11.488 and -11.458 degrees, 0.30 degrees/V. The boost bench at tt (``signoff sim
+signoff/arundo.toml boost`` on the netlists of commit 8e373e3 with the fixture's pump hold)
+reads a ripple of 16.4 mV peak to peak in regulation. The ripple is set by the regulation's
+bursts, not by the oscillator's 6.5 to 17 MHz: a Fourier transform of VG over 11 to 13 µs of
+that run has its largest line, 3.8 mV, at about 1 MHz (0.5 MHz resolution). That line
+modulates the loss by 0.53 mdB and the phase by 20 µrad, sidebands of 3.1e-5 and 1.0e-5 of
+the carrier, so the spur lies about 88 dBc under the carrier at about 1 MHz offset; if all
+16.4 mV were one sine the bound would be 81 dBc. The other corners' ripple was read (11 to
+23 mV) but their sensitivity was not run.
 
 The trimmed bias falls with temperature by about 0.84 mV/K, from about 0.855 V at -40 C to
 0.750 V at 85 C at tt, by design: the lower bias at 85 C gives the hot on arms more

@@ -733,3 +733,98 @@ with short decks of single devices and small circuits.
      - minor
      - The run times of the CI run are given in the README.
      - CI wall time
+
+Review of the bias start-up hold and the gate rail's reference
+---------------------------------------------------------------
+
+The change that holds VB at 0 V until the buffer has its bias, starts the reference during
+the supply ramp, refers the gate rail to vset and precharges VG through a native follower was
+reviewed from the specification and the changed design page of the gate rail, with hand
+estimates and no simulation. Findings 59 to 69 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 59
+     - After the supply is removed for a few µs and returns, VG still holds about 2.2 V on
+       its 40 pF (the divider discharges it in about 240 µs), while the hold keeps VB at
+       0 V until the bias returns, so an on arm driven from VG sees about 2.2 V from gate
+       to channel for 1.5 to 6 µs. A dip that stops the reference does the same.
+     - critical
+     - Open. The drivers must turn the VG arms off while the hold is active, or VG must be
+       discharged or bounded by VB. This belongs with the power-down mode, which has to
+       sequence VG against VB anyway.
+     - not covered; no bench removes and restores the supply
+   * - 60
+     - Nothing bounds VG - VB during power-up. The precharge brings VG within 0.15 to
+       0.3 V of VDD while VB is held at 0 V, and the boost bench reads VG only from 12 µs
+       and powers up in transmit only.
+     - serious
+     - Open. The largest VG - VB and VG's maximum before 12 µs should become printed
+       figures, with power-up in every mode.
+     - boost (core_device_voltage judges every core device over the whole run)
+   * - 61
+     - A held VB conflicts with a power-down that turns the reference off: VG decays
+       slowly while VB falls, and the hold's pull-down then sinks body_bias's pull-up
+       current, 12 to 15 µA.
+     - serious
+     - Open. The power-down mode must key the hold to its enable and sequence VG first.
+     - not covered; power-down is not built
+   * - 62
+     - The ring's starved-stage source nodes float once the enable falls, and one read
+       2.34 V across a ring NMOS in the block testbench at fast_hot.
+     - serious
+     - Open. The macro ties the enable to VDD, so no macro bench toggles it; power-down
+       will, and those nodes need a keeper or 5 V devices.
+     - not covered
+   * - 63
+     - boost_device_voltage is still 2.159 V at fast_hot after the stack capacitors.
+     - serious
+     - Open, in signoff/pending. 5 V devices for the gate drive's NANDs and the timer
+       inverter are the fix left.
+     - boost (boost_device_voltage)
+   * - 64
+     - The boost bench's 2 ns largest step under Gear integration may miss or damp short
+       peaks.
+     - minor
+     - Open. A step sweep at fast_hot should show that the peaks converge.
+     - not covered
+   * - 65
+     - The reference's live state is found only with gmin at 1e-15 S in the operating
+       point at slow_cold, and the start-up kicks carry almost nothing on a 100 µs ramp.
+     - serious
+     - The transient power-up starts the reference at slow_cold with the default gmin
+       (boost bench before the fixture's change, vg_ready 10.03 µs), and the startup bench
+       judges a 100 µs ramp at every corner. A dip and restart is not run.
+     - startup, boost
+   * - 66
+     - Referring VG to vset multiplies the buffer's offset by 2.09, about 12 mV at 3 sigma
+       against 90 to 105 mV of margin to the window.
+     - minor
+     - None needed.
+     - not covered; no mismatch run of the boost bench
+   * - 67
+     - The device probe covers gate_boost, the drivers and the switch core, but not
+       bias_buffer, bias_ref, trim_dac or body_bias, whose new devices stay inside the
+       rails by hand estimate.
+     - minor
+     - Open.
+     - not covered
+   * - 68
+     - vg_ready has 0.3 µs of margin at slow_cold, and the crossings record predates the
+       gate rail.
+     - minor
+     - Open until make crossings is run on this design.
+     - boost at every corner of the configuration
+   * - 69
+     - The design pages still described VB as the rail's reference and the precharge as
+       VDD - 0.3 V.
+     - minor
+     - Corrected in the gate rail's design page and the README.
+     - not applicable

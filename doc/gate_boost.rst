@@ -20,13 +20,13 @@ Blocks
    * - top level
      - C_VG, 22 MIM units of 30 x 30 µm (about 40 pF)
 
-The regulation compares a tap of a res_high_po divider from VG with vset, the trim DAC's output that the bias buffer copies onto VB. In steady state vset and VB differ only by the buffer's offset; at power-up vset is there about 3 µs before VB at slow_cold, because VB waits for the buffer to slew through its compensation capacitor. A PTAT current from bias_ref is sunk from the tap, so the threshold is VB (1 + R1/R2) + I_PTAT R1. VB (and vset) falls about 0.84 mV/K after trim and the PTAT term rises, so the threshold stays near 2.25 V from -40 to 85 C. vset alone as the reference would spread VG by 14% over temperature, more than the window allows.
+The regulation compares a tap of a res_high_po divider from VG with vset, the trim DAC's output that the bias buffer copies onto VB. In steady state vset and VB differ only by the buffer's offset; at power-up vset is there about 3 µs before VB at slow_cold, because VB waits for the buffer to slew through its compensation capacitor. A PTAT current from bias_ref is sunk from the tap, so the threshold is vset (1 + R1/R2) + I_PTAT R1. vset (and VB) falls about 0.84 mV/K after trim and the PTAT term rises, so the threshold stays near 2.25 V from -40 to 85 C. vset alone as the reference would spread VG by 14% over temperature, more than the window allows.
 
-The divider is res_high_po (3110 and 2853 µm of 0.35 µm), with MIM capacitors across both resistors so that each pump pulse reaches the tap at once, and one PTAT unit (0.19 µA) is sunk from the tap, which gives VG of about 2.09 vset + 0.6 V. The comparator has a PMOS input pair, so it works with vset at 0 V during start-up, about 2.4 mV of hysteresis at the tap from a few nA injected into its mirror while pumping, and a current-limited third stage. vset reaches it through a 0.3 µs RC filter against the pump's kicks. The oscillator is a NAND and four NMOS-starved stages, 6.5 to 17 MHz over the corners. A timer adds eight units of ring current after about 0.6 µs of uninterrupted pumping (17.8 to 52 MHz), for start-up and large load steps. The doubler has 0.15 pF flying capacitors and 5 V devices on every node above VDD. Its output switches' gates are driven from 0 V, an unloaded auxiliary pair drives the refill gates, and a native 5 V NMOS follower (nfet_05v0_nvt, gate and drain on VDD) precharges VG to about VDD - 0.3 V during the supply ramp (1.2 V at slow_cold, against 0.9 V from the 5 V PMOS diode it replaced) and leaks tens of pA once VG is above VDD. Capacitors of 10 to 50 fF sit on the internal stack nodes of the gate drive's NANDs, the phase gates' PMOS stacks, the ring's NAND and the run gate, which float while their stack is off.
+The divider is res_high_po (3110 and 2853 µm of 0.35 µm), with MIM capacitors across both resistors so that each pump pulse reaches the tap at once, and one PTAT unit (0.19 µA) is sunk from the tap, which gives VG of about 2.09 vset + 0.6 V. The comparator has a PMOS input pair, so it works with vset at 0 V during start-up, about 2.4 mV of hysteresis at the tap from a few nA injected into its mirror while pumping, and a current-limited third stage. vset reaches it through a 0.3 µs RC filter against the pump's kicks. The oscillator is a NAND and four NMOS-starved stages, 6.5 to 17 MHz over the corners. A timer adds eight units of ring current after about 0.6 µs of uninterrupted pumping (17.8 to 52 MHz), for start-up and large load steps. The doubler has 0.15 pF flying capacitors and 5 V devices on every node above VDD. Its output switches' gates are driven from 0 V, an unloaded auxiliary pair drives the refill gates, and a native 5 V NMOS follower (nfet_05v0_nvt, gate and drain on VDD) precharges VG to 0.15 to 0.4 V under VDD during the supply ramp (1.2 V at slow_cold, against 0.9 V from a 5 V PMOS diode) and leaks tens of pA once VG is above VDD. Capacitors of 10 to 50 fF sit on the internal stack nodes of the gate drive's NANDs, the phase gates' PMOS stacks, the ring's NAND and the run gate, which float while their stack is off.
 
 bias_ref's output iptat is one finger of MN1 with an lvt cascode, its gate filtered from ng by a 0.1 µs RC. A capacitor of about 80 fF from VDD to bias_ref's start-up node kicks it with the supply ramp, so the reference starts during a 1 µs ramp rather than 0.7 µs after it at fast_hot. The trim bench reads 0.80005 V at code 7 at tt.
 
-bias_buffer holds VB at 0 V while it has no bias. Before, with no tail current its second stage's gate followed its output through the compensation capacitor, the output PMOS stayed on, and VB rose with the supply to 1.55 V at fast_hot and came down to 0.8 V only about 8 µs later; VG's threshold rose with it and VG reached 2.84 V (doc/notes/gate_rail_pump.rst). A copy of the bias diode (twice its width) now senses the bias against a 0.06 to 0.24 µA pull-up; while it sinks nothing, one device pulls the second stage's gate to VDD and another pulls VB to 0 V. In regulation both are off and the sensing branch draws the pull-up's current.
+bias_buffer holds VB at 0 V while it has no bias. Before, with no tail current its second stage's gate followed its output through the compensation capacitor, the output PMOS stayed on, and VB rose with the supply to 1.55 V at fast_hot and came down to 0.8 V only about 8 µs later; VG's threshold rose with it and VG reached 2.84 V (see the note on the gate rail pump). A copy of the bias diode (twice its width) now senses the bias against a 0.06 to 0.24 µA pull-up; while it sinks nothing, one device pulls the second stage's gate to VDD and another pulls VB to 0 V. In regulation both are off and the sensing branch draws the pull-up's current.
 
 boost_driver is made of 5 V devices only. Its turn-on waits for an RC of 32 kohm and 62 fF (about 2 ns at fast_hot), while its turn-off passes at once through a NOR of the enable and its delayed copy, so the series arm that turns off always leads. A cross-coupled level shifter on VG drives two pre-drivers that keep the output pair (Mup 40 µm, Mdn 22 µm at L 0.5 µm) from conducting together.
 
@@ -66,10 +66,15 @@ Budget
      - at most 1.98 V across every terminal pair, power-up and mode changes included
      - 5 V devices (g5v0d10v5) wherever a node above VDD reaches a terminal pair
 
+Area
+----
+
+gate_boost and the boost drivers are not drawn yet, so their area is an estimate from the netlists' device sizes. gate_boost holds 1530 µm² of MIM plate, 6263 µm of 0.35 µm res_high_po strip (about 5300 µm² folded at a 0.85 µm pitch) and 238 µm² of gate, about 850 µm² of device with its diffusion and wells. With half as much again for routing, gate_boost takes about 0.012 mm². C_VG is 22 MIM units of 30 x 30 µm, 19 800 µm² of plate and about 0.021 mm² with its spacing, and each boost_driver about 600 µm², mostly the 5 V devices' well spacing. The rail thus adds about 0.035 mm² beside the switch core's 0.049 mm².
+
 Measurement
 -----------
 
-An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, from an .ic that starts VG at 2.15 V, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over one 40 ns window. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. The compression and switching benches start from the same .ic and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
+An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, from an .ic that starts VG at 2.15 V, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over one 40 ns window. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. Every macro bench holds the pump off in its operating point and for the first nanosecond of its transient, because with the pump enabled the operating point lands on the ring's unstable balance and did not converge at slow_cold (Bench faults met while building the benches). The compression and switching benches start from the same .ic and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
 
 Block results
 -------------

@@ -38,3 +38,17 @@ includes.
 With the boosted gates the compression point moved up to about 23 dBm at fast_hot, so the
 24 dBm hold, then 400 ns, set the figure, and its bias still drifted 11 mV across its
 reading window: p1db gave no figure. 24 dBm is now held 800 ns like 23 dBm.
+
+When the gate rail's PMOS diode was replaced by a native follower, Newton, gmin stepping and
+source stepping all failed at ss, 1.62 V, -40 C, and ngspice's transient fallback returned
+the function deck's state at the supply's time-0 value of 0 V, so the deck read the corner's
+supply as 0 V and gave no figure. In the loss deck the fallback left VB at 0.771 V in place of
+0.850 V, which still printed a figure, and in the boost deck it found the reference's zero
+state. Cause: with the pump's enable on, the operating point holds the ring oscillator at the
+unstable balance of its five stages; with the pump's enable held off the same decks converged
+at every point of a temperature sweep from 27 to -40 C, and the follower was not the cause.
+A 5 V PMOS diode beside the follower made some decks converge and not others. Fix: the macro
+benches' fixture ties the pump's inverted enable to VDD through a 1 ohm switch that opens at
+1 ns, so every operating point, and the start of every transient, has the pump off. VB and
+the reference current are the same either way (0.84973 V and 0.9229 µA at that corner on
+the loss bench).

@@ -41,7 +41,8 @@ holds 2.33 to 2.34 V (boost bench at every corner, on the netlists of this chang
 
 With the default gmin the boost deck's operating point at slow_cold then found the
 reference's zero state, as the function deck had; every macro bench now uses gmin 1e-15 S
-(doc/notes/bench_faults.rst).
+(see the note on bench faults). With the follower no operating point of the macro converged
+at slow_cold until the benches held the pump off in their operating points (the same note).
 
 Still open: internal stack nodes of gate_boost's 1.8 V logic float while their stack is off,
 and the gates' edges kick them. In the macro the boost bench read 35 V at fast_hot at the gate

@@ -2,7 +2,7 @@
 
 arundo-switch is a 2.4 GHz series-shunt single-pole double-throw transmit/receive switch, built as a SKY130 hard macro. It lets one antenna serve the transmitter and the low-noise amplifier of a Bluetooth or Zigbee radio. Two 500 µm nfet_01v8 series arms join the antenna to tx or rx, and two 300 µm shunt arms ground the unused side. Every arm sits in its own deep n-well, and its gate and body float behind res_high_po resistors. A trimmed bias generator (beta-multiplier reference, 4-bit mirror DAC, two-stage Miller buffer) holds the RF nodes behind the MIM DC blocks at 0.80 V.
 
-The series arms and the TX shunt are driven from VG, a rail of about 2.25 V that the charge pump gate_boost makes from the supply, through level-shifting drivers of 5 V devices (boost_driver). An on arm therefore keeps about 1.4 V of gate-source voltage at 1.62 V supply, where it had 0.82 V with its gate at VDD. The RX shunt's source sits at 0 V, so it keeps its driver on VDD. The regulation compares a divider of VG with VB, and a PTAT current from the reference cancels VB's fall with temperature (doc/gate_boost.rst).
+The series arms and the TX shunt are driven from VG, a rail of about 2.25 V that the charge pump gate_boost makes from the supply, through level-shifting drivers of 5 V devices (boost_driver). An on arm therefore keeps about 1.4 V of gate-source voltage at 1.62 V supply, where it had 0.82 V with its gate at VDD. The RX shunt's source sits at 0 V, so it keeps its driver on VDD. The regulation compares a divider of VG with vset, the set point that the bias buffer copies onto VB, and a PTAT current from the reference cancels its fall with temperature (doc/gate_boost.rst).
 
 The body of an off arm is driven to 0 V, so its junctions are reverse biased by the RF node bias. The body of an on arm is driven to VBODY, one source-gate voltage of a weak-inversion pfet_01v8_lvt diode above that bias, so the on arm runs with forward body bias and a lower threshold.
 
