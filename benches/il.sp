@@ -27,14 +27,17 @@ rl_rx rx 0 50
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
 * the gate rail starts at the low edge of its window, and the pump runs from there
-.ic v(xdut.xopen.vg)=2.15
+.include rail_precharge.inc
 
 .control
 .include trim_search.inc
 if $bias_live = 1
   save tx_src ant ant_src rx xdut.xopen.vg
-  option trtol=1 reltol=1e-4
-  tran 5p 60n 0 10p
+  * itl1: up to 1000 Newton iterations a gmin step in the transient's operating point; with the
+  * default 100 it failed at ss, 1.62 V, -40 C under reltol 1e-4 and fell back to ngspice's
+  * transient op
+  option trtol=1 reltol=1e-4 itl1=1000
+  tran 5p 100n 0 10p
   wrdata il_transmit.dat v(tx_src) v(ant) v(xdut.xopen.vg)
 
   * receive, the tones moved to ant
@@ -50,7 +53,7 @@ if $bias_live = 1
   alter @vs_ant3[sin] = [ 0 0.2 2.450g ]
   alter @vs_ant4[sin] = [ 0 0.2 2.475g ]
   alter @vs_ant5[sin] = [ 0 0.2 2.500g ]
-  tran 5p 60n 0 10p
+  tran 5p 100n 0 10p
   wrdata il_receive.dat v(ant_src) v(rx) v(xdut.xopen.vg)
 end
 .endc

@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] .. scripts rf_measure.tcl]
 source [file join [file dirname [info script]] .. scripts rail_measure.tcl]
 
 set tones {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9}
-set from 20e-9
-set to 60e-9
+set from 60e-9
+set to 100e-9
 
-# the .ic starts the rail at 2.15 V; a few mV of droop before the pump answers is allowed
+# the rail is laid at 2.15 V until 40 ns; a few mV of droop before the pump answers is allowed
 set rail_low 2.145
 set rail_high 2.40
 

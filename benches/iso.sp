@@ -21,14 +21,17 @@ rl_rx rx 0 50
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
 * the gate rail starts at the low edge of its window, and the pump runs from there
-.ic v(xdut.xopen.vg)=2.15
+.include rail_precharge.inc
 
 .control
 .include trim_search.inc
 if $bias_live = 1
   save tx_src rx xdut.xopen.vg
-  option trtol=1 reltol=1e-4
-  tran 5p 60n 0 10p
+  * itl1: up to 1000 Newton iterations a gmin step in the transient's operating point; with the
+  * default 100 it failed at ss, 1.62 V, -40 C under reltol 1e-4 and fell back to ngspice's
+  * transient op
+  option trtol=1 reltol=1e-4 itl1=1000
+  tran 5p 100n 0 10p
   wrdata iso.dat v(tx_src) v(rx) v(xdut.xopen.vg)
 end
 .endc

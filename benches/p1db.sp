@@ -27,7 +27,7 @@ rl_rx rx 0 50
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
 * the gate rail starts at the low edge of its window
-.ic v(xdut.xopen.vg)=2.15
+.include rail_precharge.inc
 
 .control
 .include trim_search.inc
@@ -38,7 +38,7 @@ if $bias_live = 1
 
   * Steps of at most 20 ps, about 20 points a period, so the long holds fit the run time.
   * Against steps of 2 ps they read the gain about 0.005 dB low.
-  option reltol=1e-3 abstol=1e-13 vntol=1e-7
+  option reltol=1e-3 abstol=1e-13 vntol=1e-7 itl1=1000
   tran 5p 4150n 0 20p
   let time_points = length(time)
   print time_points

@@ -34,7 +34,7 @@ rl_rx rx 0 50
 xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 arundo_switch
 
 * the gate rail starts at the low edge of its window
-.ic v(xdut.xopen.vg)=2.15
+.include rail_precharge.inc
 
 .control
 .include trim_search.inc
@@ -47,6 +47,8 @@ if $bias_live = 1
   define arm_peak(drain, gate, source, body) larger(larger(larger(abs(drain - source), abs(gate - drain)), larger(abs(gate - source), abs(body - drain))), larger(abs(gate - body), abs(body - source)))
   define smaller(first, second) (first lt second) * first + (first ge second) * second
 
+  * up to 1000 Newton iterations a gmin step in the transients' operating points, as in il
+  option itl1=1000
   save tx_en rx_en ant rx xdut.xopen.vbody xdut.xopen.vg
   + xdut.xopen.xcore.ant_i xdut.xopen.xcore.tx_i xdut.xopen.xcore.rx_i xdut.xopen.xcore.sh_b
   + xdut.xopen.xcore.gate_txs xdut.xopen.xcore.gate_rxs xdut.xopen.xcore.gate_txh xdut.xopen.xcore.gate_rxh

@@ -639,9 +639,10 @@ with short decks of single devices and small circuits.
    * - 44
      - AC analyses cannot see VG, because no node rises above VDD at the operating point.
      - fatal
-     - il and iso run five tones across the band in transient from an .ic of 2.15 V on
-       VG with the pump running, and give no figure when VG leaves 2.145 to 2.40 V while
-       the tones are read. p1db and tswitch start from the same .ic and print VG. The
+     - il and iso run five tones across the band in transient with VG laid at 2.15 V
+       through a switch until 40 ns (an .ic at first, dropped when the operating point
+       failed at slow_cold) and the pump running, and give no figure when VG leaves 2.145
+       to 2.40 V while the tones are read. p1db and tswitch lay VG the same way. The
        function bench starts from 0 V, because its row is the whole circuit from
        power-up, and prints VG and VBODY in its windows. The core bench and the model
        keep AC with their gate sources at 2.15 V.
@@ -725,7 +726,7 @@ with short decks of single devices and small circuits.
    * - 57
      - An .ic start hides a rail that regulates below its window.
      - minor
-     - The .ic benches give no figure when VG leaves its window, and the boost bench
+     - The benches that lay VG at 2.15 V give no figure when VG leaves its window, and the boost bench
        judges the rail from power-up at every corner.
      - il, iso, boost
    * - 58

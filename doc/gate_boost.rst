@@ -74,7 +74,7 @@ gate_boost and the boost drivers are not drawn yet, so their area is an estimate
 Measurement
 -----------
 
-An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, from an .ic that starts VG at 2.15 V, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over one 40 ns window. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. Every macro bench holds the pump off in its operating point and for the first nanosecond of its transient, because with the pump enabled the operating point lands on the ring's unstable balance and did not converge at slow_cold (Bench faults met while building the benches). The compression and switching benches start from the same .ic and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
+An AC analysis linearises about the DC operating point, where C_VG and the flying capacitors are open and VG cannot rise above VDD. The loss and isolation benches therefore run a transient with the pump running, with five tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns. A 100 ohm switch lays 2.15 V on VG from 10 ps to 40 ns, so that C_VG, the on gates behind R_G and the compensation branches are charged to the window's low edge before the pump takes over. An .ic of 2.15 V on VG did the same at first, but holding VG above VDD in the operating point leaves the doubler's flying plates, refill gates and output well to fA of junction leakage, and at slow_cold that operating point failed and ngspice's transient fallback dropped the .ic (the isolation bench read VG at 1.21 V). The switch costs some accuracy: the on gates rise by up to 0.95 V after the operating point, and their charge shifts the RF nodes' bias, which recovers only over microseconds behind R_B; with the switch released at 40 ns the loss bench reads 0.002 to 0.004 dB more loss than with the .ic at slow_cold, hot_crossing and fast_hot (signoff sim of il on both decks, 25 December 2026), so its figures err on the safe side. The transient's operating point also needs up to 1000 Newton iterations a gmin step (itl1) at slow_cold. On today's design without the pump this reads within 0.003 dB of the AC loss and 0.1 dB of the AC isolation. Every macro bench holds the pump off in its operating point and for the first nanosecond of its transient, because with the pump enabled the operating point lands on the ring's unstable balance and did not converge at slow_cold (Bench faults met while building the benches). The compression and switching benches lay VG the same way and print VG in every window that sets a figure. The function bench starts from a supply ramp at 0 V with every capacitor empty, because its row is the whole circuit from power-up, and prints VG in its tone windows. The boost bench runs the macro from a supply ramp through 2 µs of steady transmit and the six changes among transmit, receive and isolate, and reads the rail's window, ripple, level after each change and its time to the window. The same run gives the largest voltage across any terminal pair of every 1.8 V device in gate_boost and the drivers, found from the simulated netlist so that any device of those cells is judged.
 
 Block results
 -------------

@@ -433,12 +433,12 @@ test p1db-missing {a missing device file fails} -body {
     p1db_case square_drop 0.28 {} p1db_devices.dat
 } -returnCodes error -match glob -result {*no data file*}
 
-# The loss and isolation benches' five tones, each with its own loss, 60 ns every 5 ps.
+# The loss and isolation benches' five tones, each with its own loss, 100 ns every 5 ps.
 set band {2.400e9 2.425e9 2.450e9 2.475e9 2.500e9}
 
 proc band_file {path losses rail} {
     set channel [open $path w]
-    for {set index 0} {$index * 5e-12 <= 60e-9 * (1 + 1e-12)} {incr index} {
+    for {set index 0} {$index * 5e-12 <= 100e-9 * (1 + 1e-12)} {incr index} {
         set time [expr {$index * 5e-12}]
         set source 0.0
         set output 0.0
@@ -507,7 +507,7 @@ test iso-garbled {a line with a word for a number fails} -body {
     file mkdir $folder
     band_file [file join $folder iso.dat] {30 30 30 30 30} 2.2
     set channel [open [file join $folder iso.dat] a]
-    puts $channel "6.1e-8 0.1 6.1e-8 0.0l2 6.1e-8 2.2"
+    puts $channel "1.001e-7 0.1 1.001e-7 0.0l2 1.001e-7 2.2"
     close $channel
     set failed [catch {run_post iso_post.tcl $folder} message]
     file delete -force $folder

@@ -52,3 +52,19 @@ benches' fixture ties the pump's inverted enable to VDD through a 1 ohm switch t
 1 ns, so every operating point, and the start of every transient, has the pump off. VB and
 the reference current are the same either way (0.84973 V and 0.9229 µA at that corner on
 the loss bench).
+
+With the pump held off, the loss, isolation, compression and switching benches still started
+VG at 2.15 V by an .ic. In the clean-clone run of commit 76eae74 the isolation bench's
+transient operating point at slow_cold failed, ngspice's transient fallback dropped the .ic,
+and the bench read VG at 1.21 V and gave no figure; the loss bench at the same corner
+converged only by true gmin stepping. Cause: VG held above VDD in the operating point leaves
+the doubler's flying plates, refill gates and output well to fA of junction leakage (in the
+plain operating point they sit at 0.58, 0.24 and 0.83 V on leakage alone), and under reltol
+1e-4 the gmin steps ran out of their 100 Newton iterations. An .ic on the well as well, and
+itl1 at 1000 with the .ic, each left one of those decks on the fallback. Fix: the benches
+take their operating point with VG where the supply leaves it, a 100 ohm switch lays 2.15 V
+on VG from 10 ps to 40 ns, the tones are read over 60 to 100 ns, and itl1 is 1000; at
+slow_cold, hot_crossing and fast_hot every operating point then converged by dynamic gmin
+stepping. The same run's trim bench timed out at fast_hot after 12 minutes: its 61 µs of
+code steps run with the pump, and a mismatch sample took up to 670 s with eight runs on eight
+cores. Its time-out is now 30 minutes, as are those of il and iso.

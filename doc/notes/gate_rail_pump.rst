@@ -48,7 +48,20 @@ Still open: internal stack nodes of gate_boost's 1.8 V logic float while their s
 and the gates' edges kick them. In the macro the boost bench read 35 V at fast_hot at the gate
 drive's NAND. Most of that was the trapezoidal rule ringing from step to step after each edge
 (gate_a read 1.49, 1.95, 1.68 and 1.87 V in four steps at tt); the bench now integrates with
-Gear. Capacitors of 10 to 50 fF on eight such nodes leave 2.159 V at fast_hot (1.955 V at tt):
-gate_a overshoots the supply by 29 mV at its rising edge while its stack node dips to -0.18 V
-as phase_a falls, and the timer inverter's output overshoots to 1.993 V. 5 V devices for that
-logic are the fix left.
+Gear. Capacitors of 10 to 50 fF on eight such nodes brought it to 2.159 V at fast_hot.
+
+The boost bench at fast_hot with the pump hold (25 December 2026, netlists of commit 8e373e3)
+still reads 2.1595 V, now at the timer inverter: its output fast_n dips to -0.18 V at 4.386 µs
+as the timer is reset through a 0.42/0.15 µm NMOS, because the reset edge couples through the
+inverter's L 2 µm gates faster than its NMOS can hold the output, and the inverter's PMOS and
+the fast-mode switch then see 2.16 V from their body at VDD. The rest of the 1.8 V logic is
+kicked 20 to 100 mV past a rail at its edges: 58 of the 107 devices of gate_boost and the
+drivers read over 2.00 V and 21 over 2.05 V; the next largest, 2.083 V, is at the ring's
+NAND. Mending the timer alone would therefore leave the row missed, and no slower reset was
+run. 5 V devices for the pump's logic are the fix left.
+
+The switch core's own largest figure, 1.9816 V at fast_hot, has the same cause in the RX
+shunt's arm_driver: as the decode turns the shunt off, the channel charge of the driver's 50 µm
+lvt PMOS lifts its output to 2.0017 V before the NMOS pulls it down, and 1.6 mV of that passes
+R_G to the shunt's gate. A slower input edge or a charge-cancelling dummy device at the
+driver's output would remove it; neither was tried.

@@ -141,9 +141,9 @@ The project needs the `signoff` command, the sign-off tool of these machines, to
 
 ## Switch core layout
 
-The switch core is drawn by layout/switch_core.tcl with the kit's own device generators, as an RF layout whose wires are part of the circuit. Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net). The two series arms (140 fingers of 5 µm each, in two rows) stand either side of ant_i, each with its source and drain straps on metal 2 doubled by metal 3 and fed from the middle of the array. The shunts (60 fingers in one row) stand outside them. The gate, body, bias and compensation resistors lie in a band above the arms, and a substrate ring carries the substrate tap.
+The switch core is drawn by layout/switch_core.tcl with the kit's own device generators, as an RF layout whose wires are part of the circuit. Each arm sits in its own deep n-well with a p-well tap ring (the body) and an n-well ring (its dnw net). The two series arms (100 fingers of 5 µm each, in two rows) stand either side of ant_i, each with its source and drain straps on metal 2 doubled by metal 3 and fed from the middle of the array. The shunts (60 fingers in one row) stand outside them. The gate, body, bias and compensation resistors lie in a band above the arms, and a substrate ring carries the substrate tap.
 
-Each DC block is six MIM units of 30 x 30 µm lying directly under the arm terminal that it feeds. Its bottom plate (metal 3) is on the inner node (ant_i, tx_i, rx_i), so the arms' straps drop onto it, and its top plate (metal 4) is on the port. The ant and tx pins are metal 5 on metal 4 bars under their blocks, at the core's bottom edge. The rx pin sits on the via stack at the RX shunt's drains, and the vss pin on a stacked strap at the RX shunt's sources beside it, so the integrator's ground reaches that shunt directly. C_SH (five units) returns to the same strap along the bottom edge. Every net that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) is labelled on metal in the top cell. The finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF, and must match the schematic's.
+Each DC block is eight MIM units of 30 x 30 µm lying directly under the arm terminal that it feeds. Its bottom plate (metal 3) is on the inner node (ant_i, tx_i, rx_i), so the arms' straps drop onto it, and its top plate (metal 4) is on the port. The ant and tx pins are metal 5 on metal 4 bars under their blocks, at the core's bottom edge. The rx pin sits on the via stack at the RX shunt's drains, and the vss pin on a stacked strap at the RX shunt's sources beside it, so the integrator's ground reaches that shunt directly. C_SH (five units) returns to the same strap along the bottom edge. Every net that the benches probe (ant_i, tx_i, rx_i, sh_b, gate_* and body_*) is labelled on metal in the top cell. The finger counts are set at the top of the script, or by SERIES_NF and SHUNT_NF, and must match the schematic's.
 
 doc/notes/wired_core_loss.rst records why the core was drawn again and how the finger counts were chosen on the wired extraction.
 
@@ -194,27 +194,27 @@ The switch core that the macro simulates is a reduction of Magic's resistance ex
 
 The wiring of the RF nets (ant, ant_i, tx, tx_i, rx, rx_i, sh_b and vss) is kept as a star of lumped resistors on each net. The terminals of a net are its port label, the drain or source fingers of each arm on it, and each MIM group between two RF nets. The bias resistors and the compensation caps, which carry little RF current, sit at the star's centre. An ngspice operating point of Magic's wire resistors alone, with the pieces of each terminal joined by 1 µΩ, gives the resistance between every pair of terminals. The star is fitted to these (exactly for three terminals, by least squares in relative error for more, and split evenly for two). Nets are found by the schematic's instances and the layout's labels, so the script follows a redrawn layout. It leaves the solve and its table of paths in build/extracted/switch_core_reduced_wires.
 
-The paths below come from `make extract` on commit 5174eaf (the layout of commit 0833caa). A star's arm is the resistance from the net's centre to one terminal. The arms' terminals carry each finger's diffusion and contact resistance as Magic's technology file gives it. Its sheet and contact values, taken as one contact a finger, give about 70 ohm a finger, 0.5 ohm at each end of a series arm and 1.2 ohm at each end of a shunt, while counting every contact cut of a 5 µm finger gives about 16 ohm. A solve with the fingers' contacts shorted would settle the share and was not run. A series arm's straps are solved from label to label with every finger of the arm shorted.
+The paths below come from `make extract` on commit 8e373e3 (the layout of commit a2d8659), run in the work tree on 25 December 2026. A star's arm is the resistance from the net's centre to one terminal. The arms' terminals carry each finger's diffusion and contact resistance as Magic's technology file gives it. Its sheet and contact values, taken as one contact a finger, give about 70 ohm a finger, 0.5 ohm at each end of a series arm and 1.2 ohm at each end of a shunt, while counting every contact cut of a 5 µm finger gives about 16 ohm. A solve with the fingers' contacts shorted would settle the share and was not run. A series arm's straps are solved from label to label with every finger of the arm shorted.
 
 | Net | Terminal | Star arm (ohm) |
 |---|---|---|
 | ant | pin, Cdc_ant top plates | 0.025, 0.025 |
-| ant_i | TX series arm, RX series arm, Cdc_ant bottom plates | 0.772, 0.772, 0.154 |
+| ant_i | TX series arm, RX series arm, Cdc_ant bottom plates | 0.952, 0.951, 0.153 |
 | tx | pin, Cdc_tx top plates | 0.025, 0.025 |
-| tx_i | TX series arm, TX shunt, Cdc_tx bottom plates | 0.733, 1.598, 0.033 |
+| tx_i | TX series arm, TX shunt, Cdc_tx bottom plates | 0.910, 1.611, 0.002 |
 | rx | pin, RX shunt's drains, Cdc_rx top plates | 0.386, 1.732, 0.117 |
-| rx_i | RX series arm, Cdc_rx bottom plates | 0.402, 0.402 |
+| rx_i | RX series arm, Cdc_rx bottom plates | 0.482, 0.482 |
 | sh_b | TX shunt's sources, Csh top plates | 1.805, 1.805 |
-| vss | pin, RX shunt's sources, Csh bottom plates | 0.050, 1.675, 1.508 |
+| vss | pin, RX shunt's sources, Csh bottom plates | 0.059, 1.683, 1.560 |
 
 | Straps, fingers shorted | Resistance (ohm) |
 |---|---|
-| TX series arm, tx_i label to ant_i label | 1.66 |
-| RX series arm, rx_i label to ant_i label | 1.91 |
-| TX shunt, tx_i label to sh_b label | 4.12 |
-| RX shunt, rx label to vss label | 3.89 |
+| TX series arm, tx_i label to ant_i label | 1.90 |
+| RX series arm, rx_i label to ant_i label | 2.26 |
+| TX shunt, tx_i label to sh_b label | 4.03 |
+| RX shunt, rx label to vss label | 3.90 |
 
-The series path from the ant pin to the tx pin thus holds 1.79 ohm besides the channel, against the 1.3 ohm aimed at, and the RX shunt's sources reach the vss pin through 1.7 ohm, against 0.5 ohm. Only if the fingers carry about 70 ohm each is the metal within those aims (about 0.8 and 0.5 ohm).
+The series path from the ant pin to the tx pin thus holds 2.12 ohm besides the channel, against the 1.3 ohm aimed at, and the RX shunt's sources reach the vss pin through 1.7 ohm, against 0.5 ohm. Only if the fingers carry about 70 ohm each is the metal within those aims (about 0.8 and 0.5 ohm).
 
 The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from the CI run of commit 941ab98. The reduced netlist loses 0.01 to 0.02 dB more than Magic's, so the macro's loss figures err on the safe side.
 
@@ -232,7 +232,7 @@ The run times below are wall-clock seconds of one bench at one corner, from the 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
 | function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | see below |
-| il | transient in each mode from an .ic of 2.15 V on VG with the pump running, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 20 to 60 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | see below |
+| il | transient in each mode with VG laid at 2.15 V through a switch until 40 ns and the pump running from there, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | see below |
 | iso | transient in transmit, the same tones and window as il | isolation_db | see below |
 | p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 422 to 516 |
 | tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 555 to 640 |
