@@ -109,13 +109,13 @@ Absolute maximum ratings
    * - Available input power at tx or ant, 50 ohm, transmit mode
      - 16.2 dBm
      - the largest voltage across any terminal pair of the off arms and the on arm's gate
-       reaches 1.98 V at 16.20 dBm (slow_cold) to 16.37 dBm (ss_res_low)
+       reaches 1.98 V at 16.23 dBm (slow_cold) to 16.42 dBm (ss_res_low)
    * - Junction temperature
      - -40 to 85 C
      - the simulated range
 
 Above 16.2 dBm the switch still works up to its P1dB of 22 dBm, but the device voltage
-reaches 3.5 to 3.7 V at P1dB. The kit's ageing and breakdown at such voltages were not
+reaches 3.4 to 3.8 V at P1dB. The kit's ageing and breakdown at such voltages were not
 assessed, so no rating is given above 16.2 dBm. The rating holds while the mode stands
 still. The device voltages during a mode change were simulated only with a -10 dBm tone,
 so no rating is given for switching under power. The macro contains no ESD protection, and
@@ -151,12 +151,11 @@ Electrical characteristics
 ==========================
 
 The figures below are the minimum, typical (tt) and maximum over the seven corners of the
-sign-off. The rows of insertion loss, tone loss, power-up settling, isolation and the gate
-rail come from ``signoff sim`` runs of the design with the gate rail (commit 2f33cab, the
-gate rail's rows on commits 35587aa and 345a12d, named in the README). The other rows are
-from ``signoff run signoff/arundo.toml`` in the CI run of commit aa0dc1d, before the gate
-rail, and were not run again at every corner on the present design. The corners are
-listed below.
+sign-off, from ``signoff run signoff/arundo.toml`` in the clean-clone CI run of commit
+56081cc (25 December 2026). The loss, isolation, compression and switching benches lay the
+gate rail VG at 2.15 V, the low edge of its window, and let the pump regulate from there;
+the tone loss, power-up and gate rail rows run the whole macro from a supply ramp. The
+corners are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +218,16 @@ every bench first trims VB at 27 C and 1.62 V.
      - Max
      - Limit
    * - Insertion loss, tx to ant (dB)
-     - transmit, 2.4 to 2.5 GHz, worst in band, DC blocks included
+     - transmit, 2.4 to 2.5 GHz, worst in band, DC blocks included, VG at 2.15 V
      - 1.05 (ff_res_high)
-     - 1.12
+     - 1.13
      - 1.23 (hot_crossing)
      - at most 1.8
    * - Insertion loss, ant to rx (dB)
      - receive, as above
-     - 1.13 (ff_res_high)
-     - 1.21
-     - 1.32 (hot_crossing)
+     - 1.14 (ff_res_high)
+     - 1.22
+     - 1.33 (hot_crossing)
      - at most 1.8
    * - Tone loss of the whole macro from power-up (dB)
      - supply ramp of 1 µs, -10 dBm at 2.45 GHz in transmit from 20 µs, then receive read 100 ns after the change
@@ -239,44 +238,62 @@ every bench first trims VB at 27 C and 1.62 V.
    * - Power-up to the transmit loss within 0.1 dB of its settled value (µs)
      - supply at 90% to the first of 60 ns bursts every 2 µs that stays within 0.1 dB of the reading at 20 µs
      - 3.1 (fast_hot)
-     - 5.1
-     - 11.1 (slow_cold)
+     - 3.1
+     - 7.1 (slow_cold)
      - 
    * - Gate rail VG in steady transmit (V)
-     - 11 to 13 µs after the supply reached 90%
-     - 2.08 (slow_cold)
+     - 2 µs of steady transmit from 11 µs after the supply reached 90%
+     - 2.21 (slow_cold)
      - 2.28 to 2.30
-     - 2.69 (fast_hot)
-     - 2.15 to 2.40 (own row, missed at slow_cold and fast_hot)
+     - 2.34 (fast_hot)
+     - 2.15 to 2.40 (own rows)
+   * - Gate rail VG 100 ns after a mode change (V)
+     - lowest of the six changes among the three modes
+     - 2.16 (slow_cold)
+     - 2.23
+     - 2.26 (fast_hot)
+     - at least 2.05 (own row)
+   * - Supply at 90% to VG in its window for good (µs)
+     - 1 µs supply ramp, transmit
+     - 3.96 (fast_hot)
+     - 5.54
+     - 9.71 (slow_cold)
+     - at most 10 (own row)
    * - Isolation, tx to rx (dB)
-     - transmit, 2.4 to 2.5 GHz, worst in band
+     - transmit, 2.4 to 2.5 GHz, worst in band, VG at 2.15 V
      - 35.0 (slow_hot)
      - 36.6
-     - 37.1 (ff_res_high)
+     - 37.2 (ff_res_high)
      - at least 25
    * - Input P1dB, tx to ant (dBm)
      - transmit, 2.45 GHz, vdd 1.62 V, each power held until the bias has settled
-     - 21.8 (fast_hot)
-     - 22.4
-     - 22.9 (ss_res_low)
+     - 22.3 (tt)
+     - 22.3
+     - 22.9 (hot_crossing)
      - at least 10
    * - Largest device voltage at 10 dBm (V)
      - as above
-     - 1.29 (hot_crossing)
-     - 1.34
-     - 1.39 (slow_cold)
+     - 1.36 (ff_res_high)
+     - 1.37
+     - 1.42 (hot_crossing)
      - 
    * - Switching time, output turning on (ns)
      - control edge to output within 0.5 dB of final, worst of every change among the three modes, -10 dBm tone
-     - 6.7 (fast_hot)
-     - 8.0
-     - 19.8 (slow_cold)
+     - 12.0 (fast_hot)
+     - 14.1
+     - 19.0 (slow_cold)
      - at most 50
    * - Switching time, output turning off (ns)
      - as above, to within 0.5 dB of the output's own final level
-     - 12 (fast_hot)
-     - 19
-     - 243 (slow_cold)
+     - 14.1 (fast_hot)
+     - 18.2
+     - 25.1 (ff_res_high)
+     - at most 50 (own row)
+   * - Turn-off time to 20 dB under the on level (ns)
+     - control edge to the output 20 dB under its on level, worst change
+     - 8.0 (fast_hot)
+     - 10.4
+     - 14.9 (slow_cold)
      - 
    * - RF node bias after trim (V)
      - 27 C, 1.62 V, nominal part
@@ -286,13 +303,13 @@ every bench first trims VB at 27 C and 1.62 V.
      - 0.776 to 0.824
    * - RF node bias after trim (V)
      - 27 C, 1.62 V, 20 mismatch samples at each of tt, slow_cold and fast_hot
-     - 0.792
+     - 0.791
      - 
      - 0.809
      - 0.776 to 0.824
    * - Untrimmed bias, margin inside the trim range (%)
      - as above, margin of 0.80 V to the nearer end of the range
-     - 10.3 (slow_cold)
+     - 11.2 (slow_cold)
      - 
      - 
      - at least 0
@@ -300,43 +317,43 @@ every bench first trims VB at 27 C and 1.62 V.
      - -40 to 85 C
      - -13.3 (hot_crossing)
      - -13.1
-     - -12.8 (ff_res_high)
+     - -12.9 (slow_cold)
      - reported
    * - Bias buffer phase margin (degrees)
      - loop broken at the buffer's inverting input, real load
-     - 58.9 (fast_hot)
-     - 67.8
-     - 81.7 (slow_cold)
+     - 59.7 (fast_hot)
+     - 68.9
+     - 83.6 (slow_cold)
      - at least 55
    * - Bias ready after power-up (µs)
-     - supply ramps of 1 µs and 100 µs, from vdd at 90% to VB within 3% and vbody within 10 mV
-     - 7.0 (tt)
-     - 7.0
-     - 13.8 (slow_cold)
+     - supply ramps of 1 µs and 100 µs, from vdd at 90% to VB within 3% and vbody within 10 mV, the worse ramp
+     - 5.5 (fast_hot)
+     - 8.6
+     - 15.9 (slow_cold)
      - at most 20
    * - Static supply current (µA)
-     - tt, transmit and receive
-     - 22.6
-     - 22.6
-     - 22.6
+     - tt, transmit and receive, gate rail in regulation
+     - 27.5
+     - 27.6
+     - 27.6
      - at most 60
    * - Series arm on-resistance (ohm)
-     - at the arm's DC levels, 2.45 GHz
-     - 2.16 (fast_hot)
-     - 2.35
-     - 6.32 (slow_hot)
+     - at the arm's DC levels with the gate at 2.15 V, 2.45 GHz
+     - 1.58 (slow_cold)
+     - 1.87
+     - 2.44 (slow_hot)
      - 
    * - Series arm off capacitance (fF)
      - drain to source, gate and body floating, 2.45 GHz
-     - 180 (ff_res_high)
-     - 195
-     - 208 (hot_crossing)
+     - 129 (ff_res_high)
+     - 140
+     - 150 (slow_hot)
      - 
    * - Branch model against transistors (dB)
      - model insertion loss, worst over 2.4 to 2.5 GHz and both modes
-     - 0.0046 (ff_res_high)
-     - 0.0083
-     - 0.0110 (ss_res_low)
+     - 0.0043 (ff_res_high)
+     - 0.0058
+     - 0.0080 (slow_hot)
      - at most 0.3
 
 The gate rail's ripple reaches the on arms' gates through R_G and modulates their
@@ -350,29 +367,34 @@ bursts, not by the oscillator's 6.5 to 17 MHz: a Fourier transform of VG over 11
 that run has its largest line, 3.8 mV, at about 1 MHz (0.5 MHz resolution). That line
 modulates the loss by 0.53 mdB and the phase by 20 µrad, sidebands of 3.1e-5 and 1.0e-5 of
 the carrier, so the spur lies about 88 dBc under the carrier at about 1 MHz offset; if all
-16.4 mV were one sine the bound would be 81 dBc. The other corners' ripple was read (11 to
-23 mV) but their sensitivity was not run.
+16.4 mV were one sine the bound would be 81 dBc. The clean-clone CI run of commit 56081cc
+reads the same 16.44 mV at tt and 11.4 to 22.7 mV at the other corners (22.7 mV at
+slow_cold), whose sensitivity was not run.
 
 The trimmed bias falls with temperature by about 0.84 mV/K, from about 0.855 V at -40 C to
 0.750 V at 85 C at tt, by design: the lower bias at 85 C gives the hot on arms more
 overdrive where their loss is highest. The arm figures come from the model bench, which
 reads them from the reduced core's transistors. The shunt arms' figures at the same
-conditions are 5.0 to 14.2 ohm and 77 to 90 fF for the TX shunt, and 2.4 to 3.5 ohm and 99
+conditions are 2.6 to 4.1 ohm and 77 to 90 fF for the TX shunt, and 2.4 to 3.5 ohm and 99
 to 123 fF for the RX shunt.
 
-The rx output falls 25 dB under its on level within 4 to 13 ns of a change away from
-receive and settles within 24 ns. The ant output, with the tone at tx, settles only 19 to
-27 dB under its on level in receive and isolate, and after a change from transmit it creeps
-by tenths of a dB at the slow corners, so its time to within 0.5 dB of its own final level
-reaches 243 ns at slow_cold (doc/notes/turn_off_settling.rst). The project holds that time
-to 50 ns as its own row, which is not met (signoff/pending).
+With the TX shunt driven from the gate rail, tx_i is held firmly in receive and isolate, and
+every output that turns off settles within 0.5 dB of its own final level within 14.1 to
+25.1 ns, 23.9 to 35.6 dB under its on level. Before the gate rail the ant output crept by
+tenths of a dB behind VBODY's refill and took 243 ns at slow_cold (see the note Settling of an
+output that turns off). The customary turn-off time, from the control edge to the output 20 dB under its
+on level, is 8.0 to 14.9 ns. The switching bench starts VG at 2.15 V, and its lowest
+reading of VG over a change is 1.977 to 2.011 V (slow_hot lowest); in the boost bench, which
+starts from power-up with VG in regulation, VG is at least 2.16 V 100 ns after every change. The two series gates
+stand together at most 0.15 V above ant_i (fast_hot), under their threshold, so tx is not
+joined to rx.
 
 The switch core in these figures is the project's reduced netlist of its drawn layout with
 the wire resistance of every RF path. Against Magic's full resistance extraction the
-reduced netlist loses 0.007 to 0.024 dB more, so the figures err on the safe side. The core
+reduced netlist loses 0.001 to 0.015 dB more, so the figures err on the safe side. The core
 alone on Magic's extraction, with its gates, bodies and bias driven at the levels of the
-bias blocks, loses at most 1.78 dB (ant to rx at hot_crossing) and isolates at least 33.0
-dB, in the same run.
+bias blocks and its boosted gates at 2.15 V, loses at most 1.249 dB (ant to rx at
+hot_crossing) and isolates at least 34.99 dB, in the same CI run (arundo_core.toml).
 
 ``make crossings`` on commit 4aeaaae, with the capacitance-only core and the earlier
 temperature slope of the bias, met every row at ff at 1.62 V and 85 C and at ss and ff at
@@ -475,9 +497,10 @@ Test conditions
 The meter must draw no current from vbias_test, because R_T sits in series with it. A
 10 Mohm input would read about 1.6 mV low. With the 100 pF probe, a full-scale code step
 settles to within 0.5 mV of its final value in 10.3 to 16.5 µs (``make trim`` on commit
-aa0dc1d), the longest at ff with res high, where R_T is largest. After the supply ramp, VB
-and vbody are ready within 13.8 µs at every corner on the startup bench (CI run of the same
-commit). The wait of 100 µs covers both with a wide margin.
+aa0dc1d, before the gate rail), the longest at ff with res high, where R_T is largest. After
+the supply ramp, VB and vbody are ready within 15.9 µs at every corner on the startup bench
+(clean-clone CI run of commit 56081cc, with the gate rail). The wait of 100 µs covers both
+with a wide margin.
 
 Procedure
 ---------
@@ -509,6 +532,13 @@ at every corner of the sign-off configuration.
 
 Results
 -------
+
+The clean-clone CI run of commit 56081cc, with the gate rail, ran the same trim bench on the
+nominal part at every corner and on 20 mismatch samples at each of tt, slow_cold and
+fast_hot: the trimmed bias read 0.796 to 0.804 V on the nominal parts and 0.791 to 0.809 V
+on the samples, and the untrimmed bias lay at least 11.2% inside the trim range. ``make
+trim`` itself was not run again on that design; the figures that follow are from before the
+gate rail.
 
 ``make trim`` on commit aa0dc1d ran ``signoff sim signoff/arundo.toml trim --corner
 slow_hot,hot_crossing,ss_res_low,ff_res_high,tt,slow_cold,fast_hot --samples 20 -j 3``,

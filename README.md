@@ -34,23 +34,32 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from runs of `signoff sim` and `signoff run` in the work tree on 25 December 2026, on the design of commit 2f33cab (the gate rail, the boost drivers and the resized core), which the later commits change only in benches, time-outs and documents as noted. The function figure at slow_cold is from the bench with gmin at 1e-15 S (commit 345a12d), because with the default gmin its operating point at that corner found the reference's zero state (doc/notes/bench_faults.rst). The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). A clean-clone `.ci/run` of commit 1483e08 (empty home) gave SIGNOFF PASS on arundo_core.toml and the same il, iso and function figures at all seven corners (isolation at ff_res_high from it), but had not finished the macro's sign-off when this was written, and the compression and switching benches were not run at every corner on the final decks; the CI run's own log gives the figures that sign the design off.
+The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 90 minutes 51 seconds on this machine's eight cores. Its four planted faults were caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.21 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
-| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 5.1 | 11.1 | 3.1 | 7.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.12 | 1.09 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.21 | 1.18 | 1.25 | 1.26 | 1.32 | 1.29 | 1.13 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.3 | 36.4 | 35.0 | 35.1 | 35.7 | 37.1 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | see CI | 23.1 | see CI | see CI | see CI | 22.4 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG, steady transmit 11 to 13 µs after power-up (V) | 2.15 to 2.40 (own rows) | 2.28 to 2.30 | 2.08 to 2.21 | 2.65 to 2.69 | 2.20 to 2.23 | 2.24 to 2.25 | 2.25 to 2.26 | 2.26 to 2.28 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG ripple peak to peak (mV) | at most 20 at tt (own row) | 13.1 | | | | | | | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.22 | 2.15 | 2.32 | 2.17 | 2.17 | 2.18 | 2.21 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 6.7 | 11.6 | never by 14 | 9.6 | 7.4 | 7.5 | 8.2 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 | 1.62 | 1.62 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.23 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
+| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 3.1 | 7.1 | 3.1 | 5.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.13 | 1.10 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.22 | 1.20 | 1.26 | 1.27 | 1.33 | 1.30 | 1.14 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.4 | 36.4 | 35.0 | 35.1 | 35.7 | 37.2 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | 22.5 | 22.8 | 22.8 | 22.9 | 22.8 | 22.3 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
+| control edge to an output within 0.5 dB of its final level, turning on (ns) | at most 50 | 14.1 | 19.0 | 12.0 | 18.2 | 15.3 | 15.3 | 16.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
+| the same, an output turning off (ns) | at most 50 (own row) | 18.2 | 23.1 | 14.1 | 22.6 | 17.4 | 16.9 | 25.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG, lowest over 2 µs of steady transmit from 11 µs after power-up (V) | at least 2.15 (own row) | 2.281 | 2.211 | 2.325 | 2.221 | 2.237 | 2.247 | 2.263 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG, highest over the same window (V) | at most 2.40 (own row) | 2.297 | 2.233 | 2.339 | 2.238 | 2.248 | 2.259 | 2.279 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG ripple peak to peak in that window (mV) | at most 20 at tt (own row) | 16.4 | 22.7 | 14.5 | 17.4 | 11.4 | 12.3 | 16.6 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.231 | 2.162 | 2.263 | 2.171 | 2.167 | 2.176 | 2.214 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.54 | 9.71 | 3.96 | 7.74 | 5.63 | 6.07 | 7.07 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.953 | 1.732 | 2.159 | 1.760 | 1.782 | 1.780 | 1.742 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6223 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
+| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.6 | 15.9 | 5.5 | 11.0 | 7.4 | 8.3 | 11.0 | startup | switch core reduced from its extraction with wire resistance, the rest schematic |
+| bias buffer phase margin (degrees) | at least 55 | 68.9 | 83.6 | 59.7 | 68.8 | 68.2 | 74.2 | 69.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic |
+| model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place |
 
-P1dB at fast_hot is from `signoff sim signoff/arundo.toml p1db --corner fast_hot` on commit 345a12d, whose 24 dBm hold of 800 ns keeps that window's bias drift at 7.0 mV (with the earlier 400 ns hold it drifted 11 mV and gave no figure). The boost figures at tt, slow_cold and hot_crossing are from `signoff sim signoff/arundo.toml boost` on commit 35587aa with the gate_boost of commit 8b60639 (the same netlists), and those at the other corners from the same bench on commit 345a12d. The rows vg_steady_high, vg_steady_low, vg_ready, boost_device_voltage and core_device_voltage are missed at the corners named in signoff/pending. At fast_hot the bias buffer's own power-up overshoot (VB 1.50 V 1.5 µs after the ramp, as before the gate rail) lifts the regulation threshold with it, and VG reaches 2.84 V and decays only through its divider. At slow_cold the reference and VB start slowly and the rail follows them. The largest 1.8 V device voltage of gate_boost reads tens of volts at a stack node of the pump's gate drive that has no DC path, so that row has no meaningful figure yet. The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.32 dB at hot_crossing, against 1.77 dB before the gate rail.
+The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). The RX shunt's arm_driver lifts its output to 2.0017 V by its PMOS's channel charge as the shunt turns off, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); the switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
+
+The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
 
 | Logic row | Limit | Result | Bench | Netlist |
 |---|---|---|---|---|
@@ -60,21 +69,22 @@ P1dB at fast_hot is from `signoff sim signoff/arundo.toml p1db --corner fast_hot
 | worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics |
 | routing, DRC and antenna violations | at most 0 | 0 | flow | routed block |
 
-The same runs give the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.39 V at 10 dBm and 3.49 to 3.73 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.20 to 16.37 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.98 V, the gate drive itself.
+The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.39 V at 10 dBm and 3.49 to 3.73 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.20 to 16.37 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.98 V, the gate drive itself.
 
 | Trim row | Limit | Result | Netlist |
 |---|---|---|---|
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.792 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 10.3% (slow_cold, sample 17); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic |
-| drift of the trimmed bias from -40 to 85 C | reported | -12.8% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic |
+| bias after trim, nominal part at each corner (CI) | 0.776 to 0.824 V | 0.796 (hot_crossing) to 0.804 V (fast_hot) | switch core reduced from its extraction with wire resistance, the rest schematic |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.2% (slow_cold, sample 20); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic |
+| drift of the trimmed bias from -40 to 85 C | reported | -12.9% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic |
 
-Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
+Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). None of these records, nor `make crossings` and `make loss-budget`, was run again on the design with the gate rail. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
 
-The plan aims the whole macro at 1.6 dB at its worst corner and the core alone at 1.10 dB and 35 dB of isolation at slow_cold, with wire resistance. The macro gives 1.77 dB antenna to RX at hot_crossing and the core alone 1.44 dB and 33.9 dB at slow_cold, so those aims are missed while every limit of the specification is met. doc/loss_budget.rst splits the worst loss and the least isolation on the reduced core into the share of each element, and doc/notes/wired_core_loss.rst records how the core was drawn again.
+The plan aims the whole macro at 1.6 dB at its worst corner and the core alone at 1.10 dB and 35 dB of isolation at slow_cold, with wire resistance. With the gate rail the macro gives 1.33 dB antenna to RX at hot_crossing and the core alone 1.11 dB and 36.1 dB at slow_cold (its gate sources at 2.15 V), so the macro's aim is met and the core's is missed by 0.01 dB. doc/loss_budget.rst splits the worst loss and the least isolation into the share of each element, on the core before the gate rail, and doc/notes/wired_core_loss.rst records how the core was drawn again.
 
 ## Plots
 
-`make plots` ran on commit fa5592f (scripts/plots.tcl runs the benches, doc/plots.py draws), with the Touchstone files of `make sparams` on commit aa0dc1d, whose model and netlists are the same. Its figures come from the switch core reduced from its wired extraction and the rest schematic, except the S-parameters, which come from the branch model.
+`make plots` ran on commit fa5592f (scripts/plots.tcl runs the benches, doc/plots.py draws), with the Touchstone files of `make sparams` on commit aa0dc1d, whose model and netlists are the same. Its figures come from the switch core reduced from its wired extraction and the rest schematic, except the S-parameters, which come from the branch model. The compression, switching, trim and S-parameter plots show the design before the gate rail (gates at VDD, 140-finger series arms); `make plots` and `make sparams` were not run again on the present design, so those plots are older than every figure in the tables. The layout picture was rendered again by doc/render_layout.py from the layout of `make layout` on commit 56081cc.
 
 | Plot | Contents | Run |
 |---|---|---|
@@ -149,18 +159,18 @@ doc/notes/wired_core_loss.rst records why the core was drawn again and how the f
 
 ![switch core layout](doc/switch_core.png)
 
-signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp) on Magic's resistance and capacitance extraction (`parasitics = "rc"`), which carries every wire. The bench drives the gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports, and gives the loss of both paths and the isolation TX to RX in transmit. In the CI run of commit 941ab98 (`.ci/run` in a fresh clone with an empty home, 25 December 2026) it ended in SIGNOFF PASS with the figures below, and its three planted faults were caught.
+signoff/arundo_core.toml checks the core alone: drc, lvs and pex on the drawn core, and the core bench (benches/core.sp) on Magic's resistance and capacitance extraction (`parasitics = "rc"`), which carries every wire. The bench drives the gates, bodies and bias at the levels of the arm drivers, body_bias and the bias buffer through their source impedances, with 50 ohm RF ports, and gives the loss of both paths and the isolation TX to RX in transmit. In the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026) it ended in SIGNOFF PASS with the figures below, and its three planted faults were caught.
 
-| Figure (switch core alone, Magic's extraction with wire resistance, CI run of commit aa0dc1d) | Limit | tt | slow_cold | fast_hot | hot_crossing |
+| Figure (switch core alone, Magic's extraction with wire resistance, gate sources at 2.15 V, CI run of commit 56081cc) | Limit | tt | slow_cold | fast_hot | hot_crossing |
 |---|---|---|---|---|---|
-| core insertion loss TX to antenna, transmit (dB) | | 1.236 | 1.333 | 1.238 | 1.652 |
-| core insertion loss antenna to RX, receive (dB) | at most 1.8 (worst of both) | 1.337 | 1.441 | 1.336 | 1.782 |
-| core isolation TX to RX, transmit (dB) | at least 25 | 34.15 | 33.90 | 33.96 | 32.98 |
+| core insertion loss TX to antenna, transmit (dB) | | 1.041 | 1.011 | 1.098 | 1.142 |
+| core insertion loss antenna to RX, receive (dB) | at most 1.8 (worst of both) | 1.136 | 1.106 | 1.195 | 1.249 |
+| core isolation TX to RX, transmit (dB) | at least 25 | 36.47 | 36.11 | 36.33 | 34.99 |
 
 | Layout figure | Value |
 |---|---|
-| switch_core.area_um2 | 49 329 (0.049 mm2) |
-| switch_core.wiring_fF | 4 004 |
+| switch_core.area_um2 | 58 609 (0.059 mm2) |
+| switch_core.wiring_fF | 3 891 |
 
 ## Branch model
 
@@ -216,34 +226,34 @@ The paths below come from `make extract` on commit 8e373e3 (the layout of commit
 
 The series path from the ant pin to the tx pin thus holds 2.12 ohm besides the channel, against the 1.3 ohm aimed at, and the RX shunt's sources reach the vss pin through 1.7 ohm, against 0.5 ohm. Only if the fingers carry about 70 ohm each is the metal within those aims (about 0.8 and 0.5 ohm).
 
-The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from the CI run of commit 941ab98. The reduced netlist loses 0.01 to 0.02 dB more than Magic's, so the macro's loss figures err on the safe side.
+The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulates the reduced netlist, renamed switch_core_reduced, beside Magic's full resistance extraction in one ngspice run, with the core bench's drives in both modes. Its figures are the worst absolute difference over 2.4 to 2.5 GHz in loss (TX to antenna in transmit, antenna to RX in receive) and in isolation (TX to RX in transmit, antenna to TX in receive). The reduction must agree within 0.05 dB of loss and 1 dB of isolation. The figures below are from the CI run of commit 56081cc. The reduced netlist loses 0.001 to 0.015 dB more than Magic's, so the macro's loss figures err on the safe side.
 
-| Figure (dB), CI run of commit aa0dc1d; full is Magic's extraction with wire resistance, reduced the project's reduction of it | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced | fast_hot, full | fast_hot, reduced | hot_crossing, full | hot_crossing, reduced |
+| Figure (dB), CI run of commit 56081cc; full is Magic's extraction with wire resistance, reduced the project's reduction of it | tt, full | tt, reduced | slow_cold, full | slow_cold, reduced | fast_hot, full | fast_hot, reduced | hot_crossing, full | hot_crossing, reduced |
 |---|---|---|---|---|---|---|---|---|
-| loss TX to antenna, transmit | 1.236 | 1.256 | 1.333 | 1.357 | 1.238 | 1.251 | 1.652 | 1.672 |
-| loss antenna to RX, receive | 1.337 | 1.355 | 1.441 | 1.463 | 1.336 | 1.343 | 1.782 | 1.797 |
-| isolation TX to RX, transmit | 34.15 | 34.29 | 33.90 | 34.06 | 33.96 | 34.06 | 32.98 | 33.13 |
-| isolation antenna to TX, receive | 27.10 | 27.34 | 25.62 | 25.91 | 27.56 | 27.77 | 23.55 | 23.82 |
-| loss_difference_db | 0.020 | | 0.024 | | 0.013 | | 0.020 | |
-| isolation_difference_db | 0.24 | | 0.29 | | 0.21 | | 0.28 | |
+| loss TX to antenna, transmit | 1.041 | 1.051 | 1.011 | 1.026 | 1.098 | 1.103 | 1.142 | 1.157 |
+| loss antenna to RX, receive | 1.136 | 1.141 | 1.106 | 1.116 | 1.195 | 1.195 | 1.249 | 1.263 |
+| isolation TX to RX, transmit | 36.47 | 36.60 | 36.11 | 36.25 | 36.33 | 36.42 | 34.99 | 35.13 |
+| isolation antenna to TX, receive | 30.60 | 30.83 | 30.75 | 31.01 | 30.32 | 30.52 | 29.53 | 29.76 |
+| loss_difference_db | 0.010 | | 0.015 | | 0.005 | | 0.015 | |
+| isolation_difference_db | 0.23 | | 0.26 | | 0.20 | | 0.24 | |
 
-The run times below are wall-clock seconds of one bench at one corner, from the file times of the CI run of commit aa0dc1d, in which up to eight runs shared the machine's eight cores with a design review's own simulations. The whole of CI took 24 minutes 27 seconds there, and 19 minutes 2 seconds in the CI run of commit addbefe, which had the machine to itself.
+The run times below are wall-clock seconds of one bench at one corner, from the file times of the clean-clone CI run of commit 56081cc, in which up to eight runs shared the machine's eight cores; the core and agreement times are from the CI run of commit aa0dc1d. That run took 90 minutes 51 seconds, of which the macro's spec check took 80 minutes, against 24 minutes 27 seconds before the gate rail: with the pump running, the switching, compression and function benches and the trim bench's 61 µs of code steps take several minutes a corner. CI is therefore far over the 30 minutes that the plan allows, and stays open.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
-| function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | see below |
-| il | transient in each mode with VG laid at 2.15 V through a switch until 40 ns and the pump running from there, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | see below |
-| iso | transient in transmit, the same tones and window as il | isolation_db | see below |
-| p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 422 to 516 |
-| tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 555 to 640 |
-| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 6 to 10 |
-| pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 3 to 5 |
-| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 16 to 22 |
-| idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 7 |
-| boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | see below |
-| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 1 to 2 |
-| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 56 for the whole flow |
-| logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 2 |
+| function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | 356 to 448 |
+| il | transient in each mode with VG laid at 2.15 V through a switch until 40 ns and the pump running from there, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | 41 to 79 |
+| iso | transient in transmit, the same tones and window as il | isolation_db | 20 to 29 |
+| p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 539 to 744 |
+| tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 763 to 832 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 125 to 574 for the nominal part, up to 657 for a mismatch sample |
+| pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 8 |
+| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 159 to 266 |
+| idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 57 |
+| boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | 63 to 110 |
+| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 1 or less |
+| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 47 for the whole flow |
+| logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 1 |
 | core | AC on the switch core alone on Magic's resistance and capacitance extraction, both modes (signoff/arundo_core.toml) | loss_db, isolation_db | 7 to 14 |
 | agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 9 to 11 |
 
