@@ -635,7 +635,11 @@ and every passive as its extraction, with its gates, bodies and VB driven at the
 The bench that writes them also compares the model's loss with the extraction's over the
 whole sweep. On commit aa0dc1d, at the six corners that the bench covers (hot_crossing is
 not among them), the largest difference was 0.069 dB (ff_res_high) to 0.115 dB
-(slow_cold), against 0.011 dB within the band.
+(slow_cold), against 0.011 dB within the band. ``make sparams`` on commit 5200f9b, the
+design with the gate rail and its series gates at 2.15 V, covers all seven corners,
+hot_crossing among them: the largest difference over the sweep is 0.062 dB (ff_res_high)
+to 0.106 dB (slow_hot), against 0.008 dB within the band. Its Touchstone files were not
+drawn into the plot above, which still shows the design before the gate rail.
 
 Layout
 ======

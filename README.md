@@ -84,7 +84,7 @@ The plan aims the whole macro at 1.6 dB at its worst corner and the core alone a
 
 ## Plots
 
-`make plots` ran on commit fa5592f (scripts/plots.tcl runs the benches, doc/plots.py draws), with the Touchstone files of `make sparams` on commit aa0dc1d, whose model and netlists are the same. Its figures come from the switch core reduced from its wired extraction and the rest schematic, except the S-parameters, which come from the branch model. The compression, switching, trim and S-parameter plots show the design before the gate rail (gates at VDD, 140-finger series arms); `make plots` and `make sparams` were not run again on the present design, so those plots are older than every figure in the tables. The layout picture was rendered again by doc/render_layout.py from the layout of `make layout` on commit 56081cc.
+`make plots` ran on commit fa5592f (scripts/plots.tcl runs the benches, doc/plots.py draws), with the Touchstone files of `make sparams` on commit aa0dc1d, whose model and netlists are the same. Its figures come from the switch core reduced from its wired extraction and the rest schematic, except the S-parameters, which come from the branch model. The compression, switching, trim and S-parameter plots show the design before the gate rail (gates at VDD, 140-finger series arms); `make plots` was not run again on the present design, so those plots are older than every figure in the tables; `make sparams` ran on commit 5200f9b at all seven corners (doc/datasheet.rst), but its files were not drawn. The layout picture was rendered again by doc/render_layout.py from the layout of `make layout` on commit 56081cc.
 
 | Plot | Contents | Run |
 |---|---|---|
