@@ -787,7 +787,8 @@ estimates and no simulation. Findings 59 to 69 are that review's.
    * - 63
      - boost_device_voltage is still 2.159 V at fast_hot after the stack capacitors.
      - serious
-     - Open, in signoff/pending. 5 V devices for the gate drive's NANDs and the timer
+     - Open, in signoff/pending. A slower timer reset took it to 2.0752 V in a copy of the
+       project (not adopted); 5 V devices for the gate drive's NANDs and the timer
        inverter are the fix left.
      - boost (boost_device_voltage)
    * - 64

@@ -60,8 +60,16 @@ drivers read over 2.00 V and 21 over 2.05 V; the next largest, 2.083 V, is at th
 NAND. Mending the timer alone would therefore leave the row missed, and no slower reset was
 run. 5 V devices for the pump's logic are the fix left.
 
-The switch core's own largest figure, 1.9816 V at fast_hot, has the same cause in the RX
-shunt's arm_driver: as the decode turns the shunt off, the channel charge of the driver's 50 µm
-lvt PMOS lifts its output to 2.0017 V before the NMOS pulls it down, and 1.6 mV of that passes
-R_G to the shunt's gate. A slower input edge or a charge-cancelling dummy device at the
-driver's output would remove it; neither was tried.
+The switch core's own largest figure, 1.9816 V at fast_hot, is at the RX shunt's gate: as
+the decode turns the shunt off, its arm_driver's output g_rxh rises to 2.0017 V at the
+decode's edge, and 1.6 mV of that passes R_G to the gate. It is mostly not the driver's own
+edge: with a 20 kohm resistor in the driver's input, which slowed its edge to about 5 ns and
+kept its PMOS fully on through the decode's edge, a copy of the project still read 1.985 V at
+g_rxh and 1.9812 V at the gate. The current comes from another net within 0.5 ns of the
+decode's edge; the extracted core's coupling from a gate or body net that switches at that
+moment is the likely path, and it was not found.
+
+A third attempt on the gate rail's row, a timer reset through an NMOS of L 4 µm in place of
+0.15 µm, removed fast_n's dip in a copy of the project and left 2.0752 V at fast_hot, at the
+gate drive's NAND (boost bench, 25 December 2026). It is not in the design, because no CI run
+could follow it in the same session; it is the best figure of the row so far.

@@ -57,7 +57,7 @@ The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh
 | bias buffer phase margin (degrees) | at least 55 | 68.9 | 83.6 | 59.7 | 68.8 | 68.2 | 74.2 | 69.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic |
 | model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place |
 
-The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). The RX shunt's arm_driver lifts its output to 2.0017 V by its PMOS's channel charge as the shunt turns off, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); the switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
+The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). As the RX shunt turns off, its arm_driver's output rises to 2.0017 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
 
 The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
 
