@@ -36,47 +36,47 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 90 minutes 51 seconds on this machine's eight cores. Its four planted faults were caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist |
-|---|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.23 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
-| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 3.1 | 7.1 | 3.1 | 5.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.13 | 1.10 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.22 | 1.20 | 1.26 | 1.27 | 1.33 | 1.30 | 1.14 | il | switch core reduced from its extraction with wire resistance, the rest schematic |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.4 | 36.4 | 35.0 | 35.1 | 35.7 | 37.2 | iso | switch core reduced from its extraction with wire resistance, the rest schematic |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | 22.5 | 22.8 | 22.8 | 22.9 | 22.8 | 22.3 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic |
-| control edge to an output within 0.5 dB of its final level, turning on (ns) | at most 50 | 14.1 | 19.0 | 12.0 | 18.2 | 15.3 | 15.3 | 16.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
-| the same, an output turning off (ns) | at most 50 (own row) | 18.2 | 23.1 | 14.1 | 22.6 | 17.4 | 16.9 | 25.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG, lowest over 2 µs of steady transmit from 11 µs after power-up (V) | at least 2.15 (own row) | 2.281 | 2.211 | 2.325 | 2.221 | 2.237 | 2.247 | 2.263 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG, highest over the same window (V) | at most 2.40 (own row) | 2.297 | 2.233 | 2.339 | 2.238 | 2.248 | 2.259 | 2.279 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG ripple peak to peak in that window (mV) | at most 20 at tt (own row) | 16.4 | 22.7 | 14.5 | 17.4 | 11.4 | 12.3 | 16.6 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.231 | 2.162 | 2.263 | 2.171 | 2.167 | 2.176 | 2.214 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.54 | 9.71 | 3.96 | 7.74 | 5.63 | 6.07 | 7.07 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.953 | 1.732 | 2.159 | 1.760 | 1.782 | 1.780 | 1.742 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6223 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic |
-| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.6 | 15.9 | 5.5 | 11.0 | 7.4 | 8.3 | 11.0 | startup | switch core reduced from its extraction with wire resistance, the rest schematic |
-| bias buffer phase margin (degrees) | at least 55 | 68.9 | 83.6 | 59.7 | 68.8 | 68.2 | 74.2 | 69.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic |
-| model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.23 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 3.1 | 7.1 | 3.1 | 5.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.13 | 1.10 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.22 | 1.20 | 1.26 | 1.27 | 1.33 | 1.30 | 1.14 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.4 | 36.4 | 35.0 | 35.1 | 35.7 | 37.2 | iso | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | 22.5 | 22.8 | 22.8 | 22.9 | 22.8 | 22.3 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| control edge to an output within 0.5 dB of its final level, turning on (ns) | at most 50 | 14.1 | 19.0 | 12.0 | 18.2 | 15.3 | 15.3 | 16.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| the same, an output turning off (ns) | at most 50 (own row) | 18.2 | 23.1 | 14.1 | 22.6 | 17.4 | 16.9 | 25.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| VG, lowest over 2 µs of steady transmit from 11 µs after power-up (V) | at least 2.15 (own row) | 2.281 | 2.211 | 2.325 | 2.221 | 2.237 | 2.247 | 2.263 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| VG, highest over the same window (V) | at most 2.40 (own row) | 2.297 | 2.233 | 2.339 | 2.238 | 2.248 | 2.259 | 2.279 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| VG ripple peak to peak in that window (mV) | at most 20 at tt (own row) | 16.4 | 22.7 | 14.5 | 17.4 | 11.4 | 12.3 | 16.6 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.231 | 2.162 | 2.263 | 2.171 | 2.167 | 2.176 | 2.214 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.54 | 9.71 | 3.96 | 7.74 | 5.63 | 6.07 | 7.07 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.953 | 1.732 | 2.159 | 1.760 | 1.782 | 1.780 | 1.742 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6223 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.6 | 15.9 | 5.5 | 11.0 | 7.4 | 8.3 | 11.0 | startup | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| bias buffer phase margin (degrees) | at least 55 | 68.9 | 83.6 | 59.7 | 68.8 | 68.2 | 74.2 | 69.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place | clean-clone CI run of commit 56081cc |
 
 The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). As the RX shunt turns off, its arm_driver's output rises to 2.0017 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
 
 The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
 
-| Logic row | Limit | Result | Bench | Netlist |
-|---|---|---|---|---|
-| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic | RTL, and the Yosys gate netlist with Liberty delays |
-| unknown outputs after power-up | at most 0 | 0 | logic | RTL, and the Yosys gate netlist with Liberty delays |
-| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics |
-| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics |
-| routing, DRC and antenna violations | at most 0 | 0 | flow | routed block |
+| Logic row | Limit | Result | Bench | Netlist | Run |
+|---|---|---|---|---|---|
+| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 56081cc |
+| unknown outputs after power-up | at most 0 | 0 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 56081cc |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
+| routing, DRC and antenna violations | at most 0 | 0 | flow | routed block | clean-clone CI run of commit 56081cc |
 
 The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.39 V at 10 dBm and 3.49 to 3.73 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.20 to 16.37 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.98 V, the gate drive itself.
 
-| Trim row | Limit | Result | Netlist |
-|---|---|---|---|
-| bias after trim, nominal part at each corner (CI) | 0.776 to 0.824 V | 0.796 (hot_crossing) to 0.804 V (fast_hot) | switch core reduced from its extraction with wire resistance, the rest schematic |
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.2% (slow_cold, sample 20); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic |
-| drift of the trimmed bias from -40 to 85 C | reported | -12.9% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic |
+| Trim row | Limit | Result | Netlist | Run |
+|---|---|---|---|---|
+| bias after trim, nominal part at each corner (CI) | 0.776 to 0.824 V | 0.796 (hot_crossing) to 0.804 V (fast_hot) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.2% (slow_cold, sample 20); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| drift of the trimmed bias from -40 to 85 C | reported | -12.9% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
 
 Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). None of these records, nor `make crossings` and `make loss-budget`, was run again on the design with the gate rail. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
 
@@ -264,11 +264,11 @@ The testbench first holds both requests unknown and then defines them towards ea
 | Run | Checks | Failures | Joins | Unknown outputs | Fastest response (ps) |
 |---|---|---|---|---|---|
 | RTL | 720 | 0 | 0 | 0 | 0 |
-| gate netlist, tt | 720 | 0 | 0 | 0 | 135 |
-| gate netlist, ss | 720 | 0 | 0 | 0 | 396 |
-| gate netlist, ff | 720 | 0 | 0 | 0 | 53 |
+| gate netlist, tt | 720 | 0 | 0 | 0 | 96 |
+| gate netlist, ss | 720 | 0 | 0 | 0 | 361 |
+| gate netlist, ff | 720 | 0 | 0 | 0 | 121 |
 
-These figures are from the logic bench in the CI run of commit aa0dc1d. The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
+These figures are from the logic bench in the clean-clone CI run of commit 56081cc, with the boost drivers as the enables' loads (the fastest responses were 135, 396 and 53 ps in the CI run of commit aa0dc1d, before them). The decode's first netlist joined tx to rx on every change between transmit and receive, because the series enable that turns off rose more slowly than the other one fell. The decode now holds each series enable high until the other one has risen, through a cross-coupled interlock (doc/notes/decode_overlap.rst). In ngspice on the kit's cells and the arm drivers, the released enable crosses half the supply 0.57 ns before the other one at tt, 0.90 ns at ss, 1.62 V, -40 C and 0.44 ns at ff, 1.98 V, 85 C.
 
 The planted faults are patches that `signoff run` applies to a copy of the project. dac_load_length (tests/faults/dac_load_length.patch) types trim_dac's load resistor 285 µm long in place of 385 µm, so the set voltage falls further than the trim code can correct and bias_trim must fail at every corner. rg_rxs_length (tests/faults/rg_rxs_length.patch) draws the RX series arm's gate resistor 63 µm long in place of 36 µm, which LVS of the switch core must report. arm_channel_conductance (tests/faults/arm_channel_conductance.patch) writes the branch model's channel resistance as a conductance, so every off arm conducts in the model and model_agreement must fail at every corner. decode_shunts_swapped (tests/faults/decode_shunts_swapped.patch) gives the decode's two shunt enables each other's term, so the TX shunt grounds the transmitter in transmit mode and logic_bench must fail. reduced_wires_dropped (tests/faults/reduced_wires_dropped.patch) makes the reduce script write every lumped wire resistor at 1 µΩ, so reduced_loss_agreement must fail at every corner. vss_pin_on_ring (tests/faults/vss_pin_on_ring.patch) puts the vss label back on the far corner of the substrate ring, so the RX shunt's sources reach the pin only through the ring's metal and core_isolation must fail. flying_cap_unit (tests/faults/flying_cap_unit.patch) draws gate_boost's two flying capacitors 27 µm a side, the size of a decoupling unit, in place of 8.7 µm, so each pump pulse puts about ten times the charge on C_VG and vg_ripple must fail at tt; `signoff sim signoff/arundo.toml boost --corner tt` on a copy with the patch applied read 40.46 mV against 20 mV. In `signoff run signoff/arundo_core.toml` on the resized core (commit a2d8659) rg_rxs_length was reported by LVS, core_isolation fell to 24.45 to 25.32 dB under vss_pin_on_ring (under 25 dB at three of the four corners) and loss_difference_db rose to 0.221 to 0.231 dB under reduced_wires_dropped. Before the gate rail, in the CI run of commit aa0dc1d, every fault was caught: bias_trim read 0.682 to 0.689 V, LVS reported the resistor's length, model_agreement was 21.9 to 22.6 dB, logic_bench counted 720 failures, core_isolation fell to 23.4 to 24.1 dB and loss_difference_db rose to 0.19 to 0.20 dB.
 
