@@ -25,15 +25,51 @@ xdut ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test vdd 0 vb fb open_l
 .control
 .include trim_search.inc
 if $bias_live = 1
-  ac dec 40 1 1g
-  let loop = -v(vb) / v(fb)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac loop_dc_db find loop_db at=1
-  meas ac unity_hz when loop_db=0 fall=1
-  meas ac unity_deg find loop_deg when loop_db=0 fall=1
-  let phase_margin_deg = 180 + unity_deg
-  print phase_margin_deg
+  * Behind R_T the trim probe loads VB with about 20 kohm near the crossover and damps the
+  * output pole, so the margin is read with the probe and again with vbias_test carrying
+  * its wire load alone, as in a system; each in transmit, receive and isolate
+  set load_name = ( probe unloaded )
+  set mode_name = ( transmit receive isolate )
+  set margin_probe = 360
+  set margin_unloaded = 360
+  foreach load 1 2
+    if $load = 2
+      alter cprobe = 0
+    end
+    foreach mode 1 2 3
+      let tx_level = $corner_supply * ($mode = 1)
+      let rx_level = $corner_supply * ($mode = 2)
+      alter vtx_en dc = $&tx_level
+      alter vrx_en dc = $&rx_level
+
+      ac dec 40 1 1g
+      let loop = -v(vb) / v(fb)
+      let loop_db = db(loop)
+      let loop_deg = 180 / pi * cph(loop)
+      meas ac loop_dc_db find loop_db at=1
+      meas ac unity_hz when loop_db=0 fall=1
+      meas ac unity_deg find loop_deg when loop_db=0 fall=1
+      let margin = 180 + unity_deg
+      echo "$load_name[$load], $mode_name[$mode]: margin $&margin degrees, unity gain at $&unity_hz Hz"
+      if $load = 1
+        if margin < $margin_probe
+          set margin_probe = "$&margin"
+        end
+      else
+        if margin < $margin_unloaded
+          set margin_unloaded = "$&margin"
+        end
+      end
+    end
+  end
+
+  let phase_margin_probe_deg = $margin_probe
+  let phase_margin_unloaded_deg = $margin_unloaded
+  let phase_margin_deg = phase_margin_probe_deg
+  if phase_margin_unloaded_deg < phase_margin_probe_deg
+    let phase_margin_deg = phase_margin_unloaded_deg
+  end
+  print phase_margin_probe_deg phase_margin_unloaded_deg phase_margin_deg
 end
 .endc
 .end

@@ -46,7 +46,8 @@ xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 xbody_bias vbody vb vdd vss body_bias
 xcbody vbody vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=8
 
-* r_t 20 kohm keeps a probe on vbias_test outside the buffer's loop
+* r_t 20 kohm; near the buffer's crossover a 100 pF probe on vbias_test still loads VB with
+* about 20 kohm and damps the buffer's output pole
 xrt vb vbias_test vss sky130_fd_pr__res_high_po w=0.69 l=41.3
 
 xwires ant tx rx tx_en rx_en trim0 trim1 trim2 trim3 vbias_test

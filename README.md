@@ -247,7 +247,7 @@ The run times below are wall-clock seconds of one bench at one corner, from the 
 | p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 539 to 744 |
 | tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 763 to 832 |
 | trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 125 to 574 for the nominal part, up to 657 for a mismatch sample |
-| pm | AC, loop broken at the buffer's inverting input | phase_margin_deg | 4 to 8 |
+| pm | AC, loop broken at the buffer's inverting input, in transmit, receive and isolate, with vbias_test carrying the trim procedure's 100 pF probe and again its wire load alone; phase_margin_deg is the lowest of the six | phase_margin_deg, phase_margin_unloaded_deg, phase_margin_probe_deg | 4 to 8 |
 | startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 159 to 266 |
 | idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 57 |
 | boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | 63 to 110 |
