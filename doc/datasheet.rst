@@ -272,7 +272,8 @@ every bench first trims VB at 27 C and 1.62 V.
      - 22.9 (hot_crossing)
      - at least 10
    * - Largest device voltage at 10 dBm (V)
-     - as above
+     - transmit, 2.45 GHz, vdd 1.62 V, VG held at 2.15 V, the low edge of its window. In
+       regulation the on series arm's gate-to-channel voltage is higher by VG - 2.15 V
      - 1.36 (ff_res_high)
      - 1.37
      - 1.42 (hot_crossing)

@@ -59,7 +59,7 @@ The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh
 
 The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). As the RX shunt turns off, its arm_driver's output rises to 2.0017 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
 
-The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
+The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm with VG held at 2.15 V, the low edge of its window, and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. In regulation the on series arm's gate-to-channel voltage is higher by VG - 2.15 V. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
 
 | Logic row | Limit | Result | Bench | Netlist | Run |
 |---|---|---|---|---|---|
@@ -68,8 +68,6 @@ The same CI run gives the device voltages of the compression bench, each read ov
 | worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
 | worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
 | routing, DRC and antenna violations | at most 0 | 0 | flow | routed block | clean-clone CI run of commit 56081cc |
-
-The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.29 to 1.39 V at 10 dBm and 3.49 to 3.73 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.20 to 16.37 dBm of available input power. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.98 V, the gate drive itself.
 
 | Trim row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
