@@ -741,7 +741,8 @@ Review of the bias start-up hold and the gate rail's reference
 The change that holds VB at 0 V until the buffer has its bias, starts the reference during
 the supply ramp, refers the gate rail to vset and precharges VG through a native follower was
 reviewed from the specification and the changed design page of the gate rail, with hand
-estimates and no simulation. Findings 59 to 69 are that review's.
+estimates and no simulation. Findings 59 to 69 are that review's, and finding 70 came
+from a later run of the phase-margin bench.
 
 .. list-table::
    :header-rows: 1
@@ -830,3 +831,9 @@ estimates and no simulation. Findings 59 to 69 are that review's.
      - minor
      - Corrected in the gate rail's design page and the README.
      - not applicable
+   * - 70
+     - The margin was read only with the tester's 100 pF probe, which damps the output
+       pole. With vbias_test unloaded fast_hot gave 53.2 degrees.
+     - minor
+     - Nulling resistor 43 kohm, 61.2 degrees.
+     - pm, both loads, every corner

@@ -248,8 +248,8 @@ N 1520 -570 1520 -540 {lab=out}
 C {devices/lab_pin.sym} 1520 -540 0 1 {name=l_M7_D sig_type=std_logic lab=out}
 N 1520 -600 1560 -600 {lab=vdd}
 C {devices/lab_pin.sym} 1560 -600 0 1 {name=l_M7_B sig_type=std_logic lab=vdd}
-T {14 load fingers at 14 uA, gm 0.23 mS
-against 42 pF when R_B is 5 kohm} 1440 -525 0 0 0.2 0.2 {}
+T {sources M8's 14 uA less body_bias's current
+into VB: 13 uA at slow_cold, 6 uA at fast_hot} 1440 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -160 0 0 {name=M8
 W=56
 L=2
@@ -277,8 +277,8 @@ N 1520 -160 1560 -160 {lab=vss}
 C {devices/lab_pin.sym} 1560 -160 0 1 {name=l_M8_B sig_type=std_logic lab=vss}
 T {28 unit fingers, 14 uA} 1440 -85 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -440 0 0 {name=R1
-W=1.41
-L=80
+W=0.69
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -289,8 +289,8 @@ N 1200 -410 1200 -380 {lab=zc}
 C {devices/lab_pin.sym} 1200 -380 0 1 {name=l_R1_M sig_type=std_logic lab=zc}
 N 1180 -440 1140 -440 {lab=vss}
 C {devices/lab_pin.sym} 1140 -440 0 0 {name=l_R1_B sig_type=std_logic lab=vss}
-T {about 19 kohm, zero in the left
-half plane near the output pole} 1310 -450 0 0 0.2 0.2 {}
+T {about 43 kohm, zero near the output pole; it must
+stay well above 1/gm of M7, 11 kohm at fast_hot} 1310 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=C1
 W=45
 L=45
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 1200 -310 0 1 {name=l_C1_c0 sig_type=std_logic lab=zc}
 N 1200 -220 1200 -190 {lab=out}
 C {devices/lab_pin.sym} 1200 -190 0 1 {name=l_C1_c1 sig_type=std_logic lab=out}
 T {about 4 pF, unity gain
-near 0.55 MHz at tt} 1310 -260 0 0 0.2 0.2 {}
+near 0.4 MHz at tt} 1310 -260 0 0 0.2 0.2 {}
 T {start-up hold: while the buffer has no bias, x is pulled to vdd and out to vss, so VB cannot follow the supply ramp} 1800 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -600 0 0 {name=M10
 W=2
