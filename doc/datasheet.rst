@@ -152,8 +152,10 @@ Electrical characteristics
 
 The figures below are the minimum, typical (tt) and maximum over the seven corners of the
 sign-off, from ``signoff run signoff/arundo.toml`` in the clean-clone CI run of commit
-56081cc (25 December 2026). The loss, isolation, compression and switching benches lay the
-gate rail VG at 2.15 V, the low edge of its window, and let the pump regulate from there;
+56081cc (25 December 2026), except the phase-margin and bias-ready rows, which come from
+``signoff sim signoff/arundo.toml pm startup`` at the seven corners on commit 4a4b7a4 (26
+December 2026). The loss, isolation, compression and switching benches lay the gate rail
+VG at 2.15 V, the low edge of its window, and let the pump regulate from there;
 the tone loss, power-up and gate rail rows run the whole macro from a supply ramp. The
 corners are listed below.
 
@@ -321,16 +323,23 @@ every bench first trims VB at 27 C and 1.62 V.
      - -12.9 (slow_cold)
      - reported
    * - Bias buffer phase margin (degrees)
-     - loop broken at the buffer's inverting input, real load
-     - 59.7 (fast_hot)
-     - 68.9
-     - 83.6 (slow_cold)
+     - loop broken at the buffer's inverting input, vbias_test unloaded (its wire load
+       alone), worst of transmit, receive and isolate
+     - 61.2 (fast_hot)
+     - 80.6
+     - 106.4 (slow_cold)
+     - at least 55
+   * - Bias buffer phase margin with the trim probe (degrees)
+     - as above with the trim procedure's 100 pF probe on vbias_test
+     - 66.6 (fast_hot)
+     - 81.1
+     - 104.4 (slow_cold)
      - at least 55
    * - Bias ready after power-up (µs)
      - supply ramps of 1 µs and 100 µs, from vdd at 90% to VB within 3% and vbody within 10 mV, the worse ramp
-     - 5.5 (fast_hot)
-     - 8.6
-     - 15.9 (slow_cold)
+     - 5.4 (fast_hot)
+     - 8.4
+     - 15.7 (slow_cold)
      - at most 20
    * - Static supply current (µA)
      - tt, transmit and receive, gate rail in regulation
@@ -499,9 +508,8 @@ The meter must draw no current from vbias_test, because R_T sits in series with 
 10 Mohm input would read about 1.6 mV low. With the 100 pF probe, a full-scale code step
 settles to within 0.5 mV of its final value in 10.3 to 16.5 µs (``make trim`` on commit
 aa0dc1d, before the gate rail), the longest at ff with res high, where R_T is largest. After
-the supply ramp, VB and vbody are ready within 15.9 µs at every corner on the startup bench
-(clean-clone CI run of commit 56081cc, with the gate rail). The wait of 100 µs covers both
-with a wide margin.
+the supply ramp, VB and vbody are ready within 15.7 µs at every corner on the startup bench
+(``signoff sim`` on commit 4a4b7a4). The wait of 100 µs covers both with a wide margin.
 
 Procedure
 ---------

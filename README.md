@@ -34,7 +34,7 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 90 minutes 51 seconds on this machine's eight cores. Its four planted faults were caught. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
+The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 90 minutes 51 seconds on this machine's eight cores. Its four planted faults were caught. The bias-ready and phase-margin rows come from `signoff sim signoff/arundo.toml pm startup` at all seven corners on commit 4a4b7a4 (26 December 2026), whose bias buffer has the present nulling resistor. The locked row's figure, phase_margin_deg, is the lower of the two phase margins. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -53,8 +53,9 @@ The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh
 | supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.54 | 9.71 | 3.96 | 7.74 | 5.63 | 6.07 | 7.07 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
 | largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.953 | 1.732 | 2.159 | 1.760 | 1.782 | 1.780 | 1.742 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
 | largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6223 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.6 | 15.9 | 5.5 | 11.0 | 7.4 | 8.3 | 11.0 | startup | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| bias buffer phase margin (degrees) | at least 55 | 68.9 | 83.6 | 59.7 | 68.8 | 68.2 | 74.2 | 69.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.4 | 15.7 | 5.4 | 10.7 | 7.3 | 8.2 | 10.6 | startup | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
+| bias buffer phase margin, vbias_test unloaded, worst of the three modes (degrees) | at least 55 | 80.6 | 106.4 | 61.2 | 78.7 | 76.8 | 87.9 | 81.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
+| the same with the trim procedure's 100 pF probe on vbias_test (degrees) | at least 55 | 81.1 | 104.4 | 66.6 | 79.1 | 77.9 | 87.6 | 82.1 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
 | model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place | clean-clone CI run of commit 56081cc |
 
 The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). As the RX shunt turns off, its arm_driver's output rises to 2.0017 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
