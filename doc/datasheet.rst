@@ -152,9 +152,7 @@ Electrical characteristics
 
 The figures below are the minimum, typical (tt) and maximum over the seven corners of the
 sign-off, from ``signoff run signoff/arundo.toml`` in the clean-clone CI run of commit
-56081cc (25 December 2026), except the phase-margin and bias-ready rows, which come from
-``signoff sim signoff/arundo.toml pm startup`` at the seven corners on commit 4a4b7a4 (26
-December 2026). The loss, isolation, compression and switching benches lay the gate rail
+3871fc0 (26 December 2026). The loss, isolation, compression and switching benches lay the gate rail
 VG at 2.15 V, the low edge of its window, and let the pump regulate from there;
 the tone loss, power-up and gate rail rows run the whole macro from a supply ramp. The
 corners are listed below.
@@ -245,21 +243,21 @@ every bench first trims VB at 27 C and 1.62 V.
      - 
    * - Gate rail VG in steady transmit (V)
      - 2 µs of steady transmit from 11 µs after the supply reached 90%
-     - 2.21 (slow_cold)
-     - 2.28 to 2.30
-     - 2.34 (fast_hot)
+     - 2.211 (slow_cold)
+     - 2.282 to 2.296
+     - 2.340 (fast_hot)
      - 2.15 to 2.40 (own rows)
    * - Gate rail VG 100 ns after a mode change (V)
      - lowest of the six changes among the three modes
-     - 2.16 (slow_cold)
-     - 2.23
-     - 2.26 (fast_hot)
+     - 2.167 (slow_cold)
+     - 2.217
+     - 2.254 (fast_hot)
      - at least 2.05 (own row)
    * - Supply at 90% to VG in its window for good (µs)
      - 1 µs supply ramp, transmit
-     - 3.96 (fast_hot)
-     - 5.54
-     - 9.71 (slow_cold)
+     - 3.94 (fast_hot)
+     - 5.52
+     - 9.70 (slow_cold)
      - at most 10 (own row)
    * - Isolation, tx to rx (dB)
      - transmit, 2.4 to 2.5 GHz, worst in band, VG at 2.15 V
@@ -343,9 +341,9 @@ every bench first trims VB at 27 C and 1.62 V.
      - at most 20
    * - Static supply current (µA)
      - tt, transmit and receive, gate rail in regulation
-     - 27.5
-     - 27.6
-     - 27.6
+     - 27.2 (receive)
+     - 
+     - 27.6 (transmit)
      - at most 60
    * - Series arm on-resistance (ohm)
      - at the arm's DC levels with the gate at 2.15 V, 2.45 GHz
@@ -377,9 +375,9 @@ bursts, not by the oscillator's 6.5 to 17 MHz: a Fourier transform of VG over 11
 that run has its largest line, 3.8 mV, at about 1 MHz (0.5 MHz resolution). That line
 modulates the loss by 0.53 mdB and the phase by 20 µrad, sidebands of 3.1e-5 and 1.0e-5 of
 the carrier, so the spur lies about 88 dBc under the carrier at about 1 MHz offset; if all
-16.4 mV were one sine the bound would be 81 dBc. The clean-clone CI run of commit 56081cc
-reads the same 16.44 mV at tt and 11.4 to 22.7 mV at the other corners (22.7 mV at
-slow_cold), whose sensitivity was not run.
+16.4 mV were one sine the bound would be 81 dBc. The clean-clone CI run of commit 3871fc0
+reads 14.44 mV at tt and 10.6 to 23.8 mV at the other corners (23.8 mV at slow_cold), whose
+sensitivity was not run.
 
 The trimmed bias falls with temperature by about 0.84 mV/K, from about 0.855 V at -40 C to
 0.750 V at 85 C at tt, by design: the lower bias at 85 C gives the hot on arms more
@@ -506,10 +504,10 @@ Test conditions
 
 The meter must draw no current from vbias_test, because R_T sits in series with it. A
 10 Mohm input would read about 1.6 mV low. With the 100 pF probe, a full-scale code step
-settles to within 0.5 mV of its final value in 10.3 to 16.5 µs (``make trim`` on commit
-aa0dc1d, before the gate rail), the longest at ff with res high, where R_T is largest. After
-the supply ramp, VB and vbody are ready within 15.7 µs at every corner on the startup bench
-(``signoff sim`` on commit 4a4b7a4). The wait of 100 µs covers both with a wide margin.
+settles to within 0.5 mV of its final value in 10.5 to 16.2 µs on the nominal part, the
+longest at ff with res high, where R_T is largest. After the supply ramp, VB and vbody are
+ready within 15.7 µs at every corner on the startup bench. Both figures are from the
+clean-clone CI run of commit 3871fc0. The wait of 100 µs covers both with a wide margin.
 
 Procedure
 ---------
@@ -542,7 +540,7 @@ at every corner of the sign-off configuration.
 Results
 -------
 
-The clean-clone CI run of commit 56081cc, with the gate rail, ran the same trim bench on the
+The clean-clone CI run of commit 3871fc0, with the gate rail, ran the same trim bench on the
 nominal part at every corner and on 20 mismatch samples at each of tt, slow_cold and
 fast_hot: the trimmed bias read 0.796 to 0.804 V on the nominal parts and 0.791 to 0.809 V
 on the samples, and the untrimmed bias lay at least 11.2% inside the trim range. ``make

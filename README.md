@@ -34,48 +34,48 @@ The body of an off arm is driven to 0 V, so its junctions are reverse biased by 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 56081cc (a fresh clone with an empty home, 25 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 90 minutes 51 seconds on this machine's eight cores. Its four planted faults were caught. The bias-ready and phase-margin rows come from `signoff sim signoff/arundo.toml pm startup` at all seven corners on commit 4a4b7a4 (26 December 2026), whose bias buffer has the present nulling resistor. The locked row's figure, phase_margin_deg, is the lower of the two phase margins. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
+The figures below come from the clean-clone `.ci/run` of commit 3871fc0 (a fresh clone with an empty home, 26 December 2026), which ended in SIGNOFF PASS for arundo_core.toml and SIGNOFF OPEN for arundo.toml, whose only failed rows are the two device-voltage rows that stand in signoff/pending, after 106 minutes 35 seconds on this machine's eight cores. Its four planted faults were caught. The locked row's figure, phase_margin_deg, is the lower of the two phase margins. The switch core is the reduced netlist of its drawn layout's resistance and capacitance extraction, and every other block is its schematic, with the kit's models, junction areas and the top level's wire-load estimates. slow_hot is ss at 1.62 V and 85 C with res and cap high, and hot_crossing the same with res and cap low. ss_res_low and ff_res_high cross passives against transistors (1.62 V, 27 C). The loss, isolation, compression and switching benches lay the gate rail at 2.15 V, the low edge of its window, through a switch until 40 ns and let the pump regulate from there; they read 0.002 to 0.004 dB more loss than the earlier start by an .ic (doc/gate_boost.rst). The function and boost benches start the whole macro from a supply ramp.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot | hot_crossing | ss_res_low | ff_res_high | Bench | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.23 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 3.1 | 7.1 | 3.1 | 5.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.13 | 1.10 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.22 | 1.20 | 1.26 | 1.27 | 1.33 | 1.30 | 1.14 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.4 | 36.4 | 35.0 | 35.1 | 35.7 | 37.2 | iso | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | 22.5 | 22.8 | 22.8 | 22.9 | 22.8 | 22.3 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| control edge to an output within 0.5 dB of its final level, turning on (ns) | at most 50 | 14.1 | 19.0 | 12.0 | 18.2 | 15.3 | 15.3 | 16.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| the same, an output turning off (ns) | at most 50 (own row) | 18.2 | 23.1 | 14.1 | 22.6 | 17.4 | 16.9 | 25.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| VG, lowest over 2 µs of steady transmit from 11 µs after power-up (V) | at least 2.15 (own row) | 2.281 | 2.211 | 2.325 | 2.221 | 2.237 | 2.247 | 2.263 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| VG, highest over the same window (V) | at most 2.40 (own row) | 2.297 | 2.233 | 2.339 | 2.238 | 2.248 | 2.259 | 2.279 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| VG ripple peak to peak in that window (mV) | at most 20 at tt (own row) | 16.4 | 22.7 | 14.5 | 17.4 | 11.4 | 12.3 | 16.6 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.231 | 2.162 | 2.263 | 2.171 | 2.167 | 2.176 | 2.214 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.54 | 9.71 | 3.96 | 7.74 | 5.63 | 6.07 | 7.07 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.953 | 1.732 | 2.159 | 1.760 | 1.782 | 1.780 | 1.742 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6223 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.4 | 15.7 | 5.4 | 10.7 | 7.3 | 8.2 | 10.6 | startup | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
-| bias buffer phase margin, vbias_test unloaded, worst of the three modes (degrees) | at least 55 | 80.6 | 106.4 | 61.2 | 78.7 | 76.8 | 87.9 | 81.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
-| the same with the trim procedure's 100 pF probe on vbias_test (degrees) | at least 55 | 81.1 | 104.4 | 66.6 | 79.1 | 77.9 | 87.6 | 82.1 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | signoff sim of commit 4a4b7a4 |
-| model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place | clean-clone CI run of commit 56081cc |
+| whole macro from power-up, worst tone loss (dB) | at most 1.8 (design target 1.55) | 1.19 | 1.18 | 1.23 | 1.25 | 1.32 | 1.28 | 1.11 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| power-up to the transmit loss within 0.1 dB of its reading at 20 µs (µs, in steps of 2 µs) | reported | 3.1 | 7.1 | 3.1 | 5.1 | 5.1 | 5.1 | 5.1 | function | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| insertion loss TX to antenna, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.13 | 1.10 | 1.17 | 1.17 | 1.23 | 1.20 | 1.05 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| insertion loss antenna to RX, 2.4 to 2.5 GHz (dB) | at most 1.8 (design target 1.5) | 1.22 | 1.20 | 1.26 | 1.27 | 1.33 | 1.30 | 1.14 | il | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| isolation TX to RX, transmit (dB) | at least 25 (30 stretch) | 36.6 | 36.4 | 36.4 | 35.0 | 35.1 | 35.7 | 37.2 | iso | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| input P1dB at 2.45 GHz, 1.62 V (dBm) | at least 10 | 22.3 | 22.5 | 22.8 | 22.8 | 22.9 | 22.8 | 22.3 | p1db | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| control edge to an output within 0.5 dB of its final level, turning on (ns) | at most 50 | 14.1 | 19.0 | 12.0 | 18.2 | 15.3 | 15.3 | 16.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| the same, an output turning off (ns) | at most 50 (own row) | 18.2 | 23.1 | 14.1 | 22.7 | 17.4 | 16.9 | 25.1 | tswitch | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| VG, lowest over 2 µs of steady transmit from 11 µs after power-up (V) | at least 2.15 (own row) | 2.2815 | 2.2112 | 2.3252 | 2.2205 | 2.2366 | 2.2483 | 2.2632 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| VG, highest over the same window (V) | at most 2.40 (own row) | 2.2959 | 2.2350 | 2.3395 | 2.2385 | 2.2483 | 2.2589 | 2.2812 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| VG ripple peak to peak in that window (mV) | at most 20 at tt (own row) | 14.44 | 23.84 | 14.31 | 17.93 | 11.70 | 10.58 | 17.98 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| VG 100 ns after a mode change, lowest of six (V) | at least 2.05 (own row) | 2.2169 | 2.1673 | 2.2542 | 2.1714 | 2.1688 | 2.1804 | 2.2082 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| supply at 90% to VG in its window for good (µs) | at most 10 (own row) | 5.519 | 9.703 | 3.942 | 7.769 | 5.628 | 6.070 | 7.075 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| largest voltage across a 1.8 V device of gate_boost and the drivers (V) | at most 1.98 (own row, judged at fast_hot) | 1.9582 | 1.7609 | 2.1618 | 1.7410 | 1.7818 | 1.7809 | 1.7445 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| largest voltage across a switch core device, no RF (V) | at most 1.98 (own row) | 1.8019 | 1.6224 | 1.9816 | 1.6223 | 1.6229 | 1.6230 | 1.6216 | boost | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| supply ramp to VB within 3% and vbody within 10 mV (µs) | at most 20 | 8.4 | 15.7 | 5.4 | 10.7 | 7.3 | 8.2 | 10.6 | startup | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| bias buffer phase margin, vbias_test unloaded, worst of the three modes (degrees) | at least 55 | 80.6 | 106.4 | 61.2 | 78.7 | 76.8 | 87.9 | 81.8 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| the same with the trim procedure's 100 pF probe on vbias_test (degrees) | at least 55 | 81.1 | 104.4 | 66.6 | 79.1 | 77.9 | 87.6 | 82.1 | pm | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| model loss against transistors, worst over the band and both modes (dB) | at most 0.3 | 0.0058 | 0.0071 | 0.0051 | 0.0080 | 0.0080 | 0.0074 | 0.0043 | model | switch core reduced from its extraction, and the branch model in its place | clean-clone CI run of commit 3871fc0 |
 
-The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output dips to -0.18 V when the timer is reset (2.1595 V across its PMOS). As the RX shunt turns off, its arm_driver's output rises to 2.0017 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.953 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
+The rows boost_device_voltage and core_device_voltage are missed at fast_hot and stand in signoff/pending. At 1.98 V and fast devices the 1.8 V logic of gate_boost and the drivers is kicked 20 to 100 mV past its rails at its edges, and the timer inverter's output fast_n dips to -0.19 V when the timer is reset (2.1618 V from the body to the gate of the fast-mode switch, whose gate is fast_n). As the RX shunt turns off, its arm_driver's output rises to 2.0016 V at the decode's edge, and 1.6 mV of that reaches the shunt's gate through R_G (1.9816 V); a slower driver input did not change it, so the current comes from another net, most likely by coupling in the extracted core, and the path is not found yet. The switching bench reads the same kick as its device_switching_v of 1.983 V at fast_hot. At the other corners the core's devices see at most the supply (1.62 to 1.80 V) and gate_boost's at most 1.958 V (tt). The loss, isolation and function rows are met everywhere with wide margin: the worst loss is 1.33 dB at hot_crossing, against 1.77 dB before the gate rail.
 
 The same CI run gives the device voltages of the compression bench, each read over the last 100 ns of a held power. The largest voltage across any terminal pair of the off arms and the on arm's gate is 1.36 to 1.42 V at 10 dBm with VG held at 2.15 V, the low edge of its window, and 3.41 to 3.79 V up to P1dB, and it first reaches 1.98 V, the top of the supply range, at 16.23 to 16.42 dBm of available input power. In regulation the on series arm's gate-to-channel voltage is higher by VG - 2.15 V. Over the mode changes of the switching bench, with its -10 dBm tone, the largest device voltage is 1.62 to 1.983 V, the gate drive itself.
 
 | Logic row | Limit | Result | Bench | Netlist | Run |
 |---|---|---|---|---|---|
-| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 56081cc |
-| unknown outputs after power-up | at most 0 | 0 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 56081cc |
-| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
-| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 56081cc |
-| routing, DRC and antenna violations | at most 0 | 0 | flow | routed block | clean-clone CI run of commit 56081cc |
+| failed checks of the self-checking testbench (RTL, and gate netlist at tt, ss and ff) | at most 0 | 0 of 2880 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 3871fc0 |
+| unknown outputs after power-up | at most 0 | 0 | logic | RTL, and the Yosys gate netlist with Liberty delays | clean-clone CI run of commit 3871fc0 |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | 1.156 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 3871fc0 |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.308 | flow | routed block with its extracted parasitics | clean-clone CI run of commit 3871fc0 |
+| routing, DRC and antenna violations | at most 0 | 0 | flow | routed block | clean-clone CI run of commit 3871fc0 |
 
 | Trim row | Limit | Result | Netlist | Run |
 |---|---|---|---|---|
-| bias after trim, nominal part at each corner (CI) | 0.776 to 0.824 V | 0.796 (hot_crossing) to 0.804 V (fast_hot) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.2% (slow_cold, sample 20); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
-| drift of the trimmed bias from -40 to 85 C | reported | -12.9% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 56081cc |
+| bias after trim, nominal part at each corner (CI) | 0.776 to 0.824 V | 0.796 (hot_crossing) to 0.804 V (fast_hot) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| bias after trim, 20 mismatch samples at each of tt, slow_cold and fast_hot (CI) | 0.776 to 0.824 V | 0.791 to 0.809 V | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| untrimmed bias inside the trim range, least margin (CI, 20 samples) | at least 0% | 11.2% (slow_cold, sample 20); 14.9% and 16.0% at ss_res_low and ff_res_high | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
+| drift of the trimmed bias from -40 to 85 C | reported | -12.9% to -13.3% of 0.80 V (about -0.84 mV/K) | switch core reduced from its extraction with wire resistance, the rest schematic | clean-clone CI run of commit 3871fc0 |
 
 Outside CI, `make mismatch` on commit 2218b0c ran the trim bench over 200 samples at each of tt, slow_cold and fast_hot (doc/mismatch.rst), with the capacitance-only core and the reference's earlier temperature slope. Every sample met its rows: the trimmed bias lay within 0.790 to 0.809 V, and the untrimmed bias at least 9.1% inside the trim range. It was not run again on the present design. `make trim` on commit aa0dc1d ran the production trim procedure on the nominal part and 20 samples at every corner of the configuration in about 5 minutes with three runs in parallel. The untrimmed spread lay inside the trim range with at least 10.4% of margin, and the 147 trimmed parts read 0.792 to 0.809 V (doc/datasheet.rst). None of these records, nor `make crossings` and `make loss-budget`, was run again on the design with the gate rail. `make crossings` on commit 4aeaaae ran every bench at ss with res and cap low at 1.62 V and 85 C, ff at 1.62 V and 85 C, and ss and ff at 1.98 V and -40 C (doc/crossings.rst), on the capacitance-only core. The first of them is now the hot_crossing corner of the configuration, where every row holds. The other three were not run again on the wired core or with the falling VB.
 
@@ -236,25 +236,25 @@ The agreement bench (benches/agreement.tcl, in signoff/arundo_core.toml) simulat
 | loss_difference_db | 0.010 | | 0.015 | | 0.005 | | 0.015 | |
 | isolation_difference_db | 0.23 | | 0.26 | | 0.20 | | 0.24 | |
 
-The run times below are wall-clock seconds of one bench at one corner, from the file times of the clean-clone CI run of commit 56081cc, in which up to eight runs shared the machine's eight cores; the core and agreement times are from the CI run of commit aa0dc1d. That run took 90 minutes 51 seconds, of which the macro's spec check took 80 minutes, against 24 minutes 27 seconds before the gate rail: with the pump running, the switching, compression and function benches and the trim bench's 61 µs of code steps take several minutes a corner. CI is therefore far over the 30 minutes that the plan allows, and stays open.
+The run times below are wall-clock seconds of one bench at one corner, from the file times of the clean-clone CI run of commit 3871fc0, in which up to eight runs shared the machine's eight cores. That run took 106 minutes 35 seconds, of which the macro's spec check took 93 minutes, against 24 minutes 27 seconds in the CI run of commit aa0dc1d, before the gate rail: with the pump running, the switching, compression and function benches and the trim bench's 61 µs of code steps take several minutes a corner. CI is therefore far over the 30 minutes that the plan allows, and stays open.
 
 | Bench | Kind | Figures | Run time (s) |
 |---|---|---|---|
-| function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | 356 to 448 |
-| il | transient in each mode with VG laid at 2.15 V through a switch until 40 ns and the pump running from there, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | 41 to 79 |
-| iso | transient in transmit, the same tones and window as il | isolation_db | 20 to 29 |
-| p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 539 to 744 |
-| tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 763 to 832 |
-| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 125 to 574 for the nominal part, up to 657 for a mismatch sample |
-| pm | AC, loop broken at the buffer's inverting input, in transmit, receive and isolate, with vbias_test carrying the trim procedure's 100 pF probe and again its wire load alone; phase_margin_deg is the lowest of the six | phase_margin_deg, phase_margin_unloaded_deg, phase_margin_probe_deg | 4 to 8 |
-| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 159 to 266 |
-| idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 57 |
-| boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | 63 to 110 |
-| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 1 or less |
-| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 47 for the whole flow |
+| function | transient from a 1 µs supply ramp with every capacitor empty and the pump running; -10 dBm bursts at tx every 2 µs from 4 µs, a tone at tx from 20.0 µs and a mode change to receive at 20.1 µs with the tone at ant. No figure unless VB stays within 3% of the corner's trimmed value and I_REF above half its nominal while the tones run. VG and VBODY are printed in both windows, and the bursts give the time from the supply at 90% to the transmit loss within 0.1 dB of its reading at 20 µs | worst_loss_db, loss_settle_us | 347 to 465 |
+| il | transient in each mode with VG laid at 2.15 V through a switch until 40 ns and the pump running from there, five -10 dBm tones 25 MHz apart from 2.40 to 2.50 GHz read by Fourier over 60 to 100 ns; no figure when VG leaves 2.145 to 2.40 V in that window | tx_loss_db, rx_loss_db | 57 to 72 |
+| iso | transient in transmit, the same tones and window as il | isolation_db | 32 to 36 |
+| p1db | transient at 2.45 GHz with available power held at 0, 10, 16 and 17 dBm, then 20 to 24 dBm by 1 dB, each 150 to 800 ns so that the bias of tx_i and ant_i settles behind R_B and C_DC, time steps of at most 20 ps. Gain is taken over the last 100 ns of each hold and P1dB is interpolated between holds, with no figure unless the gain has dropped 1 dB. The drift of tx_i and ant_i across each window is printed, and a drift over 10 mV in any window up to the first hold past P1dB gives no figure. The largest device voltage is given over the 10 dBm window and up to P1dB, with the input power where it first reaches 1.98 V | p1db_dbm, device_10dbm_v, device_p1db_v, safe_input_dbm, drift_mv | 658 to 879 |
+| tswitch | two transients with a -10 dBm tone, one at tx (isolate, transmit, receive, transmit, isolate) and one at ant (isolate, receive, transmit, receive, isolate), each mode held 1 µs. Every change is judged against the last 100 ns before the next, which must move under 0.05 dB. An output that turns on is timed to within 0.5 dB of that level, and an output that turns off to within 0.5 dB of its own final level and to 25 dB under its on level where it gets that deep. The largest device voltage over each change is printed | switch_time_ns, turn_off_ns, device_switching_v | 951 to 995 |
+| trim | Tcl command (scripts/trim.tcl), the production trim of one part in one ngspice process: code 8 and the range ends read to 1 mV, the code picked from the DAC's design table and checked against its neighbours, the re-measured bias, every code's level, the settling after full-scale code steps, the RF nodes' offset from VB and the drift from -40 to 85 C | vbias_v, range_margin_pct, rf_node_offset_mv, drift_pct, trim_code, search_code, settle_us | 179 to 703 for the nominal part, up to 784 for a mismatch sample |
+| pm | AC, loop broken at the buffer's inverting input, in transmit, receive and isolate, with vbias_test carrying the trim procedure's 100 pF probe and again its wire load alone; phase_margin_deg is the lowest of the six | phase_margin_deg, phase_margin_unloaded_deg, phase_margin_probe_deg | 9 to 18 |
+| startup | transients from 1 µs and 100 µs supply ramps, time from the supply at 90% to VB within 3% of the corner's live trimmed value and vbody within 10 mV of its own | bias_ready_us | 180 to 304 |
+| idd | transient from a supply ramp, transmit then receive, with the same check of VB and I_REF over each window as function | idd_ua | 75 |
+| boost | Tcl command: transient from a 1 µs supply ramp through 2 µs of steady transmit (12 to 14 µs) and the six changes among transmit, receive and isolate, 0.8 µs apart. It reads VG's entry into 2.15 to 2.40 V for good, its extremes and ripple in the steady window and its level 100 ns after each change, and the largest voltage across any terminal pair of every 1.8 V device of gate_boost and the drivers, and of the switch core, found from the simulated netlist | vg_ready_us, vg_steady_min_v, vg_steady_max_v, vg_ripple_mv, vg_after_change_v, device_v, core_device_v | 92 to 148 |
+| model | Tcl command: the extracted core's DC levels and loss in transmit, receive and isolate modes, each arm alone at its levels driven from each pin at 2.45 GHz, the branch model fitted to those admittances, and the model's loss in the same core | ron_ARM_ohm, coff_ARM_ff, transistor and model loss, il_error_db | 2 or less |
+| flow | Tcl command: the stock OpenROAD flow at the slow and fast Liberty corners on 2 cores, then one OpenROAD session on the final database | slack_slow_ns, slack_fast_ns, violations | 55 for the whole flow |
 | logic | Tcl command: Icarus testbench of the decode on the RTL and on the gate netlist with Liberty delays at tt, ss and ff | failures, unknown_outputs | 1 |
-| core | AC on the switch core alone on Magic's resistance and capacitance extraction, both modes (signoff/arundo_core.toml) | loss_db, isolation_db | 7 to 14 |
-| agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 9 to 11 |
+| core | AC on the switch core alone on Magic's resistance and capacitance extraction, both modes (signoff/arundo_core.toml) | loss_db, isolation_db | 4 to 8 |
+| agreement | Tcl command: AC on the reduced switch core and Magic's full resistance extraction, both modes (signoff/arundo_core.toml) | loss_difference_db, isolation_difference_db | 7 to 15 |
 
 The logic bench (benches/logic.tcl) simulates the decode in Icarus Verilog 13 with the testbench benches/logic_tb.sv, once on the RTL and once on the synthesised netlist at each of three Liberty corners of sky130_fd_sc_hd (tt at 25 C and 1.80 V, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V). The gate netlist runs on the kit's timing models with an SDF that OpenSTA writes from that Liberty, with each enable loaded by its arm drivers' inputs (0.28 pF, or 0.17 pF on shunt_rx_n, measured in ngspice as charge over swing). The kit's functional models give combinational cells no delay even with UNIT_DELAY, so they would hide a hazard. A gate run in which an output responds with no delay is therefore counted as a failure.
 
